@@ -1,0 +1,60 @@
+* power-stage cascode core
+
+.subckt pa_core g_p g_n d_p d_n iref bias_on bias_off casc_on casc_off vdd vss
+
+* common-source pair
+* 194 fingers of 0.72 um so the reference diode is one finger, 9.7 mA at 50 uA
+XM1P src_p g_p vss vss sg13_lv_nmos w=140.04u l=0.13u ng=194
+XM1N src_n g_n vss vss sg13_lv_nmos w=140.04u l=0.13u ng=194
+
+* cascode pair
+* 24 uA/um at rest; wider loses gain to the source capacitance at 5 GHz
+XM2P d_p casc_gate src_p vss sg13_hv_nmos w=400u l=0.45u ng=80
+XM2N d_n casc_gate src_n vss sg13_hv_nmos w=400u l=0.45u ng=80
+
+* gate feed
+* 3 kohm against 1.15 pF of coupling and gate keeps the wake-up RC near 3.5 ns
+XRGP g_p gate_bias vss rsil w=1u l=420u
+XRGN g_n gate_bias vss rsil w=1u l=420u
+
+* reference path
+XMREF_SW iref bias_on gate_bias vss sg13_hv_nmos w=5u l=0.45u
+XMREF gate_bias gate_bias vss vss sg13_lv_nmos w=0.72u l=0.13u
+XCBIAS gate_bias vss cap_cmim w=18u l=18u
+XMBIAS_CLAMP gate_bias bias_off vss vss sg13_hv_nmos w=2u l=0.45u
+
+* start-up boost, live while bias_on and casc_off
+* The boost leg runs near the main density, so the line holds its final level
+* while the boost is on and moves little when it ends with casc_on.
+XMBOOST_P1 boost_a bias_off vdd vdd sg13_hv_pmos w=10u l=0.45u
+XMBOOST_P2 boost_b casc_on boost_a vdd sg13_hv_pmos w=10u l=0.45u
+XRBOOST boost_b gate_bias vss rsil w=1u l=440u
+XMLEG_N1 gate_bias bias_on leg_a vss sg13_hv_nmos w=10u l=0.45u
+XMLEG_N2 leg_a casc_off leg_b vss sg13_hv_nmos w=10u l=0.45u
+XMLEG leg_b gate_bias vss vss sg13_lv_nmos w=7.2u l=0.13u ng=10
+
+* cascode replica stack
+* about 0.4 mA, hv at the main density, lv at a third of it
+* The wide lv diode rests the lv drains near 0.55 V, so the current null
+* holds them under 1.2 V at full swing.
+XMSTACK_SW stack_feed bias_off vdd vdd sg13_hv_pmos w=10u l=0.45u
+XRSTACK stack_feed casc_bias vss rsil w=1u l=170u
+XMSTACK_HV casc_bias casc_bias stack_mid vss sg13_hv_nmos w=36u l=0.45u ng=8
+XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=21.6u l=0.13u ng=30
+XCSTACK casc_bias vss cap_cmim w=26u l=26u
+
+* cascode-gate switch
+XMPASS casc_gate casc_off casc_bias vdd sg13_hv_pmos w=40u l=0.45u ng=4
+XMCASC_CLAMP casc_gate casc_off vss vss sg13_hv_nmos w=5u l=0.45u
+XCCASC casc_gate vss cap_cmim w=26u l=26u
+
+* wire loads
+* drain straps sized for 20 mA peak, about 150 um of Metal5 each
+CW_D_P d_p vss 25f
+CW_D_N d_n vss 25f
+* gate fingers to the interstage coupling capacitor
+CW_G_P g_p vss 15f
+CW_G_N g_n vss 15f
+* cascode-gate rail along both hv rows
+CW_CASC casc_gate vss 30f
+.ends pa_core

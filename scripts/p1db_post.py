@@ -1,0 +1,108 @@
+"""Output 1 dB compression figures."""
+
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rfmeas  # noqa: E402
+from rfmeas import MeasError  # noqa: E402
+
+NAME = "p1db_post"
+CURVE = "p1db_curve.csv"
+VECTORS = ("vs", "vdrv", "vpa", "vout")
+
+
+def measure_steps(table, options):
+    time = rfmeas.uniform_time(table.scale)
+    waves = {name: table.real(name) for name in VECTORS + ("idd", "ictl")}
+    step = options.step_ns * 1e-9
+    window = options.measure_cycles / options.f0
+    sample = time[1] - time[0]
+    if window + sample > step * (1 + 1e-9):
+        raise MeasError(f"a step of {options.step_ns:g} ns cannot hold {options.measure_cycles} cycles")
+
+    # End each window one sample early, because the sample on a step boundary may carry the next amplitude
+    rows = []
+    for index in range(options.steps):
+        end = options.start_ns * 1e-9 + (index + 1) * step - sample
+        start, end = rfmeas.check_window(time, end - window, end, options.f0)
+        amplitude = {name: abs(rfmeas.phasor(time, waves[name], options.f0, start, end)) for name in VECTORS}
+        idd = rfmeas.mean(time, waves["idd"], start, end)
+        ictl = rfmeas.mean(time, waves["ictl"], start, end)
+        rows.append([amplitude[name] for name in VECTORS] + [options.vdd * idd + options.vctl * ictl])
+    return np.array(rows).T
+
+
+def measure(options):
+    folder = rfmeas.folder(options.dir)
+    options.vdd = rfmeas.option_from_env(options.vdd, "--vdd", "SIGNOFF_VDD")
+    options.vctl = rfmeas.option_from_env(options.vctl, "--vctl", "SIGNOFF_VCTL")
+    if options.steps < 2 or options.measure_cycles < 1:
+        raise MeasError("--steps must be at least 2 and --measure-cycles at least 1")
+
+    # Measure every step
+    table = rfmeas.read_table(folder / "p1db.txt", "time")
+    rfmeas.progress(NAME, f"read {len(table.scale)} points up to {table.scale[-1] * 1e9:g} ns")
+    source, driver, stage, output, pdc = measure_steps(table, options)
+    pin_dbm = rfmeas.dbm(source ** 2 / (8 * options.rs))
+    pout_dbm = rfmeas.dbm(output ** 2 / (2 * options.rl))
+    gain = pout_dbm - pin_dbm
+    driver_gain = rfmeas.db(stage / driver)
+    stage_gain = rfmeas.db(output / stage)
+    if np.any(np.diff(pin_dbm) <= 0):
+        raise MeasError("the source amplitude does not rise from step to step")
+    if np.any(pdc <= 0):
+        raise MeasError("the DC power is not positive in every step")
+    rfmeas.progress(NAME, f"measured {options.steps} steps, {pin_dbm[0]:.2f} to {pin_dbm[-1]:.2f} dBm in")
+
+    # Write the curve before judging it, so a failed sweep can still be plotted
+    with open(folder / CURVE, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["step", "pin_dbm", "pout_dbm", "gain_db", "drv_gain_db", "pa_gain_db", "pdc_mw"])
+        for index in range(options.steps):
+            writer.writerow([index] + [f"{value[index]:.6g}" for value in
+                                       (pin_dbm, pout_dbm, gain, driver_gain, stage_gain, pdc * 1e3)])
+    rfmeas.progress(NAME, f"wrote {CURVE}")
+
+    # Find the first 1 dB drop
+    ip1db, index = rfmeas.compression_point(pin_dbm, gain)
+    rfmeas.progress(NAME, f"gain falls 1 dB between steps {index - 1} and {index}")
+
+    def at_p1db(values):
+        return rfmeas.interpolate_step(pin_dbm, index, ip1db, values)
+
+    op1db = at_p1db(pout_dbm)
+    pdc_p1db = at_p1db(pdc)
+    return {
+        "op1db_dbm": op1db,
+        "ip1db_dbm": ip1db,
+        "gain_ss_db": gain[0],
+        "gain_max_db": gain.max(),
+        "drv_gain_change_db": at_p1db(driver_gain) - driver_gain[0],
+        "pa_gain_change_db": at_p1db(stage_gain) - stage_gain[0],
+        "pae_pct": 100 * (10 ** (op1db / 10) - 10 ** (ip1db / 10)) * 1e-3 / pdc_p1db,
+        "pdc_mw": pdc_p1db * 1e3,
+        "steps_used": options.steps,
+    }
+
+
+def main():
+    arguments = rfmeas.parser("Compression figures from the stepped-tone transient run p1db.txt.")
+    arguments.add_argument("--f0", type=float, default=5.25e9, help="tone frequency in Hz")
+    arguments.add_argument("--step-ns", type=float, required=True, help="length of each amplitude step")
+    arguments.add_argument("--start-ns", type=float, default=0.0, help="start of the first step")
+    arguments.add_argument("--steps", type=int, required=True, help="number of steps")
+    arguments.add_argument("--measure-cycles", type=int, required=True, help="cycles at the end of each step taken")
+    arguments.add_argument("--vdd", type=float, help="stage supply in volts (default: $SIGNOFF_VDD)")
+    arguments.add_argument("--vctl", type=float, help="control supply in volts (default: $SIGNOFF_VCTL)")
+    arguments.add_argument("--rs", type=float, default=100.0, help="source differential resistance in ohms")
+    arguments.add_argument("--rl", type=float, default=100.0, help="load differential resistance in ohms")
+    options = arguments.parse_args()
+    rfmeas.run(NAME, lambda: measure(options))
+
+
+if __name__ == "__main__":
+    main()
