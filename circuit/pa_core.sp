@@ -34,13 +34,13 @@ XMLEG_N2 leg_a casc_off leg_b vss sg13_hv_nmos w=10u l=0.45u
 XMLEG leg_b gate_bias vss vss sg13_lv_nmos w=7.2u l=0.13u ng=10
 
 * cascode replica stack
-* about 0.4 mA, hv at the main density, lv at a third of it
+* about 0.4 mA, hv at the main density, lv at a quarter of it
 * The wide lv diode rests the lv drains near 0.55 V, so the current null
 * holds them under 1.2 V at full swing.
 XMSTACK_SW stack_feed bias_off vdd vdd sg13_hv_pmos w=10u l=0.45u
 XRSTACK stack_feed casc_bias vss rsil w=1u l=170u
 XMSTACK_HV casc_bias casc_bias stack_mid vss sg13_hv_nmos w=36u l=0.45u ng=8
-XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=21.6u l=0.13u ng=30
+XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=28.8u l=0.13u ng=40
 XCSTACK casc_bias vss cap_cmim w=26u l=26u
 
 * cascode-gate switch
