@@ -3,15 +3,15 @@
 .subckt drv_core g_p g_n d_p d_n iref bias_on bias_off casc_on casc_off vdd vss
 
 * common-source pair
-* 2 uA/um puts the pair near class B, 2.5 times the reference diode
-XM1P src_p g_p vss vss sg13_lv_nmos w=60u l=0.13u ng=30
-XM1N src_n g_n vss vss sg13_lv_nmos w=60u l=0.13u ng=30
+* 2 uA/um puts the pair near class B, five times the reference diode
+XM1P src_p g_p vss vss sg13_lv_nmos w=120u l=0.13u ng=60
+XM1N src_n g_n vss vss sg13_lv_nmos w=120u l=0.13u ng=60
 
 * cascode pair
 * 1.8 uA/um at rest, 20 at the class-B peaks
 * A wider cascode puts its source pole below the band and costs 5 dB at ss_hot.
-XM2P d_p casc_gate src_p vss sg13_hv_nmos w=70u l=0.45u ng=14
-XM2N d_n casc_gate src_n vss sg13_hv_nmos w=70u l=0.45u ng=14
+XM2P d_p casc_gate src_p vss sg13_hv_nmos w=140u l=0.45u ng=28
+XM2N d_n casc_gate src_n vss sg13_hv_nmos w=140u l=0.45u ng=28
 
 * gate feed
 * 2 kohm is part of the gate termination and charges the blocking capacitors in 4 ns

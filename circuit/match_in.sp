@@ -14,8 +14,8 @@ LSER_N blk_n ser_n 3.23n
 RSER_N ser_n g_n 10.7
 
 * shunt tuning, with the gate capacitance
-XCSH_P g_p vss cap_cmim w=10.5u l=10.5u
-XCSH_N g_n vss cap_cmim w=10.5u l=10.5u
+XCSH_P g_p vss cap_cmim w=7.5u l=7.5u
+XCSH_N g_n vss cap_cmim w=7.5u l=7.5u
 
 * termination to a floating centre
 * 222 ohm in parallel with the 2 kohm gate feed gives 200 ohm a side.

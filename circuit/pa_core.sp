@@ -34,19 +34,25 @@ XMLEG_N2 leg_a casc_off leg_b vss sg13_hv_nmos w=10u l=0.45u
 XMLEG leg_b gate_bias vss vss sg13_lv_nmos w=7.2u l=0.13u ng=10
 
 * cascode replica stack
-* about 0.4 mA, hv at the main density, lv at a quarter of it
-* The wide lv diode rests the lv drains near 0.55 V, so the current null
-* holds them under 1.2 V at full swing.
+* about 0.4 mA, hv at the main density, lv at an eighth of it
+* The wide lv diode rests the lv drains near 0.45 V, so the current null
+* holds them near 1.2 V at full swing.
 XMSTACK_SW stack_feed bias_off vdd vdd sg13_hv_pmos w=10u l=0.45u
 XRSTACK stack_feed casc_bias vss rsil w=1u l=170u
 XMSTACK_HV casc_bias casc_bias stack_mid vss sg13_hv_nmos w=36u l=0.45u ng=8
-XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=28.8u l=0.13u ng=40
+XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=57.6u l=0.13u ng=80
 XCSTACK casc_bias vss cap_cmim w=26u l=26u
 
 * cascode-gate switch
 XMPASS casc_gate casc_off casc_bias vdd sg13_hv_pmos w=40u l=0.45u ng=4
 XMCASC_CLAMP casc_gate casc_off vss vss sg13_hv_nmos w=5u l=0.45u
 XCCASC casc_gate vss cap_cmim w=26u l=26u
+
+* cross-coupled neutralisation
+* Each cancels the gate-drain capacitance of an lv device, whose feedback into
+* the interstage tank gives a negative output resistance just below the band.
+XCNEU_P src_p g_n cap_cmim w=7.1u l=7.1u
+XCNEU_N src_n g_p cap_cmim w=7.1u l=7.1u
 
 * wire loads
 * drain straps sized for 20 mA peak, about 150 um of Metal5 each

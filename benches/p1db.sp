@@ -1,0 +1,68 @@
+* stepped-tone compression at 5.25 GHz
+
+.include $ROOT/circuit/trillium_drive.sp
+.include $ROOT/benches/common/supplies.inc
+
+* chain held enabled
+VBIAS_EN bias_src 0 {vctl}
+VCASC_EN casc_src 0 {vctl}
+RBIAS_EN bias_src bias_en 50
+RCASC_EN casc_src casc_en 50
+
+* tone amplitude, 1 dB steps of 30 cycles from -22 dBm available power
+VAMP amp 0 pwl(
++ 0.0000n 0.07105 5.7143n 0.07105 5.7343n 0.07972 11.4286n 0.07972
++ 11.4486n 0.08944 17.1429n 0.08944 17.1629n 0.10036 22.8571n 0.10036
++ 22.8771n 0.11260 28.5714n 0.11260 28.5914n 0.12634 34.2857n 0.12634
++ 34.3057n 0.14176 40.0000n 0.14176 40.0200n 0.15905 45.7143n 0.15905
++ 45.7343n 0.17846 51.4286n 0.17846 51.4486n 0.20024 57.1429n 0.20024
++ 57.1629n 0.22467 62.8571n 0.22467 62.8771n 0.25208 68.5714n 0.25208
++ 68.5914n 0.28284 74.2857n 0.28284 74.3057n 0.31735 80.0000n 0.31735
++ 80.0200n 0.35608 85.7143n 0.35608 85.7343n 0.39953 91.4286n 0.39953
++ 91.4486n 0.44828 97.1429n 0.44828 97.1629n 0.50297 102.8571n 0.50297
++ 102.8771n 0.56435 108.5714n 0.56435 108.5914n 0.63321 114.2857n 0.63321
++ 114.3057n 0.71047 120.0000n 0.71047 120.0200n 0.79716 125.7143n 0.79716
++ 125.7343n 0.89443 131.4286n 0.89443)
+
+* differential source, 100 ohm
+BSRC_P src_p 0 v = 0.5*v(amp)*sin(2*pi*5.25e9*time)
+BSRC_N src_n 0 v = -0.5*v(amp)*sin(2*pi*5.25e9*time)
+RSRC_P src_p rfin_p 50
+RSRC_N src_n rfin_n 50
+
+* 100 ohm differential load
+RLOAD rfout_p rfout_n 100
+
+XDUT rfin_p rfin_n rfout_p rfout_n iref_drv iref_pa bias_en casc_en vdd_pa vdd_ctl 0 trillium_drive
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save src_p src_n rfout_p rfout_n xdut.drv_g_p xdut.drv_g_n xdut.pa_g_p xdut.pa_g_n
++ xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n
++ xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n i(VDD_PA) i(VDD_CTL)
+tran 5p 131.4286n 0 5p
+
+* highest lv drain and hv drain-source voltages over the sweep
+let lv_drv = max(vecmax(v(xdut.xdrv.src_p)), vecmax(v(xdut.xdrv.src_n)))
+let lv_pa = max(vecmax(v(xdut.xpa.src_p)), vecmax(v(xdut.xpa.src_n)))
+let lv_drain_max_v = max(lv_drv, lv_pa)
+let hv_drv = max(vecmax(v(xdut.drv_d_p)-v(xdut.xdrv.src_p)), vecmax(v(xdut.drv_d_n)-v(xdut.xdrv.src_n)))
+let hv_pa = max(vecmax(v(xdut.pa_d_p)-v(xdut.xpa.src_p)), vecmax(v(xdut.pa_d_n)-v(xdut.xpa.src_n)))
+let hv_vds_max_v = max(hv_drv, hv_pa)
+echo "lv_drain_max_v = $&lv_drain_max_v"
+echo "hv_vds_max_v = $&hv_vds_max_v"
+
+* uniform samples for the post script
+linearize
+let vs = v(src_p)-v(src_n)
+let vdrv = v(xdut.drv_g_p)-v(xdut.drv_g_n)
+let vpa = v(xdut.pa_g_p)-v(xdut.pa_g_n)
+let vout = v(rfout_p)-v(rfout_n)
+let idd = -i(VDD_PA)
+let ictl = -i(VDD_CTL)
+wrdata p1db.txt vs vdrv vpa vout idd ictl
+.endc
+.end
