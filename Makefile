@@ -20,19 +20,22 @@ sim: build
 	signoff sim $(CONFIG) func --corner tt --out $(RUNS)/sim
 
 # Pass the tests, then sign off every configuration
-test: build pytest signoff pending
+test: build pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest tests -v
 
+# The list of unmet figures is printed whatever the verdict.
 signoff:
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "Unmet figures and parts not built (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 

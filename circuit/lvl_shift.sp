@@ -4,14 +4,14 @@
 
 * input inverter
 XMinv_p inb in vdd_ctl vdd_ctl sg13_lv_pmos w=0.6u l=0.13u ng=1    $ drives one 4 um gate, small for leakage
-XMinv_n inb in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ same, its off leakage is most of the vdd_ctl draw
+XMinv_n inb in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ half the PMOS width, trip point near mid-rail
 
 * input pair
 XMset foot_set in vss vss sg13_lv_nmos w=4u l=0.13u ng=2    $ under 0.1 V drop at full cascode current
 XMreset foot_reset inb vss vss sg13_lv_nmos w=4u l=0.13u ng=2    $ matches XMset
 
 * cascodes
-XMcasc_set latch_b vdd_ctl foot_set vss sg13_hv_nmos w=12u l=0.45u ng=4    $ only 0.2 V overdrive at ss, -40 C and 1.08 V
+XMcasc_set latch_b vdd_ctl foot_set vss sg13_hv_nmos w=12u l=0.45u ng=4    $ wide because it carries only about 15 uA/um at ss, -40 C and 1.08 V
 XMcasc_reset latch vdd_ctl foot_reset vss sg13_hv_nmos w=12u l=0.45u ng=4    $ matches XMcasc_set
 
 * cross-coupled pull-ups
@@ -27,22 +27,22 @@ XMhold_bottom hold_mid vdd_pa vss vss sg13_hv_nmos w=0.3u l=10u ng=1    $ second
 
 * start-up cap
 * A fast vdd_pa ramp couples both latch nodes up before the pull-down can act. The cap
-* ties latch_b to vdd_pa, so the latch resolves to the clamped state at any ramp rate.
-XCstart vdd_pa latch_b cap_cmim w=7u l=7u    $ smallest cap_cmim, several times the latch node capacitance
+* pulls latch_b up with vdd_pa, and the latch then settles clamped on a 10 ns ramp too.
+XCstart latch_b vdd_pa cap_cmim w=7u l=7u    $ smallest cap_cmim, several times the latch node, bottom plate on vdd_pa
 
 * out buffer
 XMout1_p out_drive1 latch_b vdd_pa vdd_pa sg13_hv_pmos w=1u l=0.45u ng=1    $ light load on the latch
 XMout1_n out_drive1 latch_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1    $ low trip point speeds the clamping edge
-XMout2_p out_drive2 out_drive1 vdd_pa vdd_pa sg13_hv_pmos w=4u l=0.45u ng=2    $ fan-out of about 5
-XMout2_n out_drive2 out_drive1 vss vss sg13_hv_nmos w=1.6u l=0.45u ng=1    $ fan-out of about 5
+XMout2_p out_drive2 out_drive1 vdd_pa vdd_pa sg13_hv_pmos w=4u l=0.45u ng=2    $ tapered toward the output stage
+XMout2_n out_drive2 out_drive1 vss vss sg13_hv_nmos w=1.6u l=0.45u ng=1    $ tapered toward the output stage
 XMout3_p out out_drive2 vdd_pa vdd_pa sg13_hv_pmos w=16u l=0.45u ng=8    $ rise under 2.5 ns into 1 pF at every corner
 XMout3_n out out_drive2 vss vss sg13_hv_nmos w=6u l=0.45u ng=4    $ fall under 2 ns into 1 pF at every corner
 
 * outb buffer
 XMoutb1_p outb_drive1 latch vdd_pa vdd_pa sg13_hv_pmos w=1u l=0.45u ng=1    $ light load on the latch
 XMoutb1_n outb_drive1 latch vss vss sg13_hv_nmos w=0.4u l=0.45u ng=1    $ mid-rail trip point
-XMoutb2_p outb_drive2 outb_drive1 vdd_pa vdd_pa sg13_hv_pmos w=4u l=0.45u ng=2    $ fan-out of about 5
-XMoutb2_n outb_drive2 outb_drive1 vss vss sg13_hv_nmos w=1.6u l=0.45u ng=1    $ fan-out of about 5
+XMoutb2_p outb_drive2 outb_drive1 vdd_pa vdd_pa sg13_hv_pmos w=4u l=0.45u ng=2    $ tapered toward the output stage
+XMoutb2_n outb_drive2 outb_drive1 vss vss sg13_hv_nmos w=1.6u l=0.45u ng=1    $ tapered toward the output stage
 XMoutb3_p outb outb_drive2 vdd_pa vdd_pa sg13_hv_pmos w=16u l=0.45u ng=8    $ same drive as out
 XMoutb3_n outb outb_drive2 vss vss sg13_hv_nmos w=6u l=0.45u ng=4    $ same drive as out
 

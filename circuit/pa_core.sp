@@ -44,7 +44,10 @@ XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=57.6u l=0.13u ng=80
 XCSTACK casc_bias vss cap_cmim w=26u l=26u
 
 * cascode-gate switch
+* The NMOS half of the transmission gate carries the charge where the PMOS
+* alone, with only the cascode bias on its source, is starved at ff_hot.
 XMPASS casc_gate casc_off casc_bias vdd sg13_hv_pmos w=40u l=0.45u ng=4
+XMPASS_N casc_gate casc_on casc_bias vss sg13_hv_nmos w=20u l=0.45u ng=4
 XMCASC_CLAMP casc_gate casc_off vss vss sg13_hv_nmos w=5u l=0.45u
 XCCASC casc_gate vss cap_cmim w=26u l=26u
 
