@@ -8,7 +8,7 @@ PYTHON   ?= python3
 
 include mk/logic.mk
 
-.PHONY: all build sim test pytest signoff pending curves sparam p1db idle pdown powerup func clean
+.PHONY: all build sim test pytest signoff pending summary plots curves sparam p1db idle pdown powerup func clean
 
 all: build
 
@@ -38,6 +38,16 @@ pending:
 	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "Unmet figures and parts not built (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+# Copy the last sign-off table into the README
+summary:
+	$(PYTHON) scripts/readme_results.py build/signoff/trillium_drive/spec/table.md README.md \
+	  --run "signoff run $(CONFIG)"
+
+# Plot the device curves at three corners into doc/
+plots:
+	signoff sim $(CONFIG) curves --corner tt,ss_cold,ff_hot --out $(RUNS)/curves
+	$(PYTHON) scripts/plot_curves.py $(RUNS)/curves/spec/curves doc/device_curves.png
 
 # One bench at one corner, for example make p1db CORNER=ss_hot
 curves sparam p1db idle pdown powerup func: build

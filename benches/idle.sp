@@ -1,11 +1,23 @@
 * quiescent power, chain enabled, no input
 
 .include $ROOT/circuit/trillium_drive.sp
-.include $ROOT/benches/common/supplies.inc
 
-* enable ramps with real edges, gate bias first
-VBIAS_EN bias_src 0 pulse(0 {vctl} 5n 100p 100p 1u 2u)
-VCASC_EN casc_src 0 pulse(0 {vctl} 30n 100p 100p 1u 2u)
+* supplies ramped from zero
+* Starting from zero needs no DC solution with the latches powered, which
+* failed to converge in one mismatch sample.
+VDD_PA vdd_pa 0 pwl(0 0 20n {vdd})
+VDD_CTL vdd_ctl 0 pwl(0 0 20n {vctl})
+
+* reference sources, PMOS output from their own supply
+VREF vref 0 pwl(0 0 20n {vdd})
+RREF_SET ref_diode 0 14k
+XMREF_DIODE ref_diode ref_diode vref vref sg13_hv_pmos w=20u l=1u
+XMREF_DRV iref_drv ref_diode vref vref sg13_hv_pmos w=10u l=1u
+XMREF_PA iref_pa ref_diode vref vref sg13_hv_pmos w=10u l=1u
+
+* enable edges, gate bias first
+VBIAS_EN bias_src 0 pulse(0 {vctl} 50n 100p 100p 1u 2u)
+VCASC_EN casc_src 0 pulse(0 {vctl} 75n 100p 100p 1u 2u)
 RBIAS_EN bias_src bias_en 50
 RCASC_EN casc_src casc_en 50
 
