@@ -18,7 +18,10 @@ XRGP g_p gate_bias vss rsil w=1u l=420u
 XRGN g_n gate_bias vss rsil w=1u l=420u
 
 * reference path
-XMREF_SW iref bias_on gate_bias vss sg13_hv_nmos w=5u l=0.45u
+* The hv diode above the reference diode gives the stack mirror's cascode a
+* fixed gate, and lifts the pin to about 1.7 V, so the switch is a PMOS.
+XMREF_SW ref_hv bias_off iref vdd sg13_hv_pmos w=10u l=0.45u ng=2
+XMREF_HV ref_hv ref_hv gate_bias vss sg13_hv_nmos w=10u l=0.45u ng=2    $ 5 uA/um, as the mirror cascode
 XMREF gate_bias gate_bias vss vss sg13_lv_nmos w=0.72u l=0.13u
 XCBIAS gate_bias vss cap_cmim w=18u l=18u
 XMBIAS_CLAMP gate_bias bias_off vss vss sg13_hv_nmos w=2u l=0.45u
@@ -34,13 +37,19 @@ XMLEG_N2 leg_a casc_off leg_b vss sg13_hv_nmos w=10u l=0.45u
 XMLEG leg_b gate_bias vss vss sg13_lv_nmos w=7.2u l=0.13u ng=10
 
 * cascode replica stack
-* about 0.4 mA, hv at the main density, lv at an eighth of it
-* The wide lv diode rests the lv drains near 0.45 V, so the current null
-* holds them near 1.2 V at full swing.
-XMSTACK_SW stack_feed bias_off vdd vdd sg13_hv_pmos w=10u l=0.45u
-XRSTACK stack_feed casc_bias vss rsil w=1u l=170u
-XMSTACK_HV casc_bias casc_bias stack_mid vss sg13_hv_nmos w=36u l=0.45u ng=8
-XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=57.6u l=0.13u ng=80
+* The stack carries eight times the reference through an hv PMOS mirror. Below
+* its hv replica sits an rsil resistor with a weak lv diode across it, in place of
+* an lv replica. The resistor's 3100 ppm/K lifts the cascode gate when hot, where
+* P1dB needs headroom, and the diode pulls it down at the fast corner, where the
+* lv drain rises most at the current null.
+XMMIR mir_d gate_bias vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8    $ eight reference fingers, 0.4 mA
+XMMIR_CASC pmir ref_hv mir_d vss sg13_hv_nmos w=80u l=0.45u ng=16    $ holds the mirror's lv drain at the reference diode's
+XMPDIODE pmir pmir vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4
+XMPOUT casc_bias pmir vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4
+XMPOFF pmir bias_on vdd vdd sg13_hv_pmos w=2u l=0.45u    $ holds the mirror off in power-down
+XMSTACK_HV casc_bias casc_bias stack_mid vss sg13_hv_nmos w=36u l=0.45u ng=8    $ main hv density
+XRSTACK_LOW stack_mid vss vss rsil w=1u l=220u
+XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=1.44u l=0.13u ng=2
 XCSTACK casc_bias vss cap_cmim w=26u l=26u
 
 * cascode-gate switch

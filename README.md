@@ -24,30 +24,30 @@ The figures below come from `signoff run signoff/trillium_drive.toml`, the run t
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21, differential mode, lowest from 5.15 to 5.35 GHz | at least 12 | 15.152 | dB | ss_hot | 15.152 | 18.333 | met on the schematic |
-| Output P1dB at 5.25 GHz into 100 ohm differential | at least 8 | 7.4176 | dBm | ss_hot | 7.4176 | 10.614 | missed on the schematic |
-| Rollett K, lowest from 0.1 to 20 GHz | at least 1 | 83.831 |  | ss_cold | 83.831 | 567.3 | met on the schematic |
-| \|Delta\|, highest from 0.1 to 20 GHz | at most 1 | 0.95054 |  | ss_cold | 0.92276 | 0.95054 | met on the schematic |
-| Quiescent power, both supplies, in every mismatch sample | at most 80 |  | mW |  |  |  | not measured |
-| Power-down current summed over both supplies | at most 2 | 0.35869 | uA | ff_hot | 0.35869 | 0.35869 | met on the schematic |
-| Wake-up from the enable edge to the output within 0.5 dB of final | at most 100 | 66.045 | ns | ff_hot | 64.141 | 66.045 | met on the schematic |
+| S21, differential mode, lowest from 5.15 to 5.35 GHz | at least 12 | 15.114 | dB | ss_hot | 15.114 | 18.114 | met on the schematic |
+| Output P1dB at 5.25 GHz into 100 ohm differential | at least 8 | 8.4511 | dBm | ff_hot | 8.4511 | 9.6238 | met on the schematic |
+| Rollett K, lowest from 0.1 to 20 GHz | at least 1 | 76.813 |  | ss_hot | 76.813 | 527.48 | met on the schematic |
+| \|Delta\|, highest from 0.1 to 20 GHz | at most 1 | 0.95009 |  | ss_cold | 0.92282 | 0.95009 | met on the schematic |
+| Quiescent power, both supplies, in every mismatch sample | at most 80 | 51.192 | mW | tt sample 4 | 38.546 | 51.192 | met on the schematic |
+| Power-down current summed over both supplies | at most 2 | 0.36039 | uA | ff_hot | 0.36039 | 0.36039 | met on the schematic |
+| Wake-up from the enable edge to the output within 0.5 dB of final | at most 100 | 75.76 | ns | ss_hot | 61.474 | 75.76 | met on the schematic |
 | Model P1dB against the transistors, absolute difference | at most 0.5 |  | dB |  |  |  | not measured |
-| Highest drain voltage of the sg13_lv devices of both stages over the whole power sweep | at most 1.2 | 1.2732 | V | ss_cold | 0.99461 | 1.2732 | missed on the schematic |
-| Whole circuit wakes and amplifies, typical corner | at least 12 | 18.071 | dB | tt | 18.071 | 18.071 | met on the schematic |
-| Whole circuit wakes and amplifies, every corner | at least 12 | 15.533 | dB | ss_hot | 15.533 | 18.573 | met on the schematic |
-| Supply current after power-up in either supply order, and with vdd_pa alone, enable low | at most 2 | 0.37659 | uA | ff_hot | 0.0039183 | 0.37659 | met on the schematic |
-| The same after power-up in every mismatch sample, since mismatch decides an undefined latch | at most 2 | 0.011414 | uA | tt sample 1 | 0.0070483 | 0.011414 | met on the schematic |
+| Highest drain voltage of the sg13_lv devices of both stages over the whole power sweep | at most 1.2 | 1.1814 | V | ss_hot | 1.0557 | 1.1814 | met on the schematic |
+| Whole circuit wakes and amplifies, typical corner | at least 12 | 18.019 | dB | tt | 18.019 | 18.019 | met on the schematic |
+| Whole circuit wakes and amplifies, every corner | at least 12 | 15.722 | dB | ss_hot | 15.722 | 18.245 | met on the schematic |
+| Supply current after power-up in either supply order, and with vdd_pa alone, enable low | at most 2 | 0.38401 | uA | ff_hot | 0.007086 | 0.38401 | met on the schematic |
+| The same after power-up in every mismatch sample, since mismatch decides an undefined latch | at most 2 | 0.015792 | uA | tt sample 2 | 0.012645 | 0.015792 | met on the schematic |
 | Sequencer self-checking bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
 | Sequencer outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
 | Sequencer routed with the kit's OpenROAD flow, violations | at most 0 |  |  |  |  |  | not measured |
 | Sequencer worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Sequencer worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| PAE at P1dB, typical corner | at least 15 | 17.27 | % | tt | 17.27 | 17.27 | met on the schematic (stretch) |
-| S11, differential mode, highest from 5.15 to 5.35 GHz | at most -8 | -14.159 | dB | ss_cold | -19.313 | -14.159 | met on the schematic (stretch) |
-| Gain imbalance between the halves at 5.25 GHz, mismatch samples | no limit | -0.067031 | dB | tt sample 1 | -0.081923 | 0.067371 | measured on the schematic (stretch) |
-| Phase error from 180 degrees between the halves at 5.25 GHz, mismatch samples | no limit | -0.21333 | deg | tt sample 1 | -0.21333 | 0.89746 | measured on the schematic (stretch) |
-| ready rises after the output has settled within 0.5 dB | at least 0 | 17.604 | ns | ff_hot | 17.604 | 19.565 | met on the schematic |
-| Driver gain at the chain's P1dB against its small-signal gain, expansion positive | at least 0 | 2.4744 | dB | ff_hot | 2.4744 | 4.4256 | met on the schematic |
+| PAE at P1dB, typical corner | at least 15 | 16.641 | % | tt | 16.641 | 16.641 | met on the schematic (stretch) |
+| S11, differential mode, highest from 5.15 to 5.35 GHz | at most -8 | -14.126 | dB | ss_cold | -19.314 | -14.126 | met on the schematic (stretch) |
+| Gain imbalance between the halves at 5.25 GHz, mismatch samples | no limit | -0.067607 | dB | tt sample 1 | -0.07721 | 0.065566 | measured on the schematic (stretch) |
+| Phase error from 180 degrees between the halves at 5.25 GHz, mismatch samples | no limit | -0.2526 | deg | tt sample 1 | -0.2526 | 0.91828 | measured on the schematic (stretch) |
+| ready rises after the output has settled within 0.5 dB | at least 0 | 7.9451 | ns | ss_hot | 7.9451 | 22.175 | met on the schematic |
+| Driver gain at the chain's P1dB against its small-signal gain, expansion positive | at least 0 | 2.5803 | dB | ff_hot | 2.5803 | 5.9425 | met on the schematic |
 <!-- end results -->
 
 ## Pinout
@@ -56,7 +56,7 @@ The figures below come from `signoff run signoff/trillium_drive.toml`, the run t
 |---|---|---|---|
 | rfin_p, rfin_n | in | RF | differential input, 100 ohm source |
 | rfout_p, rfout_n | out | RF | differential output, 100 ohm load |
-| iref_drv, iref_pa | in | vdd_pa | 50 uA each, sourced into the pin (pin at about 0.5 V and 0.8 V), blocked in power-down |
+| iref_drv, iref_pa | in | vdd_pa | 50 uA each, sourced into the pin, blocked in power-down. iref_drv sits near 0.5 V and iref_pa near 1.7 V, so the source needs 0.5 V below vdd_pa |
 | en | in | vdd_ctl | 1 to transmit, asynchronous to clk |
 | clk | in | vdd_ctl | 80 MHz sequencer clock |
 | rst_n | in | vdd_ctl | asynchronous reset, active low |

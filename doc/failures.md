@@ -20,7 +20,11 @@ At one stage the chain showed 21 to 25 dB of S21 with a sharp peak. The `sparam`
 
 ## Cascode gate against P1dB over temperature
 
-The same cascode gate voltage sets both the lv drain headroom at the current peak, which limits P1dB, and the lv drain at the current null, which the `lv_drain` row limits to 1.2 V. Lowering it with a wider lv diode in the replica stack trades one for the other: ss_cold has the highest lv drain and ss_hot the lowest P1dB. With the diode at an eighth of the main density, both rows stand close to their limits, and the misses are listed in `signoff/pending`. A cascode bias that falls at cold and rises at hot would serve both, and is the next change.
+The same cascode gate voltage sets both the lv drain headroom at the current peak, which limits P1dB, and the lv drain at the current null, which the `lv_drain` row limits to 1.2 V. With the replica stack fed from vdd_pa through rsil and an lv diode under the hv replica, the whole `signoff run` gave 7.42 dBm at ss_hot and 1.274 V at ss_cold. Lowering the voltage with a wider lv diode only traded one miss for the other, because the voltage fell with temperature when it should rise. Replacing the lv diode with rsil alone and feeding the stack from a mirror of the reference overshot the other way (at tt 7.7 dBm with the lv drain at 1.03 V, and 0.88 V at ss_cold). The stack now carries eight times the reference through an hv PMOS mirror, with an rsil resistor and a weak lv diode in parallel under the hv replica.
+
+## Stack mirror collapsed at the cascode switch-on
+
+In the first version of that mirror, the hv cascode of its lv leg took its gate from the line that the mirror feeds, with a 40 uA rsil trickle to start it. The whole `signoff run` then gave a wake-up time of 134 ns at ss_hot and ready before the settled output at every corner. When casc_en closed the transmission gate, charge sharing with the cascode gates pulled the line below the mirror cascode's threshold, the mirror stopped, and only the trickle recharged the line. The cascode now takes its gate from an hv diode in the reference path, so the mirror runs whenever the reference flows and the trickle is gone. That hv diode lifts the iref_pa pin to about 1.7 V, so the reference switch became an hv PMOS. In the `p1db` and `func` benches at the four corners this gives P1dB of 8.45 to 9.62 dBm, an lv drain of 1.056 to 1.181 V and wake-up times of 61 to 75 ns, with ready 9 to 23 ns after the output settles.
 
 ## Power-up bench reference pulled below ground
 
