@@ -29,7 +29,7 @@ module seq_wake (
 
     state_t                state, state_next;
     logic [HOLD_BITS-1:0]  hold, hold_next;
-    logic                  en_meta, en_sync;
+    logic                  en_meta, en_hold, en_sync;
     logic                  awake, clk_gated;
 
     // Open the clock and release the reset
@@ -50,15 +50,17 @@ module seq_wake (
     );
 
     // Synchronise en
-    // The state register is the third flip-flop on the en path. A runt first
-    // edge can disturb only en_meta.
+    // Three flip-flops, so a runt first edge that disturbs en_meta still
+    // leaves two full cycles to resolve before the state register.
     always_ff @(posedge clk_gated or negedge awake) begin
         if (!awake) begin
             en_meta <= 1'b0;
+            en_hold <= 1'b0;
             en_sync <= 1'b0;
         end else begin
             en_meta <= en;
-            en_sync <= en_meta;
+            en_hold <= en_meta;
+            en_sync <= en_hold;
         end
     end
 

@@ -69,7 +69,7 @@ The analog netlist `circuit/trillium_drive.sp` has the pins above except en, clk
 
 ## Wake-up
 
-The sequencer holds every flip-flop in reset and its clock gated while en is low, so no flip-flop sees the clock in power-down. When en rises it passes two synchroniser flip-flops and the state register, then raises bias_en. Each bias generator boosts its gate-bias line while bias_on is high and casc_on is low, through a leg near the main current density, so the line is close to its final level when the boost ends. casc_en follows two cycles later, which ends the boost and connects the cascode gates through a transmission gate. ready follows three cycles after casc_en. The `func` bench checks that ready comes after the output has settled within 0.5 dB at every corner.
+The sequencer holds every flip-flop in reset and its clock gated while en is low, so no flip-flop sees the clock in power-down. When en rises it passes three synchroniser flip-flops, and the state register then raises bias_en. Each bias generator boosts its gate-bias line while bias_on is high and casc_on is low, through a leg near the main current density, so the line is close to its final level when the boost ends. casc_en follows two cycles later, which ends the boost and connects the cascode gates through a transmission gate. ready follows three cycles after casc_en. The `func` bench checks that ready comes after the output has settled within 0.5 dB at every corner.
 
 When en falls, ready and casc_en drop at the next clock edge and bias_en one cycle later, so the cascode gates are clamped before the gate bias is removed. For that one cycle the boost is on again, which is harmless because the cascodes are already off.
 
@@ -102,6 +102,8 @@ One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORN
 | pdown | enable low, clock at 80 MHz, sequencer on transistors | 15 s |
 | powerup | three copies, supplies ramped in both orders and vdd_pa alone | 105 s |
 | func | whole IP with the sequencer co-simulated, -30 dBm tone, en at 20 ns | 110 s |
+
+`benches/lvl_unit.sp` is a unit check of the level shifter at typical. It runs by hand with ngspice from `benches/`, with the PDK's `.spiceinit` copied beside it, and prints its delays and edge times.
 
 A whole `signoff run` takes about 36 CPU minutes, and about 6 minutes on 8 cores.
 
