@@ -1,6 +1,6 @@
 # trillium-drive
 
-trillium-drive is a differential power-amplifier driver for the 5.15 to 5.35 GHz band of an IEEE 802.11a transceiver on IHP SG13G2. It delivers its output P1dB into a 100 ohm differential load from a 2.3 to 2.7 V supply, and wakes from power-down in a defined sequence.
+trillium-drive is a differential power-amplifier driver for the 5.15 to 5.35 GHz band of an IEEE 802.11a transceiver on IHP SG13G2. It drives a 100 ohm differential load from a 2.3 to 2.7 V supply, and wakes from power-down in a defined sequence.
 
 The chain has two differential cascode stages, each an sg13_lv common-source pair under an sg13_hv common-gate pair. The driver is biased near class B (2 uA/um), so its gain rises with drive while the class-AB power stage compresses, and the chain holds its gain to a higher output power than either stage alone. Replica-mirror bias generators, built with rsil and cap_cmim, set each stage's current from its reference pin and set a cascode gate voltage from a replica stack that holds the hv device. Two cross-coupled level shifters switch the bias lines and the cascode gates between their bias and ground. The wake-up sequencer is SystemVerilog and is synthesised onto the kit's standard cells.
 
@@ -29,14 +29,14 @@ The figures below come from `signoff run signoff/trillium_drive.toml`, the run t
 | Rollett K, lowest from 0.1 to 20 GHz | at least 1 | 76.813 |  | ss_hot | 76.813 | 527.48 | met on the schematic |
 | \|Delta\|, highest from 0.1 to 20 GHz | at most 1 | 0.95009 |  | ss_cold | 0.92282 | 0.95009 | met on the schematic |
 | Quiescent power, both supplies, in every mismatch sample | at most 80 | 51.192 | mW | tt sample 4 | 38.546 | 51.192 | met on the schematic |
-| Power-down current summed over both supplies | at most 2 | 0.36039 | uA | ff_hot | 0.36039 | 0.36039 | met on the schematic |
-| Wake-up from the enable edge to the output within 0.5 dB of final | at most 100 | 75.76 | ns | ss_hot | 61.474 | 75.76 | met on the schematic |
+| Power-down current summed over both supplies | at most 2 | 0.38023 | uA | ff_hot | 0.38023 | 0.38023 | met on the schematic |
+| Wake-up from the enable edge to the output within 0.5 dB of final | at most 100 | 88.141 | ns | ss_hot | 73.855 | 88.141 | met on the schematic |
 | Model P1dB against the transistors, absolute difference | at most 0.5 |  | dB |  |  |  | not measured |
 | Highest drain voltage of the sg13_lv devices of both stages over the whole power sweep | at most 1.2 | 1.1814 | V | ss_hot | 1.0557 | 1.1814 | met on the schematic |
-| Whole circuit wakes and amplifies, typical corner | at least 12 | 18.019 | dB | tt | 18.019 | 18.019 | met on the schematic |
-| Whole circuit wakes and amplifies, every corner | at least 12 | 15.722 | dB | ss_hot | 15.722 | 18.245 | met on the schematic |
-| Supply current after power-up in either supply order, and with vdd_pa alone, enable low | at most 2 | 0.38401 | uA | ff_hot | 0.007086 | 0.38401 | met on the schematic |
-| The same after power-up in every mismatch sample, since mismatch decides an undefined latch | at most 2 | 0.015792 | uA | tt sample 2 | 0.012645 | 0.015792 | met on the schematic |
+| Whole circuit wakes and amplifies, typical corner | at least 12 | 18.02 | dB | tt | 18.02 | 18.02 | met on the schematic |
+| Whole circuit wakes and amplifies, every corner | at least 12 | 15.721 | dB | ss_hot | 15.721 | 18.246 | met on the schematic |
+| Supply current after power-up in either supply order, and with vdd_pa alone, enable low | at most 2 | 0.40387 | uA | ff_hot | 0.0071404 | 0.40387 | met on the schematic |
+| The same after power-up in every mismatch sample, since mismatch decides an undefined latch | at most 2 | 0.015828 | uA | tt sample 6 | 0.011985 | 0.015828 | met on the schematic |
 | Sequencer self-checking bench around the model, failures | at most 0 |  |  |  |  |  | not measured |
 | Sequencer outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
 | Sequencer routed with the kit's OpenROAD flow, violations | at most 0 |  |  |  |  |  | not measured |
@@ -46,9 +46,15 @@ The figures below come from `signoff run signoff/trillium_drive.toml`, the run t
 | S11, differential mode, highest from 5.15 to 5.35 GHz | at most -8 | -14.126 | dB | ss_cold | -19.314 | -14.126 | met on the schematic (stretch) |
 | Gain imbalance between the halves at 5.25 GHz, mismatch samples | no limit | -0.067607 | dB | tt sample 1 | -0.07721 | 0.065566 | measured on the schematic (stretch) |
 | Phase error from 180 degrees between the halves at 5.25 GHz, mismatch samples | no limit | -0.2526 | deg | tt sample 1 | -0.2526 | 0.91828 | measured on the schematic (stretch) |
-| ready rises after the output has settled within 0.5 dB | at least 0 | 7.9451 | ns | ss_hot | 7.9451 | 22.175 | met on the schematic |
+| ready rises after the output has settled within 0.5 dB | at least 0 | 8.0634 | ns | ss_hot | 8.0634 | 22.295 | met on the schematic |
 | Driver gain at the chain's P1dB against its small-signal gain, expansion positive | at least 0 | 2.5803 | dB | ff_hot | 2.5803 | 5.9425 | met on the schematic |
 <!-- end results -->
+
+## Sizing
+
+The sizes follow from the device curves below, which the `curves` bench makes at tt, ss_cold and ff_hot (`make plots`). The power stage runs its sg13_lv pair at 70 uA/um (9.7 mA a side in 140 um) under 400 um of sg13_hv cascode. The driver runs at 2 uA/um (0.25 mA a side in 120 um), where its gain expands with drive. Cross-coupled 75 fF capacitors from each power-stage lv drain to the opposite gate cancel the feedback that otherwise makes the output resistance negative just below the band.
+
+![Vgs and gm/Id against current density](doc/device_curves.png)
 
 ## Pinout
 
@@ -105,7 +111,7 @@ One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORN
 
 `benches/lvl_unit.sp` is a unit check of the level shifter at typical. It runs by hand with ngspice from `benches/`, with the PDK's `.spiceinit` copied beside it, and prints its delays and edge times.
 
-A whole `signoff run` takes about 36 CPU minutes, and about 6 minutes on 8 cores.
+A whole `signoff run`, with its planted fault, takes about 40 CPU minutes, and about 7 minutes on 8 cores.
 
 ## Folders
 
