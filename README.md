@@ -79,6 +79,8 @@ The sequencer holds every flip-flop in reset and its clock gated while en is low
 
 When en falls, ready and casc_en drop at the next clock edge and bias_en one cycle later, so the cascode gates are clamped before the gate bias is removed. For that one cycle the boost is on again, which is harmless because the cascodes are already off.
 
+The level shifters come up clamped whatever the supply order, because each has a weak pull-down on its enabling node. That pull-down cannot overturn an enabled latch, so if vdd_ctl collapses while the chain is enabled, the chain stays enabled until vdd_pa is removed or vdd_ctl returns with en low. Take en low before removing vdd_ctl.
+
 ## Using it
 
 You need the tools of the machine image: ngspice, Yosys, Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The project's sign-off is `signoff`. Its verdict is the last line that it prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of unmet figures, `signoff/pending`.
@@ -111,7 +113,7 @@ One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORN
 
 `benches/lvl_unit.sp` is a unit check of the level shifter at typical. It runs by hand with ngspice from `benches/`, with the PDK's `.spiceinit` copied beside it, and prints its delays and edge times.
 
-A whole `signoff run`, with its planted fault, takes about 40 CPU minutes, and about 7 minutes on 8 cores.
+A whole `signoff run`, with its planted fault, takes about 35 to 40 CPU minutes, and 5 to 7 minutes on 8 cores.
 
 ## Folders
 
