@@ -16,7 +16,7 @@ With the driver's hv cascode at 120 um and 1 uA/um, the pole at its source sat n
 
 ## Regenerative gain and negative output resistance
 
-At one stage the chain showed 21 to 25 dB of S21 with a sharp peak. The `sparam` bench then gave |S22| of 2.07 at 5.02 GHz and a Rollett K of -306 at tt. The power stage alone had a positive output resistance, but with the interstage tank at its gates the feedback through the lv gate-drain capacitance made it negative just below the tank's resonance. A 30 ohm gate stopper moved it only partly. Cross-coupled neutralisation (75 fF from each lv drain to the opposite gate) made K larger than 100 at every corner, and the honest gain of about 14.5 dB was then raised to 18 dB by doubling the driver width.
+At one stage the chain showed 21 to 25 dB of S21 with a sharp peak. The `sparam` bench then gave |S22| of 2.07 at 5.02 GHz and a Rollett K of -306 at tt. The power stage alone had a positive output resistance, but with the interstage tank at its gates the feedback through the lv gate-drain capacitance made it negative just below the tank's resonance. In an impedance run of the power stage with that tank, a 30 ohm gate stopper left only 11 to 24 ohm of positive output resistance, while cross-coupled neutralisation (75 fF from each lv drain to the opposite gate) gave 110 to 200 ohm. With neutralisation the whole `signoff run` gives K of at least 77 at every corner, and the honest gain of about 14.5 dB was then raised to 18 dB by doubling the driver width.
 
 ## Cascode gate against P1dB over temperature
 
