@@ -45,16 +45,6 @@ save src_p src_n rfout_p rfout_n xdut.drv_g_p xdut.drv_g_n xdut.pa_g_p xdut.pa_g
 + xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n i(VDD_PA) i(VDD_CTL)
 tran 5p 131.4286n 0 5p
 
-* highest lv drain and hv drain-source voltages over the sweep
-let lv_drv = max(vecmax(v(xdut.xdrv.src_p)), vecmax(v(xdut.xdrv.src_n)))
-let lv_pa = max(vecmax(v(xdut.xpa.src_p)), vecmax(v(xdut.xpa.src_n)))
-let lv_drain_max_v = max(lv_drv, lv_pa)
-let hv_drv = max(vecmax(v(xdut.drv_d_p)-v(xdut.xdrv.src_p)), vecmax(v(xdut.drv_d_n)-v(xdut.xdrv.src_n)))
-let hv_pa = max(vecmax(v(xdut.pa_d_p)-v(xdut.xpa.src_p)), vecmax(v(xdut.pa_d_n)-v(xdut.xpa.src_n)))
-let hv_vds_max_v = max(hv_drv, hv_pa)
-echo "lv_drain_max_v = $&lv_drain_max_v"
-echo "hv_vds_max_v = $&hv_vds_max_v"
-
 * uniform samples for the post script
 linearize
 let vs = v(src_p)-v(src_n)
@@ -63,6 +53,10 @@ let vpa = v(xdut.pa_g_p)-v(xdut.pa_g_n)
 let vout = v(rfout_p)-v(rfout_n)
 let idd = -i(VDD_PA)
 let ictl = -i(VDD_CTL)
-wrdata p1db.txt vs vdrv vpa vout idd ictl
+let hv_drv_p = v(xdut.drv_d_p)-v(xdut.xdrv.src_p)
+let hv_drv_n = v(xdut.drv_d_n)-v(xdut.xdrv.src_n)
+let hv_pa_p = v(xdut.pa_d_p)-v(xdut.xpa.src_p)
+let hv_pa_n = v(xdut.pa_d_n)-v(xdut.xpa.src_n)
+wrdata p1db.txt vs vdrv vpa vout idd ictl hv_drv_p hv_drv_n hv_pa_p hv_pa_n
 .endc
 .end

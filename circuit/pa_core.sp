@@ -3,9 +3,9 @@
 .subckt pa_core g_p g_n d_p d_n iref bias_on bias_off casc_on casc_off vdd vss
 
 * common-source pair
-* 194 fingers of 0.72 um so the reference diode is one finger, 9.7 mA at 50 uA
-XM1P src_p g_p vss vss sg13_lv_nmos w=140.04u l=0.13u ng=194
-XM1N src_n g_n vss vss sg13_lv_nmos w=140.04u l=0.13u ng=194
+* 192 fingers of 0.72 um, twelve times the reference diode, 9.6 mA at rest
+XM1P src_p g_p vss vss sg13_lv_nmos w=138.24u l=0.13u ng=192
+XM1N src_n g_n vss vss sg13_lv_nmos w=138.24u l=0.13u ng=192
 
 * cascode pair
 * 24 uA/um at rest; wider loses gain to the source capacitance at 5 GHz
@@ -17,12 +17,18 @@ XM2N d_n casc_gate src_n vss sg13_hv_nmos w=400u l=0.45u ng=80
 XRGP g_p gate_bias vss rsil w=1u l=420u
 XRGN g_n gate_bias vss rsil w=1u l=420u
 
-* reference path
-* The hv diode above the reference diode gives the stack mirror's cascode a
-* fixed gate, and lifts the pin to about 1.7 V, so the switch is a PMOS.
-XMREF_SW ref_hv bias_off iref vdd sg13_hv_pmos w=10u l=0.45u ng=2
-XMREF_HV ref_hv ref_hv gate_bias vss sg13_hv_nmos w=10u l=0.45u ng=2    $ 5 uA/um, as the mirror cascode
-XMREF gate_bias gate_bias vss vss sg13_lv_nmos w=0.72u l=0.13u
+* reference multiplier
+* Long channels in strong inversion keep the mirror error near 1%, so the
+* reference diode can run at the pair's density with 16 fingers.
+XMREF_SW ref_in bias_off iref vdd sg13_hv_pmos w=10u l=0.45u ng=2
+XMIN ref_in ref_in vss vss sg13_hv_nmos w=4u l=2u    $ 50 uA at about 0.5 V overdrive
+XMMUL pmir ref_in vss vss sg13_hv_nmos w=16u l=2u ng=4    $ four times the input, 0.2 mA
+XMPD pmir pmir vdd vdd sg13_hv_pmos w=20u l=1u ng=4
+XMPOFF pmir bias_on vdd vdd sg13_hv_pmos w=2u l=0.45u    $ holds the mirror off in power-down
+
+* reference diode
+XMPREF gate_bias pmir vdd vdd sg13_hv_pmos w=80u l=1u ng=16    $ 0.8 mA, 50 uA a finger below
+XMREF gate_bias gate_bias vss vss sg13_lv_nmos w=11.52u l=0.13u ng=16
 XCBIAS gate_bias vss cap_cmim w=18u l=18u
 XMBIAS_CLAMP gate_bias bias_off vss vss sg13_hv_nmos w=2u l=0.45u
 
@@ -37,19 +43,11 @@ XMLEG_N2 leg_a casc_off leg_b vss sg13_hv_nmos w=10u l=0.45u
 XMLEG leg_b gate_bias vss vss sg13_lv_nmos w=7.2u l=0.13u ng=10
 
 * cascode replica stack
-* The stack carries eight times the reference through an hv PMOS mirror. Below
-* its hv replica sits an rsil resistor with a weak lv diode across it, in place of
-* an lv replica. The resistor's 3100 ppm/K lifts the cascode gate when hot, where
-* P1dB needs headroom, and the diode pulls it down at the fast corner, where the
-* lv drain rises most at the current null.
-XMMIR mir_d gate_bias vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8    $ eight reference fingers, 0.4 mA
-XMMIR_CASC pmir ref_hv mir_d vss sg13_hv_nmos w=80u l=0.45u ng=16    $ holds the mirror's lv drain at the reference diode's
-XMPDIODE pmir pmir vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4
-XMPOUT casc_bias pmir vdd vdd sg13_hv_pmos w=20u l=0.45u ng=4
-XMPOFF pmir bias_on vdd vdd sg13_hv_pmos w=2u l=0.45u    $ holds the mirror off in power-down
-XMSTACK_HV casc_bias casc_bias stack_mid vss sg13_hv_nmos w=36u l=0.45u ng=8    $ main hv density
-XRSTACK_LOW stack_mid vss vss rsil w=1u l=220u
-XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=1.44u l=0.13u ng=2
+* The hv diode runs at the cascode's own density, so the lv drains rest at the
+* lv diode's gate voltage whatever the hv threshold does.
+XMPSTK casc_bias pmir vdd vdd sg13_hv_pmos w=60u l=1u ng=12    $ 0.6 mA
+XMSTACK_HV casc_bias casc_bias stack_mid vss sg13_hv_nmos w=25u l=0.45u ng=5    $ 24 uA/um, as the cascode
+XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=43.2u l=0.13u ng=60
 XCSTACK casc_bias vss cap_cmim w=26u l=26u
 
 * cascode-gate switch

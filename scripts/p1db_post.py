@@ -13,11 +13,13 @@ from rfmeas import MeasError  # noqa: E402
 NAME = "p1db_post"
 CURVE = "p1db_curve.csv"
 VECTORS = ("vs", "vdrv", "vpa", "vout")
+HV_VDS = ("hv_drv_p", "hv_drv_n", "hv_pa_p", "hv_pa_n")
 
 
 def measure_steps(table, options):
     time = rfmeas.uniform_time(table.scale)
     waves = {name: table.real(name) for name in VECTORS + ("idd", "ictl")}
+    hv_vds = np.max([table.real(name) for name in HV_VDS], axis=0)
     step = options.step_ns * 1e-9
     window = options.measure_cycles / options.f0
     sample = time[1] - time[0]
@@ -32,7 +34,9 @@ def measure_steps(table, options):
         amplitude = {name: abs(rfmeas.phasor(time, waves[name], options.f0, start, end)) for name in VECTORS}
         idd = rfmeas.mean(time, waves["idd"], start, end)
         ictl = rfmeas.mean(time, waves["ictl"], start, end)
-        rows.append([amplitude[name] for name in VECTORS] + [options.vdd * idd + options.vctl * ictl])
+        inside = (time >= start) & (time <= end)
+        rows.append([amplitude[name] for name in VECTORS] + [options.vdd * idd + options.vctl * ictl,
+                                                             hv_vds[inside].max()])
     return np.array(rows).T
 
 
@@ -46,7 +50,7 @@ def measure(options):
     # Measure every step
     table = rfmeas.read_table(folder / "p1db.txt", "time")
     rfmeas.progress(NAME, f"read {len(table.scale)} points up to {table.scale[-1] * 1e9:g} ns")
-    source, driver, stage, output, pdc = measure_steps(table, options)
+    source, driver, stage, output, pdc, hv_peak = measure_steps(table, options)
     pin_dbm = rfmeas.dbm(source ** 2 / (8 * options.rs))
     pout_dbm = rfmeas.dbm(output ** 2 / (2 * options.rl))
     gain = pout_dbm - pin_dbm
@@ -61,10 +65,10 @@ def measure(options):
     # Write the curve before judging it, so a failed sweep can still be plotted
     with open(folder / CURVE, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["step", "pin_dbm", "pout_dbm", "gain_db", "drv_gain_db", "pa_gain_db", "pdc_mw"])
+        writer.writerow(["step", "pin_dbm", "pout_dbm", "gain_db", "drv_gain_db", "pa_gain_db", "pdc_mw", "hv_vds_v"])
         for index in range(options.steps):
             writer.writerow([index] + [f"{value[index]:.6g}" for value in
-                                       (pin_dbm, pout_dbm, gain, driver_gain, stage_gain, pdc * 1e3)])
+                                       (pin_dbm, pout_dbm, gain, driver_gain, stage_gain, pdc * 1e3, hv_peak)])
     rfmeas.progress(NAME, f"wrote {CURVE}")
 
     # Find the first 1 dB drop
@@ -85,6 +89,7 @@ def measure(options):
         "pa_gain_change_db": at_p1db(stage_gain) - stage_gain[0],
         "pae_pct": 100 * (10 ** (op1db / 10) - 10 ** (ip1db / 10)) * 1e-3 / pdc_p1db,
         "pdc_mw": pdc_p1db * 1e3,
+        "hv_vds_p1db_v": at_p1db(hv_peak),
         "steps_used": options.steps,
     }
 

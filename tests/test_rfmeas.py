@@ -216,9 +216,12 @@ def test_missing_folder(tmp_path):
 STEP_NS = 4.0
 CYCLES = 10
 CURRENT_CTL = 1e-4
+HV_REST = 2.5
+HV_SWING = 1.0
 
 
-def write_p1db(folder, gain_db, driver_db, stage_db, idd, pin0_dbm=-20.0, pin_step_db=1.0, step=5e-12, jitter=0.0):
+def write_p1db(folder, gain_db, driver_db, stage_db, idd, pin0_dbm=-20.0, pin_step_db=1.0, step=5e-12, jitter=0.0,
+               hv_order=(0, 1, 2, 3)):
     """Write p1db.txt with a known gain per step.
 
     The first half of each step carries wrong amplitudes and currents, so only the last cycles may be used.
@@ -244,6 +247,8 @@ def write_p1db(folder, gain_db, driver_db, stage_db, idd, pin0_dbm=-20.0, pin_st
         ("idd", wrong * np.asarray(idd)[index] + 0.01 * np.cos(2 * omega * time)),
         ("ictl", CURRENT_CTL + 0 * time),
     ]
+    columns += [(name, HV_REST + (HV_SWING + 0.1 * side) * (output[index] / output.max()) * np.cos(omega * time))
+                for side, name in zip(hv_order, ("hv_drv_p", "hv_drv_n", "hv_pa_p", "hv_pa_n"))]
     time = time + jitter * step * np.sin(np.arange(len(time)))
     write_table(folder / "p1db.txt", ("time", time), columns)
     return pin0_dbm + pin_step_db * np.arange(count)
@@ -294,6 +299,29 @@ def test_p1db_known_law(tmp_path, gain_db, crossing):
     assert [int(row["step"]) for row in rows] == list(range(steps))
     assert [float(row["gain_db"]) for row in rows] == pytest.approx(gain_db, abs=1e-3)
     assert [float(row["pin_dbm"]) for row in rows] == pytest.approx(pin_dbm, abs=1e-3)
+
+
+@pytest.mark.parametrize("hv_order", [(0, 1, 2, 3), (3, 2, 1, 0), (1, 3, 0, 2)])
+def test_p1db_hv_peak(tmp_path, hv_order):
+    # The side with the largest swing carries the peak, wherever it stands
+    gain_db = [15.0, 15.3, 15.6, 15.2, 14.5, 13.8, 13.0, 12.0]
+    steps = len(gain_db)
+    pin_dbm = write_p1db(tmp_path, gain_db, [8] * steps, [9] * steps, [0.02] * steps, hv_order=hv_order)
+    output = np.sqrt(10 ** ((pin_dbm + np.array(gain_db)) / 10))
+    peak = HV_REST + (HV_SWING + 0.3) * output / output.max()
+    ip1db = interpolate(gain_db[0] - 1, gain_db[4], gain_db[5], pin_dbm[4], pin_dbm[5])
+    expected = interpolate(ip1db, pin_dbm[4], pin_dbm[5], peak[4], peak[5])
+
+    code, figures, errors = run_command("p1db_post.py", tmp_path, *p1db_options(steps))
+    assert code == 0, errors
+    assert figures["hv_vds_p1db_v"] == pytest.approx(expected, abs=6e-3)
+
+
+def test_p1db_missing_hv_vector(tmp_path):
+    write_p1db(tmp_path, [15.0, 14.5, 13.5, 12.0], [8] * 4, [9] * 4, [0.02] * 4)
+    path = tmp_path / "p1db.txt"
+    path.write_text(path.read_text().replace("hv_pa_n", "hv_pa_x", 1))
+    expect_failure("p1db_post.py", tmp_path, "no vector 'hv_pa_n'", *p1db_options(4))
 
 
 def test_p1db_smooth_law(tmp_path):
