@@ -91,7 +91,7 @@ reset
 save src_p src_n rfout_p rfout_n xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n
 + xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n
 + xdut.xdrv.casc_gate xdut.xpa.casc_gate
-tran 5p 145.7143n 0 5p
+tran 5p 105.7143n 0 5p
 
 * uniform samples for the post script
 linearize

@@ -47,7 +47,7 @@ XMLEG leg_b gate_bias vss vss sg13_lv_nmos w=7.2u l=0.13u ng=10
 * lv diode's gate voltage whatever the hv threshold does.
 XMPSTK casc_bias pmir vdd vdd sg13_hv_pmos w=60u l=1u ng=12    $ 0.6 mA
 XMSTACK_HV casc_bias casc_bias stack_mid vss sg13_hv_nmos w=25u l=0.45u ng=5    $ 24 uA/um, as the cascode
-XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=43.2u l=0.13u ng=60
+XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=23.04u l=0.13u ng=32    $ 19 uA a finger, so the lv drains rest just below the gate bias
 XCSTACK casc_bias vss cap_cmim w=26u l=26u
 
 * cascode-gate switch
@@ -63,6 +63,13 @@ XCCASC casc_gate vss cap_cmim w=26u l=26u
 * the interstage tank gives a negative output resistance just below the band.
 XCNEU_P src_p g_n cap_cmim w=7.1u l=7.1u
 XCNEU_N src_n g_p cap_cmim w=7.1u l=7.1u
+
+* cross-coupled drain-source neutralisation
+* When an lv device turns off, its drain floats on little capacitance and the
+* rising hv drain couples it up by 0.3 to 0.4 V at full swing. The same charge
+* from the falling opposite drain cancels the differential part.
+XCDS_P src_p d_n cap_cmim w=7.3u l=7.3u    $ 80 fF
+XCDS_N src_n d_p cap_cmim w=7.3u l=7.3u
 
 * wire loads
 * drain straps sized for 20 mA peak, about 150 um of Metal5 each

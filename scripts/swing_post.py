@@ -10,9 +10,11 @@ import rfmeas  # noqa: E402
 from rfmeas import MeasError  # noqa: E402
 
 NAME = "swing_post"
-LV_DRAINS = ("lv_drv_p", "lv_drv_n", "lv_pa_p", "lv_pa_n")
-HV_VDS = ("hv_drv_p", "hv_drv_n", "hv_pa_p", "hv_pa_n")
-CASCODE_GATES = ("casc_drv", "casc_pa")
+STAGES = {
+    "chain": (("lv_drv_p", "lv_drv_n", "lv_pa_p", "lv_pa_n"), ("hv_drv_p", "hv_drv_n", "hv_pa_p", "hv_pa_n"),
+              ("casc_drv", "casc_pa")),
+    "pa": (("lv_pa_p", "lv_pa_n"), ("hv_pa_p", "hv_pa_n"), ("casc_pa",)),
+}
 
 
 def highest(table, names):
@@ -32,6 +34,7 @@ def gain_db(time, table, options, end):
 
 def measure(options):
     folder = rfmeas.folder(options.dir)
+    lv_drains, hv_vds, cascode_gates = STAGES[options.stages]
     table = rfmeas.read_table(folder / "swing.txt", "time")
     time = rfmeas.uniform_time(table.scale)
     rfmeas.progress(NAME, f"read {len(time)} points up to {time[-1] * 1e9:g} ns")
@@ -53,7 +56,7 @@ def measure(options):
                         "that full swing never falls under")
 
     # Check that the lv drain peak has settled
-    lv_drain = highest(table, LV_DRAINS)
+    lv_drain = highest(table, lv_drains)
     late = time > time[-1] - settle
     earlier = (time >= hold_start) & ~late
     rise = lv_drain[late].max() - lv_drain[earlier].max()
@@ -64,21 +67,21 @@ def measure(options):
 
     # Read the cascode-gate shift between the two windows
     shifts = {}
-    for name in CASCODE_GATES:
+    for name in cascode_gates:
         values = table.real(name)
         shifts[name] = (rfmeas.mean(time, values, *full_window) - rfmeas.mean(time, values, *small_window)) * 1e3
 
-    return {
+    figures = {
         "lv_drain_max_v": lv_drain[time >= hold_start].max(),
-        "hv_vds_max_v": highest(table, HV_VDS)[time >= hold_start].max(),
+        "hv_vds_max_v": highest(table, hv_vds)[time >= hold_start].max(),
         "lv_drain_rise_mv": rise * 1e3,
         "compression_db": compression,
         "pin_dbm": pin_full,
         "gain_ss_db": gain_small,
         "pout_dbm": pout_full,
-        "casc_drv_shift_mv": shifts["casc_drv"],
-        "casc_pa_shift_mv": shifts["casc_pa"],
     }
+    figures.update({f"{name}_shift_mv": shift for name, shift in shifts.items()})
+    return figures
 
 
 def main():
@@ -89,6 +92,7 @@ def main():
     arguments.add_argument("--settle-ns", type=float, default=50.0, help="final window of the settling check")
     arguments.add_argument("--tolerance-mv", type=float, default=5.0, help="largest rise of the peak in that window")
     arguments.add_argument("--least-dbm", type=float, default=0.0, help="lowest available power that is full swing")
+    arguments.add_argument("--stages", choices=sorted(STAGES), default="chain", help="stages whose drains are read")
     arguments.add_argument("--rs", type=float, default=100.0, help="source differential resistance in ohms")
     arguments.add_argument("--rl", type=float, default=100.0, help="load differential resistance in ohms")
     options = arguments.parse_args()

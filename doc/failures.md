@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first circuit was designed, with its cause and the fix. The figures come from the bench named in each entry, run on the schematic at the state of the circuit described there.
+Each entry is a failure met while the circuit was designed and its corners were closed, with its cause and the fix. The figures come from the bench named in each entry, run on the schematic at the state of the circuit described there.
 
 ## First cut compressed at 4.8 dBm
 
@@ -33,3 +33,15 @@ In the first `powerup` bench the reference's set current was an ideal 100 uA sin
 ## Driver cascode gate slew-limited at ff_hot
 
 The first whole `signoff run` gave a wake-up time of 103 ns at ff_hot, with ready 20 ns ahead of the settled output. The driver's cascode gate rose at 20 mV/ns after casc_en, because its hv PMOS pass device had only the 1.15 V cascode bias on its source and was barely on. Both cores now pass the cascode bias through a transmission gate, and the `func` bench at ff_hot gives 66 ns with ready 17.6 ns after settling.
+
+## Power-stage current followed one reference finger
+
+The power stage's reference diode was one 0.72 um finger mirrored 194 times. The kit's threshold mismatch of 3.9 mV for a square micron gave that finger a sigma of 13 mV, and the `idle` bench at tt with 8 mismatch samples spread the quiescent power from 38.5 to 51.2 mW. The 50 uA pin current is now multiplied by four in a long-channel hv mirror and by four again in an hv PMOS mirror, so that a 16-finger reference diode runs at the pair's own density and sets it twelve times over. With the same bench the power spans 45.96 to 49.09 mW (sigma 1.03 mW, 2.2%).
+
+## Cascode gate moved with the resistor corner
+
+The power stage's cascode bias rested on an rsil resistor carrying a mirrored current, so the cascode gate moved with the resistor's 14% corner and its 3100 ppm/K. With typical transistors and bcs passives the `p1db` bench gave 7.83 dBm, and with wcs passives the lv drain reached 1.247 V. The stack is now an hv diode at the cascode's own density over an lv diode, both fed from the reference, so the gate holds no I·R term.
+
+## lv drain kicked up at the current null
+
+At full swing the lv drain of the power stage rose 0.3 to 0.4 V above the level at which its hv cascode turns off. When the lv device turns off, its drain floats on the junction and overlap capacitance alone, and the hv drain, rising by up to 4 V within a quarter cycle, couples charge into it. Raising the cascode gate for P1dB at 2.3 V therefore raised the lv drain at 2.7 V still faster, and the `swing` bench gave 1.355 V at ss_hot and 2.7 V. A smaller neutralisation capacitor or 100 fF from each lv drain to ground took only 25 to 60 mV off. An 80 fF capacitor from each lv drain to the opposite hv drain cancels the differential part of that charge. In the `p1db` sweep at tt the lv drain peak at 0 dBm fell from 1.42 to 1.04 V and the small-signal gain moved by less than 0.3 dB.
