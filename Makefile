@@ -7,6 +7,7 @@ RUNS     := build/runs
 PYTHON   ?= python3
 
 include mk/logic.mk
+include mk/crossings.mk
 
 .PHONY: all build sim test pytest signoff pending summary plots curves sparam p1db idle pdown powerup func clean
 

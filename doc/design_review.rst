@@ -71,3 +71,85 @@ and the bench or row that covers it.
        settling from there, and the ``func`` bench prints the margin.
      - row ``ready_after_settle`` (``func.ready_margin_ns`` at least 0) at every
        corner
+
+Review of the first circuit
+---------------------------
+
+The first circuit was rerun at the supply crossings, with a held tone and with
+8 mismatch samples, and its netlists were read. The plan for corners and layout
+was then reviewed against the budgets and the tools. The cases below were found,
+and each is closed by the fix and the run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The compression rows bind at opposite ends of the stage supply. P1dB at
+       ff, 85 C, 2.3 V was 7.72 dBm and the lv drain at ss, 85 C, 2.7 V was
+       1.322 V, while the locked corners ran ff at 2.7 V and ss at 2.3 V only.
+     - high
+     - The rows run at both ends of vdd_pa at every corner. The lv drain kick at
+       the current null was traced to the hv drain's coupling and cancelled with
+       cross-coupled drain-source capacitors, which left room to raise the
+       cascode gate for P1dB at 2.3 V.
+     - rows ``p1db`` and ``lv_drain`` with ``at = {vdd = [2.3, 2.7]}``
+   * - The lv drain was read during a 30-cycle power step, before the bias
+       lines had settled. A tone held at 0 dBm for 400 ns gave 1.216 V at tt,
+       where the sweep reported 1.174 V.
+     - high
+     - The ``swing`` bench finds the drive that compresses the gain by 5 dB,
+       holds the higher of that and 0 dBm, and fails unless the lv drain peak
+       moves less than 5 mV over the last 50 ns. A 300 ns hold at ss_hot and
+       2.7 V gives the same 1.1038 V as the 100 ns hold of CI.
+     - rows ``lv_drain`` and ``lv_drain_mismatch``
+   * - The bias references were too small to match. One 0.72 um finger set 194,
+       and the driver's reference sat in weak inversion, so 8 samples spread the
+       quiescent power from 38.5 to 51.2 mW and P1dB at ff_hot from 7.14 to
+       9.28 dBm.
+     - high
+     - Both references are multiplied in long-channel mirrors, so each
+       reference diode runs at its pair's density with many fingers.
+     - rows ``quiescent_power``, ``p1db_mismatch`` and ``lv_drain_mismatch``
+   * - The power-stage cascode gate rested on an rsil I·R term, so it moved with
+       the resistor corner. With typical transistors P1dB fell to 7.83 dBm with
+       bcs passives, and the lv drain rose to 1.247 V with wcs passives.
+     - medium
+     - The stack is an hv diode at the cascode's own density over an lv diode,
+       both fed from the reference, with no resistor.
+     - crossing runs with typical transistors and each passive corner
+   * - The driver's cascode bias was a resistor from vdd_pa into a diode stack,
+       so it followed the supply and the resistor corner.
+     - medium
+     - The driver's cascode bias is a mirrored reference current into a replica
+       stack.
+     - ``p1db`` and ``swing`` at both supply ends
+   * - The hv drain-source peak reached 3.75 to 3.92 V at ss, -40 C, 2.7 V,
+       above the 3.3 V rating of sg13_hv.
+     - medium
+     - Reported. The peak at P1dB is printed by ``p1db`` and at full swing by
+       ``swing``, and the datasheet must state it against the rating.
+     - ``p1db.hv_vds_p1db_v``, ``swing.hv_vds_max_v``
+   * - The new rows multiply the longest bench. With samples and both supplies
+       the stepped sweep would run 28 times, and a long hold on an extracted
+       core with one device per finger takes 14 to 21 minutes a run.
+     - medium
+     - The held tone has its own bench with a 100 ns hold, the sweep keeps its
+       short steps, project rows on a bench share the locked rows' ``at``, and
+       each bench's CPU time is recorded in the README.
+     - README, CPU table
+   * - A layout fault patched into the layout script never reached the GDS,
+       because no build step redrew it.
+     - high
+     - ``make build`` draws the layout, and the fault's entry rebuilds it with
+       ``make layout`` and expects ``lvs`` to fail.
+     - planted layout fault in ``signoff/pa_core.toml``
+   * - A passive-corner crossing cannot be kept as a row, because ``at`` sets
+       supply, temperature and parameters only.
+     - low
+     - Passive crossings are run once and recorded with their commands. A miss
+       there is mended, or listed in ``signoff/pending``.
+     - ``doc/crossings.md``

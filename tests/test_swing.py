@@ -92,3 +92,19 @@ def test_swing_bad_records(tmp_path, damage, message):
 
 def test_swing_missing_record(tmp_path):
     expect_failure("swing_post.py", tmp_path, "cannot read", *swing_options())
+
+
+def test_swing_power_stage_only(tmp_path):
+    # The driver's drains carry the highest peaks, which the stage alone must not read
+    time, columns = write_swing(tmp_path, order=(3, 2, 1, 0))
+    held = time >= HOLD_NS * 1e-9
+    lv_peak = max(columns[name][held].max() for name in ("lv_pa_p", "lv_pa_n"))
+    hv_peak = max(columns[name][held].max() for name in ("hv_pa_p", "hv_pa_n"))
+    assert lv_peak < 1.0
+
+    code, figures, errors = run_command("swing_post.py", tmp_path, *swing_options("--stages", "pa"))
+    assert code == 0, errors
+    assert figures["lv_drain_max_v"] == pytest.approx(lv_peak, abs=2e-5)
+    assert figures["hv_vds_max_v"] == pytest.approx(hv_peak, abs=2e-5)
+    assert "casc_drv_shift_mv" not in figures
+    assert figures["casc_pa_shift_mv"] == pytest.approx(20.0, abs=1e-3)
