@@ -64,13 +64,4 @@ XCCASC casc_gate vss cap_cmim w=26u l=26u
 XCNEU_P src_p g_n cap_cmim w=7.1u l=7.1u
 XCNEU_N src_n g_p cap_cmim w=7.1u l=7.1u
 
-* wire loads
-* drain straps sized for 20 mA peak, about 150 um of Metal5 each
-CW_D_P d_p vss 25f
-CW_D_N d_n vss 25f
-* gate fingers to the interstage coupling capacitor
-CW_G_P g_p vss 15f
-CW_G_N g_n vss 15f
-* cascode-gate rail along both hv rows
-CW_CASC casc_gate vss 30f
 .ends pa_core

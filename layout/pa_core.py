@@ -1,0 +1,549 @@
+# pa_core layout
+
+import os
+import pya
+
+# sizes, as in circuit/pa_core.sp (MOS: model cell, total w, l, fingers)
+MOS = {
+    "XM1P": ("nmos", 138.24, 0.13, 192),
+    "XM1N": ("nmos", 138.24, 0.13, 192),
+    "XMREF": ("nmos", 11.52, 0.13, 16),
+    "XM2P": ("nmosHV", 400, 0.45, 80),
+    "XM2N": ("nmosHV", 400, 0.45, 80),
+    "XMREF_SW": ("pmosHV", 10, 0.45, 2),
+    "XMIN": ("nmosHV", 4, 2, 1),
+    "XMMUL": ("nmosHV", 16, 2, 4),
+    "XMPD": ("pmosHV", 20, 1, 4),
+    "XMPOFF": ("pmosHV", 2, 0.45, 1),
+    "XMPREF": ("pmosHV", 80, 1, 16),
+    "XMBIAS_CLAMP": ("nmosHV", 2, 0.45, 1),
+    "XMBOOST_P1": ("pmosHV", 10, 0.45, 1),
+    "XMBOOST_P2": ("pmosHV", 10, 0.45, 1),
+    "XMLEG_N1": ("nmosHV", 10, 0.45, 1),
+    "XMLEG_N2": ("nmosHV", 10, 0.45, 1),
+    "XMLEG": ("nmos", 7.2, 0.13, 10),
+    "XMPSTK": ("pmosHV", 60, 1, 12),
+    "XMSTACK_HV": ("nmosHV", 25, 0.45, 5),
+    "XMSTACK_LV": ("nmos", 43.2, 0.13, 60),
+    "XMPASS": ("pmosHV", 40, 0.45, 4),
+    "XMPASS_N": ("nmosHV", 20, 0.45, 4),
+    "XMCASC_CLAMP": ("nmosHV", 5, 0.45, 1),
+}
+# rsil: w, total l, serial segments of the PCell
+RES = {"XRGP": (1, 420, 6), "XRGN": (1, 420, 6), "XRBOOST": (1, 440, 8)}
+# cap_cmim: w, l
+CAP = {
+    "XCBIAS": (18, 18),
+    "XCSTACK": (26, 26),
+    "XCCASC": (26, 26),
+    "XCNEU_P": (7.1, 7.1),
+    "XCNEU_N": (7.1, 7.1),
+}
+
+# array split
+CS_ROWS, CS_UNIT = 4, 8
+CASC_ROWS, CASC_UNIT = 2, 10
+DUMMY_FINGERS = 2
+
+# Current density. The kit's tech LEF allows 1 mA/um on Metal1, 2 mA/um on
+# Metal2 to Metal5 and 0.4 mA a cut on Via1 to Via4 (DCCURRENTDENSITY AVERAGE),
+# and the 20 mA peak of each side is held to those DC figures. A cascode
+# drain or source finger strip carries 0.5 mA on 0.4 um of Metal2 with a Via1
+# every 0.41 um, an lv strip 0.21 mA on 0.26 um. Each row's src tracks are
+# 3 um (lv rows, 5 mA) and 5 um (cascode rows, 10 mA) of Metal3, the d_p and
+# d_n tracks 5 um, and three 4 um Metal4 straps a side carry src_p and src_n
+# (12 um, 24 mA). Two 5 um Metal4 straps a side carry d_p and d_n to the top
+# edge, and four 5 um straps carry vss (40 mA) to the bottom bar.
+CS_UP = [("src_p", 3), ("src_n", 3), ("gate_bias", 1)]
+CS_DOWN = [("vss", 5), ("g_p", 1.5), ("g_n", 1.5)]
+CASC_UP = [("d_p", 5), ("d_n", 5)]
+CASC_DOWN = [("src_p", 5), ("src_n", 5), ("casc_gate", 1)]
+STRAPS = [("src_p", 4), ("x_p", 5), ("src_p", 4), ("x_p", 5), ("src_p", 4),
+          ("src_n", 4), ("x_n", 5), ("src_n", 4), ("x_n", 5), ("src_n", 4)]
+
+# bias rows, each device as (name, source, gate, drain)
+BIAS_ROWS = [
+    [("XMSTACK_LV", "vss", "stack_mid", "stack_mid"), ("XMLEG", "vss", "gate_bias", "leg_b")],
+    [("XMIN", "vss", "ref_in", "ref_in"), ("XMMUL", "vss", "ref_in", "pmir"),
+     ("XMBIAS_CLAMP", "vss", "bias_off", "gate_bias"), ("XMLEG_N1", "leg_a", "bias_on", "gate_bias"),
+     ("XMLEG_N2", "leg_b", "casc_off", "leg_a"), ("XMSTACK_HV", "stack_mid", "casc_bias", "casc_bias"),
+     ("XMPASS_N", "casc_bias", "casc_on", "casc_gate"), ("XMCASC_CLAMP", "vss", "casc_off", "casc_gate")],
+    [("XMREF_SW", "iref", "bias_off", "ref_in"), ("XMPD", "vdd", "pmir", "pmir"),
+     ("XMPOFF", "vdd", "bias_on", "pmir"), ("XMPREF", "vdd", "pmir", "gate_bias"),
+     ("XMPSTK", "vdd", "pmir", "casc_bias"), ("XMBOOST_P1", "vdd", "bias_off", "boost_a"),
+     ("XMBOOST_P2", "boost_a", "casc_on", "boost_b"), ("XMPASS", "casc_bias", "casc_off", "casc_gate")],
+]
+BIAS_CAPS = [("XCBIAS", "gate_bias"), ("XCSTACK", "casc_bias"), ("XCCASC", "casc_gate")]
+BIAS_PORTS = ["vdd", "iref", "bias_on", "bias_off", "casc_on", "casc_off"]
+
+GAP = 1.3          # activ to activ between instances, room for a gate riser
+OUT = os.path.join(os.environ.get("PA_CORE_OUT", "build/layout"), "pa_core.gds")
+
+GDS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+CUT = {  # size, space, space inside a large array
+    "Cont": (0.16, 0.18, 0.20), "Via1": (0.19, 0.22, 0.29), "Via2": (0.19, 0.22, 0.29),
+    "Via3": (0.19, 0.22, 0.29), "Via4": (0.19, 0.22, 0.29), "TopVia1": (0.42, 0.42, 0.42),
+}
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("pa_core")
+LAYER = {name: ly.layer(*number) for name, number in GDS.items()}
+CHANNELS, SPINES = [], []
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(LAYER[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                             snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def cuts(layer, x1, y1, x2, y2, mx=0.05, my=0.05):
+    size, space, wide = CUT[layer]
+
+    def count(span, gap):
+        return int((span + gap + 1e-6) // (size + gap))
+
+    nx, ny = count(x2 - x1 - 2 * mx, space), count(y2 - y1 - 2 * my, space)
+    if nx > 1 and ny > 1 and (layer != "Cont" or (nx > 4 and ny > 4)):
+        space = wide
+        nx, ny = count(x2 - x1 - 2 * mx, space), count(y2 - y1 - 2 * my, space)
+    if nx < 1 or ny < 1:
+        raise ValueError(f"no room for {layer} in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
+    pitch = size + space
+    x0 = snap((x1 + x2 - nx * pitch + space) / 2)
+    y0 = snap((y1 + y2 - ny * pitch + space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            rect(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+
+def via(n, x1, y1, x2, y2):
+    # Centre a single column in a narrow strip and keep the endcap margin.
+    mx = (x2 - x1 - 0.19) / 2 if x2 - x1 < 0.6 else 0.05
+    my = (y2 - y1 - 0.19) / 2 if y2 - y1 < 0.6 else 0.05
+    cuts(f"Via{n}", x1, y1, x2, y2, mx, my)
+
+
+def pcell(name, params, x, y):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"PCell {name} failed with {params}")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    return cell
+
+
+def um(value):
+    return f"{round(value, 4)}u"
+
+
+def label(net, layer, x1, y1, x2, y2):
+    number = GDS[layer][0]
+    for datatype in (2, 25):
+        index = ly.layer(number, datatype)
+        if datatype == 2:
+            top.shapes(index).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+        top.shapes(index).insert(pya.DText(net, pya.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
+
+
+def extent(nets, gap=0.6, space=0.5):
+    return gap + sum(width for _, width in nets) + space * (len(nets) - 1)
+
+
+class Channel:
+    """Horizontal Metal3 tracks, one a net, that risers and spines hook onto."""
+
+    def __init__(self, y, nets, up, gap=0.6, space=0.5):
+        self.track, self.hooks = {}, {}
+        pos = y + gap if up else y - gap
+        for net, width in nets:
+            self.track[net] = (pos, pos + width) if up else (pos - width, pos)
+            self.hooks[net] = []
+            pos += (width + space) if up else -(width + space)
+        self.end = pos - space if up else pos + space
+        CHANNELS.append(self)
+
+    def edge(self, net, y_from):
+        y1, y2 = self.track[net]
+        return y1 if y_from > y2 else y2
+
+    def hook(self, net, x1, x2, n):
+        self.hooks[net].append((x1, x2, n))
+
+    def draw(self):
+        for net, hooks in self.hooks.items():
+            if not hooks:
+                continue
+            y1, y2 = self.track[net]
+            rect("Metal3", min(h[0] for h in hooks) - 0.3, y1, max(h[1] for h in hooks) + 0.3, y2)
+            for x1, x2, n in hooks:
+                via(n, x1, y1, x2, y2)
+
+
+class Spine:
+    """Vertical Metal4 line of one net."""
+
+    def __init__(self, net, x, width):
+        self.net, self.x1, self.x2 = net, x - width / 2, x + width / 2
+        self.y1, self.y2 = 1e9, -1e9
+        SPINES.append(self)
+
+    def reach(self, y1, y2):
+        self.y1, self.y2 = min(self.y1, y1), max(self.y2, y2)
+
+    def tie(self, channel):
+        channel.hook(self.net, self.x1, self.x2, 3)
+        self.reach(*channel.track[self.net])
+
+    def draw(self):
+        if self.y1 < self.y2:
+            rect("Metal4", self.x1, self.y1, self.x2, self.y2)
+
+
+class Mos:
+    """One PCell instance with its own gate bar and the strips above its fingers."""
+
+    def __init__(self, kind, wf, l, ng, x, y):
+        pcell(kind, {"w": um(wf * ng), "l": um(l), "ng": str(ng)}, x, y)
+        self.wf, self.l, self.ng, self.x, self.y = wf, l, ng, snap(x), snap(y)
+        self.pitch = l + 0.38
+        self.width = ng * self.pitch + 0.30
+        self.strips = [self.x + 0.15 + k * self.pitch for k in range(ng + 1)]
+        self.half = 0.20 if kind.endswith("HV") else 0.13
+
+    def strip(self, k, y_to):
+        xc, h = self.strips[k], self.half
+        top_y = self.y + self.wf
+        rect("Metal1", xc - h, self.y, xc + h, top_y)
+        via(1, xc - h, self.y, xc + h, top_y)
+        rect("Metal2", xc - h, min(self.y, y_to), xc + h, max(top_y, y_to))
+        return xc - h, xc + h
+
+    def gate(self, side, y_to):
+        # Bar all fingers on one side, contact it along its length and take
+        # the riser up or down beside the first source strip.
+        x1 = self.x - 0.95
+        x2 = self.x + 0.34 + (self.ng - 1) * self.pitch + self.l
+        if side > 0:
+            p1 = self.y + self.wf + 0.18
+            p2, m1, m2 = p1 + 0.34, p1 + 0.04, p1 + 0.34
+        else:
+            p2 = self.y - 0.18
+            p1, m1, m2 = p2 - 0.34, p2 - 0.34, p2 - 0.04
+        rect("GatPoly", x1, p1, x2, p2)
+        cuts("Cont", x1, p1, x2, p2, 0.07, 0.09)
+        rect("Metal1", x1, m1, x2, m2)
+        xr = self.x - 0.65
+        cuts("Via1", xr - 0.15, m1, xr + 0.15, m2, 0.055, 0.055)
+        rect("Metal2", xr - 0.15, min(m1, y_to), xr + 0.15, max(m2, y_to))
+        self.bar = (x1, p1, x2, p2)
+        return xr - 0.15, xr + 0.15
+
+
+def tap(kind, x1, x2, y):
+    """ptap1 or ntap1 strip 1 um tall; returns its Metal1 box."""
+    pcell(kind, {"w": um(snap(x2 - x1)), "l": "1u"}, x1, y)
+    return x1 + 0.2, y + 0.03, x2 - 0.2, y + 0.97
+
+
+def on_tap(xs, box):
+    via(1, xs[0], box[1], xs[1], box[3])
+
+
+def via_stack(x1, y1, x2, y2, low, high):
+    for n in range(low, high):
+        rect(f"Metal{n + 1}", x1, y1, x2, y2)
+        via(n, x1, y1, x2, y2)
+
+
+# pair pattern of one row, mirrored about its centre
+
+def pattern(units, swap, centre):
+    flip = {"P": "N", "N": "P"}
+    half = ["PN"[i % 2] for i in range(units)]
+    tail = half[::-1] if units % 2 == 0 else [flip[r] for r in half][::-1]
+    row = half + centre + tail
+    return [flip.get(r, r) for r in row] if swap else row
+
+
+def array_rows():
+    kind, w, l, ng = MOS["XM1P"]
+    cs_side = ng // CS_ROWS // CS_UNIT
+    ref_ng = MOS["XMREF"][3] // CS_ROWS
+    assert cs_side * CS_UNIT * CS_ROWS == ng and ref_ng * CS_ROWS == MOS["XMREF"][3]
+    rows = []
+    for r in range(CS_ROWS):
+        roles = pattern(cs_side, r % 2, ["R"])
+        units = [("D", DUMMY_FINGERS)] + [(u, ref_ng if u == "R" else CS_UNIT) for u in roles] + [("D", DUMMY_FINGERS)]
+        rows.append(("cs", kind, w / ng, l, units))
+    kind, w, l, ng = MOS["XM2P"]
+    casc_side = ng // CASC_ROWS // CASC_UNIT
+    assert casc_side * CASC_UNIT * CASC_ROWS == ng
+    for r in range(CASC_ROWS):
+        roles = pattern(casc_side, r % 2, [])
+        units = [("D", DUMMY_FINGERS)] + [(u, CASC_UNIT) for u in roles] + [("D", DUMMY_FINGERS)]
+        rows.append(("casc", kind, w / ng, l, units))
+    return rows
+
+
+ROLES = {
+    "cs": {"P": ("vss", "g_p", "src_p"), "N": ("vss", "g_n", "src_n"), "R": ("vss", "gate_bias", "gate_bias")},
+    "casc": {"P": ("src_p", "casc_gate", "d_p"), "N": ("src_n", "casc_gate", "d_n")},
+}
+
+
+def row_width(units, l):
+    return sum(ng * (l + 0.38) + 0.30 for _, ng in units) + GAP * (len(units) - 1)
+
+
+# main array
+rows = array_rows()
+array_w = max(row_width(units, l) for _, _, _, l, units in rows)
+x_left, x_right = 0.0, array_w
+edge_left, edge_right = Spine("vss", x_left - 2.5, 1.5), Spine("vss", x_right + 2.5, 1.5)
+
+bottom = Channel(0.4, [("vss", 5)], True)
+cursor = bottom.end + 0.6
+cs_channels, casc_channels = [], []
+for group, kind, wf, l, units in rows:
+    up_nets, down_nets = (CS_UP, CS_DOWN) if group == "cs" else (CASC_UP, CASC_DOWN)
+    y0 = cursor + 1.77 + extent(down_nets)
+    up = Channel(y0 + wf, up_nets, True)
+    down = Channel(y0 - 1.77, down_nets, False)
+    ptap = tap("ptap1", x_left - 3.5, x_right + 3.5, y0 - 1.77)
+    x = (array_w - row_width(units, l)) / 2
+    for role, ng in units:
+        d = Mos(kind, wf, l, ng, x, y0)
+        x += d.width + GAP
+        if role == "D":
+            for k in range(ng + 1):
+                on_tap(d.strip(k, ptap[1]), ptap)
+            on_tap(d.gate(-1, ptap[1]), ptap)
+            continue
+        source, gate, drain = ROLES[group][role]
+        for k in range(ng + 1):
+            net = drain if k % 2 else source
+            channel = up if net in up.track else down
+            xs = d.strip(k, channel.edge(net, y0))
+            channel.hook(net, *xs, 2)
+            if group == "cs" and net == "vss":
+                on_tap(xs, ptap)
+        channel = up if gate in up.track else down
+        channel.hook(gate, *d.gate(-1, channel.edge(gate, y0)), 2)
+    if group == "casc":
+        rect("ThickGateOx", x_left - 4.2, ptap[1] - 0.6, x_right + 4.2, y0 + wf + 0.9)
+        for spine in (edge_left, edge_right):
+            via_stack(spine.x1, ptap[1], spine.x2, ptap[3], 1, 4)
+            spine.reach(ptap[1], ptap[3])
+        casc_channels.append((up, down))
+    else:
+        for spine in (edge_left, edge_right):
+            spine.tie(down)
+        cs_channels.append((up, down))
+    cursor = up.end + 0.6
+y_top = cursor + 1.0
+
+# vertical straps over the array
+strap_gap = (array_w - sum(width for _, width in STRAPS)) / (len(STRAPS) - 1)
+x = x_left
+d_straps = {"d_p": [], "d_n": []}
+for net, width in STRAPS:
+    xc = x + width / 2
+    x += width + strap_gap
+    if net.startswith("src"):
+        spine = Spine(net, xc, width)
+        for up, down in cs_channels:
+            spine.tie(up)
+        for up, down in casc_channels:
+            spine.tie(down)
+        continue
+    low = Spine("vss", xc, width)
+    low.tie(bottom)
+    for up, down in cs_channels:
+        low.tie(down)
+    high = Spine("d" + net[1:], xc, width)
+    for up, down in casc_channels:
+        high.tie(up)
+    high.reach(high.y1, y_top)
+    d_straps[high.net].append(high)
+for spine in (edge_left, edge_right):
+    spine.tie(bottom)
+
+# output bars on Metal5 at the top edge
+for net, spines in d_straps.items():
+    x1, x2 = spines[0].x1, spines[-1].x2
+    rect("Metal5", x1, y_top - 4, x2, y_top)
+    for spine in spines:
+        via(4, spine.x1, y_top - 4, spine.x2, y_top)
+    label(net, "Metal5", (x1 + x2) / 2 - 1, y_top - 2, (x1 + x2) / 2 + 1, y_top)
+
+# gate feed and neutralisation column, left of the array
+left = {net: Spine(net, x_left - offset, width) for net, offset, width in
+        [("src_p", 6, 1.5), ("src_n", 9, 1.5), ("gate_bias", 12, 1.5), ("g_p", 15.5, 3), ("g_n", 19.5, 3)]}
+for up, down in cs_channels:
+    for net in ("src_p", "src_n", "gate_bias"):
+        left[net].tie(up)
+    for net in ("g_p", "g_n"):
+        left[net].tie(down)
+for net in ("g_p", "g_n"):
+    spine = left[net]
+    spine.reach(0, spine.y2)
+    label(net, "Metal4", spine.x1, 0, spine.x2, 2)
+
+
+def cap(name, x, y, bottom_spine, top_spine):
+    w, l = CAP[name]
+    pcell("cmim", {"w": um(w), "l": um(l)}, x, y)
+    via(4, max(bottom_spine.x1, x - 0.5), y, min(bottom_spine.x2, x + w + 0.5), y + l)
+    bottom_spine.reach(y, y + l)
+    xc, xs = x + w / 2, (top_spine.x1 + top_spine.x2) / 2
+    t1, t2 = y + l + 1.4, y + l + 3.4
+    rect("TopMetal1", min(xc, xs) - 1, y + l - 2, max(xc, xs) + 1, t2)
+    rect("Metal5", xs - 1, t1, xs + 1, t2)
+    cuts("TopVia1", xs - 1, t1, xs + 1, t2, 0.42, 0.42)
+    via(4, max(top_spine.x1, xs - 1), t1, min(top_spine.x2, xs + 1), t2)
+    top_spine.reach(t1, t2)
+    return y + l + 6
+
+
+y = cs_channels[0][1].end
+for name, bottom_net, top_net in [("XCNEU_P", "g_n", "src_p"), ("XCNEU_N", "g_p", "src_n")]:
+    spine = left[bottom_net]
+    y = cap(name, (spine.x1 + spine.x2) / 2 - CAP[name][0] / 2, y, spine, left[top_net])
+
+
+def resistors(names, x_right_edge, y, nets):
+    """Serial rsil segments standing on a channel; both ends of an even count face down."""
+    channel = Channel(y, nets, True)
+    y_res = channel.end + 1.5
+    x = x_right_edge
+    for name, (a, b) in names:
+        w, length, segments = RES[name]
+        assert segments % 2 == 0
+        pitch = w + 1
+        x -= segments * pitch
+        pcell("rsil", {"w": um(w), "l": um(length / segments), "NumberOfSegments": str(segments),
+                       "SegmentSpacing": um(pitch)}, x, y_res)
+        for net, xt in ((a, x), (b, x + (segments - 1) * pitch)):
+            rect("Metal1", xt + 0.02, y_res - 0.9, xt + w - 0.02, y_res - 0.07)
+            cuts("Via1", xt + 0.02, y_res - 0.9, xt + w - 0.02, y_res - 0.4)
+            rect("Metal2", xt + 0.1, channel.edge(net, y_res), xt + w - 0.1, y_res - 0.35)
+            channel.hook(net, xt + 0.1, xt + w - 0.1, 2)
+        x -= 4
+    return channel, y_res + max(RES[n][1] / RES[n][2] for n, _ in names) + 1
+
+
+feed, _ = resistors([("XRGP", ("g_p", "gate_bias")), ("XRGN", ("g_n", "gate_bias"))],
+                    x_left - 25, cs_channels[-1][0].end + 1.0,
+                    [("gate_bias", 1), ("g_p", 1), ("g_n", 1)])
+for net in ("gate_bias", "g_p", "g_n"):
+    left[net].tie(feed)
+
+# bias generator, right of the array
+r1 = {"gate_bias": Spine("gate_bias", x_right + 5.5, 1.5), "casc_gate": Spine("casc_gate", x_right + 7.5, 1.5)}
+for up, down in cs_channels:
+    r1["gate_bias"].tie(up)
+for up, down in casc_channels:
+    r1["casc_gate"].tie(down)
+
+row_nets = []
+for devices in BIAS_ROWS:
+    nets = []
+    for name, *terminals in devices:
+        for net in terminals:
+            if net not in nets:
+                nets.append(net)
+    row_nets.append(nets)
+row_nets.append(["boost_b", "gate_bias"])
+shared = ["vss", "vdd"] + [net for net in dict.fromkeys(sum(row_nets, []))
+                          if net not in ("vss", "vdd") and
+                          (sum(net in nets for nets in row_nets) > 1 or net in BIAS_PORTS)]
+x_r2 = x_right + 10
+r2 = {}
+for net in shared:
+    width = 2.5 if net in ("vss", "vdd") else 1.2
+    r2[net] = Spine(net, x_r2 + width / 2, width)
+    x_r2 += width + 1.2
+r2["vss"].tie(bottom)
+x_rows = x_r2 + 3
+
+cursor = bottom.end + 0.6
+for devices, nets in zip(BIAS_ROWS, row_nets):
+    models = [MOS[name] for name, *_ in devices]
+    pmos = models[0][0].startswith("pmos")
+    hv = models[0][0].endswith("HV")
+    tall = max(w / ng for _, w, _, ng in models)
+    tap_y = cursor + 0.5 if pmos else cursor
+    y0 = tap_y + (2.5 if pmos else 1.77)
+    channel = Channel(y0 + tall + 0.52, [(n, 2 if n in ("vss", "vdd") else 0.8) for n in nets], True)
+    x = x_rows
+    placed = []
+    for (name, source, gate, drain), (kind, w, l, ng) in zip(devices, models):
+        d = Mos(kind, w / ng, l, ng, x, y0)
+        x += d.width + GAP
+        for k in range(ng + 1):
+            net = drain if k % 2 else source
+            channel.hook(net, *d.strip(k, channel.edge(net, y0)), 2)
+        channel.hook(gate, *d.gate(1, channel.edge(gate, y0)), 2)
+        placed.append(d)
+    x_end = x - GAP
+    box = tap("ntap1" if pmos else "ptap1", x_rows - 2.2, x_end + 0.5, tap_y)
+    riser = (x_rows - 1.8, x_rows - 1.5)
+    rect("Metal2", riser[0], box[1], riser[1], channel.edge("vdd" if pmos else "vss", y0))
+    on_tap(riser, box)
+    channel.hook("vdd" if pmos else "vss", *riser, 2)
+    if hv:
+        rect("ThickGateOx", x_rows - 3, tap_y - 0.6, x_end + 1.2, y0 + tall + 1.0)
+    if pmos:
+        rect("NWell", x_rows - 3.2, tap_y - 1.0, x_end + 1.2, y0 + tall + 1.0)
+        rect("pSD", x_rows - 1.2, y0 - 0.4, x_end + 0.5, y0 + tall + 0.62)
+    for net in nets:
+        if net in r2:
+            r2[net].tie(channel)
+    cursor = channel.end + 0.6
+
+boost, y_end = resistors([("XRBOOST", ("boost_b", "gate_bias"))], x_rows + 25, cursor,
+                         [("boost_b", 0.8), ("gate_bias", 0.8)])
+for net in ("boost_b", "gate_bias"):
+    r2[net].tie(boost)
+
+# Metal5 links from the array's bias spines, kept clear of the MIM stack
+links = [("gate_bias", cs_channels[-1][0].track["gate_bias"]), ("casc_gate", casc_channels[0][1].track["casc_gate"])]
+for net, (y1, y2) in links:
+    rect("Metal5", r1[net].x1, y1, r2[net].x2, y2)
+    for spine in (r1[net], r2[net]):
+        via(4, spine.x1, y1, spine.x2, y2)
+        spine.reach(y1, y2)
+band = (min(y1 for _, (y1, _) in links) - 3, max(y2 for _, (_, y2) in links) + 3)
+
+y = bottom.end + 2
+for name, net in BIAS_CAPS:
+    l = CAP[name][1]
+    if y + l + 4 > band[0] and y - 1 < band[1]:
+        y = band[1] + 1
+    y = cap(name, r2["vss"].x1 - 1, y, r2["vss"], r2[net])
+
+# bias ports at the top of their spines
+for net in BIAS_PORTS:
+    spine = r2[net]
+    spine.reach(spine.y1, max(spine.y2, y_top))
+    label(net, "Metal4", spine.x1, y_top - 2, spine.x2, y_top)
+label("vss", "Metal3", 0, bottom.track["vss"][0], 2, bottom.track["vss"][1])
+
+for channel in CHANNELS:
+    channel.draw()
+for spine in SPINES:
+    spine.draw()
+
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+ly.write(OUT)
+print(f"layout: wrote {OUT}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
