@@ -8,12 +8,21 @@ PYTHON   ?= python3
 
 include mk/logic.mk
 
-.PHONY: all build sim test pytest signoff pending summary plots curves sparam p1db idle pdown powerup func clean
+.PHONY: all build layout layout-png sim test pytest signoff pending summary plots curves sparam p1db idle pdown powerup func clean
 
 all: build
 
 # Build everything the benches read
-build: synth cosim
+build: synth cosim layout
+
+# Draw pa_core from the kit's PCells
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
+
+# Picture of the drawn pa_core for the documents
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/layout/pa_core.gds \
+	  -rd png=doc/pa_core_layout.png -r layout/render.py
 
 # Run the whole IP at the typical corner
 sim: build

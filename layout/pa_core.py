@@ -3,7 +3,7 @@
 import os
 import pya
 
-# sizes, as in circuit/pa_core.sp (MOS: model cell, total w, l, fingers)
+# MOS sizes as in circuit/pa_core.sp (PCell, total w, l, fingers)
 MOS = {
     "XM1P": ("nmos", 138.24, 0.13, 192),
     "XM1N": ("nmos", 138.24, 0.13, 192),
@@ -29,9 +29,9 @@ MOS = {
     "XMPASS_N": ("nmosHV", 20, 0.45, 4),
     "XMCASC_CLAMP": ("nmosHV", 5, 0.45, 1),
 }
-# rsil: w, total l, serial segments of the PCell
+# rsil w, total l and serial segments of the PCell
 RES = {"XRGP": (1, 420, 6), "XRGN": (1, 420, 6), "XRBOOST": (1, 440, 8)}
-# cap_cmim: w, l
+# cap_cmim w and l
 CAP = {
     "XCBIAS": (18, 18),
     "XCSTACK": (26, 26),
@@ -53,7 +53,8 @@ DUMMY_FINGERS = 2
 # 3 um (lv rows, 5 mA) and 5 um (cascode rows, 10 mA) of Metal3, the d_p and
 # d_n tracks 5 um, and three 4 um Metal4 straps a side carry src_p and src_n
 # (12 um, 24 mA). Two 5 um Metal4 straps a side carry d_p and d_n to the top
-# edge, and four 5 um straps carry vss (40 mA) to the bottom bar.
+# edge, where a 6 um Metal5 bar takes 10 mA either side of its centre. Four
+# 5 um straps carry vss (40 mA) to a 10 um Metal3 bar at the bottom edge.
 CS_UP = [("src_p", 3), ("src_n", 3), ("gate_bias", 1)]
 CS_DOWN = [("vss", 5), ("g_p", 1.5), ("g_n", 1.5)]
 CASC_UP = [("d_p", 5), ("d_n", 5)]
@@ -77,7 +78,7 @@ BIAS_CAPS = [("XCBIAS", "gate_bias"), ("XCSTACK", "casc_bias"), ("XCCASC", "casc
 BIAS_PORTS = ["vdd", "iref", "bias_on", "bias_off", "casc_on", "casc_off"]
 
 GAP = 1.3          # activ to activ between instances, room for a gate riser
-OUT = os.path.join(os.environ.get("PA_CORE_OUT", "build/layout"), "pa_core.gds")
+OUT = "build/layout/pa_core.gds"
 
 GDS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -265,8 +266,7 @@ def via_stack(x1, y1, x2, y2, low, high):
         via(n, x1, y1, x2, y2)
 
 
-# pair pattern of one row, mirrored about its centre
-
+# Mirror the pair about the row centre; an odd count swaps sides row by row
 def pattern(units, swap, centre):
     flip = {"P": "N", "N": "P"}
     half = ["PN"[i % 2] for i in range(units)]
@@ -295,6 +295,7 @@ def array_rows():
     return rows
 
 
+SWAP = {"src_p": "src_n", "src_n": "src_p", "g_p": "g_n", "g_n": "g_p", "d_p": "d_n", "d_n": "d_p"}
 ROLES = {
     "cs": {"P": ("vss", "g_p", "src_p"), "N": ("vss", "g_n", "src_n"), "R": ("vss", "gate_bias", "gate_bias")},
     "casc": {"P": ("src_p", "casc_gate", "d_p"), "N": ("src_n", "casc_gate", "d_n")},
@@ -305,20 +306,25 @@ def row_width(units, l):
     return sum(ng * (l + 0.38) + 0.30 for _, ng in units) + GAP * (len(units) - 1)
 
 
-# main array
+# Place the pair, the replica and the cascode in rows
 rows = array_rows()
 array_w = max(row_width(units, l) for _, _, _, l, units in rows)
 x_left, x_right = 0.0, array_w
 edge_left, edge_right = Spine("vss", x_left - 2.5, 1.5), Spine("vss", x_right + 2.5, 1.5)
 
-bottom = Channel(0.4, [("vss", 5)], True)
+bottom = Channel(0.4, [("vss", 10)], True)
 cursor = bottom.end + 0.6
 cs_channels, casc_channels = [], []
-for group, kind, wf, l, units in rows:
+for index, (group, kind, wf, l, units) in enumerate(rows):
     up_nets, down_nets = (CS_UP, CS_DOWN) if group == "cs" else (CASC_UP, CASC_DOWN)
-    y0 = cursor + 1.77 + extent(down_nets)
-    up = Channel(y0 + wf, up_nets, True)
-    down = Channel(y0 - 1.77, down_nets, False)
+
+    # Swap the order of each pair's tracks row by row, so both sides see the same load.
+    if index % 2:
+        up_nets, down_nets = ([(SWAP.get(net, net), width) for net, width in nets] for nets in (up_nets, down_nets))
+    # Space the pair's tracks 1 um apart to cut the coupling between the sides.
+    y0 = cursor + 1.77 + extent(down_nets, space=1.0)
+    up = Channel(y0 + wf, up_nets, True, space=1.0)
+    down = Channel(y0 - 1.77, down_nets, False, space=1.0)
     ptap = tap("ptap1", x_left - 3.5, x_right + 3.5, y0 - 1.77)
     x = (array_w - row_width(units, l)) / 2
     for role, ng in units:
@@ -352,7 +358,7 @@ for group, kind, wf, l, units in rows:
     cursor = up.end + 0.6
 y_top = cursor + 1.0
 
-# vertical straps over the array
+# Strap the rows together on Metal4
 strap_gap = (array_w - sum(width for _, width in STRAPS)) / (len(STRAPS) - 1)
 x = x_left
 d_straps = {"d_p": [], "d_n": []}
@@ -378,15 +384,15 @@ for net, width in STRAPS:
 for spine in (edge_left, edge_right):
     spine.tie(bottom)
 
-# output bars on Metal5 at the top edge
+# Collect d_p and d_n on Metal5 at the top edge
 for net, spines in d_straps.items():
     x1, x2 = spines[0].x1, spines[-1].x2
-    rect("Metal5", x1, y_top - 4, x2, y_top)
+    rect("Metal5", x1, y_top - 6, x2, y_top)
     for spine in spines:
-        via(4, spine.x1, y_top - 4, spine.x2, y_top)
+        via(4, spine.x1, y_top - 6, spine.x2, y_top)
     label(net, "Metal5", (x1 + x2) / 2 - 1, y_top - 2, (x1 + x2) / 2 + 1, y_top)
 
-# gate feed and neutralisation column, left of the array
+# Run the source, replica and gate spines left of the array
 left = {net: Spine(net, x_left - offset, width) for net, offset, width in
         [("src_p", 6, 1.5), ("src_n", 9, 1.5), ("gate_bias", 12, 1.5), ("g_p", 15.5, 3), ("g_n", 19.5, 3)]}
 for up, down in cs_channels:
@@ -405,6 +411,7 @@ def cap(name, x, y, bottom_spine, top_spine):
     pcell("cmim", {"w": um(w), "l": um(l)}, x, y)
     via(4, max(bottom_spine.x1, x - 0.5), y, min(bottom_spine.x2, x + w + 0.5), y + l)
     bottom_spine.reach(y, y + l)
+    # Take the top plate out above the cap and drop it onto its spine.
     xc, xs = x + w / 2, (top_spine.x1 + top_spine.x2) / 2
     t1, t2 = y + l + 1.4, y + l + 3.4
     rect("TopMetal1", min(xc, xs) - 1, y + l - 2, max(xc, xs) + 1, t2)
@@ -415,6 +422,7 @@ def cap(name, x, y, bottom_spine, top_spine):
     return y + l + 6
 
 
+# Stack the neutralisation caps on the gate spines
 y = cs_channels[0][1].end
 for name, bottom_net, top_net in [("XCNEU_P", "g_n", "src_p"), ("XCNEU_N", "g_p", "src_n")]:
     spine = left[bottom_net]
@@ -442,13 +450,14 @@ def resistors(names, x_right_edge, y, nets):
     return channel, y_res + max(RES[n][1] / RES[n][2] for n, _ in names) + 1
 
 
+# Stand the gate-feed resistors above the lv rows
 feed, _ = resistors([("XRGP", ("g_p", "gate_bias")), ("XRGN", ("g_n", "gate_bias"))],
                     x_left - 25, cs_channels[-1][0].end + 1.0,
                     [("gate_bias", 1), ("g_p", 1), ("g_n", 1)])
 for net in ("gate_bias", "g_p", "g_n"):
     left[net].tie(feed)
 
-# bias generator, right of the array
+# Place the bias generator right of the array
 r1 = {"gate_bias": Spine("gate_bias", x_right + 5.5, 1.5), "casc_gate": Spine("casc_gate", x_right + 7.5, 1.5)}
 for up, down in cs_channels:
     r1["gate_bias"].tie(up)
@@ -516,7 +525,7 @@ boost, y_end = resistors([("XRBOOST", ("boost_b", "gate_bias"))], x_rows + 25, c
 for net in ("boost_b", "gate_bias"):
     r2[net].tie(boost)
 
-# Metal5 links from the array's bias spines, kept clear of the MIM stack
+# Link the array's bias spines on Metal5, clear of the MIM stack
 links = [("gate_bias", cs_channels[-1][0].track["gate_bias"]), ("casc_gate", casc_channels[0][1].track["casc_gate"])]
 for net, (y1, y2) in links:
     rect("Metal5", r1[net].x1, y1, r2[net].x2, y2)
@@ -525,6 +534,7 @@ for net, (y1, y2) in links:
         spine.reach(y1, y2)
 band = (min(y1 for _, (y1, _) in links) - 3, max(y2 for _, (_, y2) in links) + 3)
 
+# Stack the bias caps on the vss spine
 y = bottom.end + 2
 for name, net in BIAS_CAPS:
     l = CAP[name][1]
@@ -532,13 +542,14 @@ for name, net in BIAS_CAPS:
         y = band[1] + 1
     y = cap(name, r2["vss"].x1 - 1, y, r2["vss"], r2[net])
 
-# bias ports at the top of their spines
+# Label the bias ports at the top of their spines
 for net in BIAS_PORTS:
     spine = r2[net]
     spine.reach(spine.y1, max(spine.y2, y_top))
     label(net, "Metal4", spine.x1, y_top - 2, spine.x2, y_top)
-label("vss", "Metal3", 0, bottom.track["vss"][0], 2, bottom.track["vss"][1])
+label("vss", "Metal3", array_w / 2 - 1, bottom.track["vss"][0], array_w / 2 + 1, bottom.track["vss"][1])
 
+# Draw the tracks and spines, then write the GDS
 for channel in CHANNELS:
     channel.draw()
 for spine in SPINES:
