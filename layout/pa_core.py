@@ -59,6 +59,7 @@ CS_UP = [("src_p", 3), ("src_n", 3), ("gate_bias", 1)]
 CS_DOWN = [("vss", 5), ("g_p", 1.5), ("g_n", 1.5)]
 CASC_UP = [("d_p", 5), ("d_n", 5)]
 CASC_DOWN = [("src_p", 5), ("src_n", 5), ("casc_gate", 1)]
+# An x strap is vss across the lv rows and d_p or d_n across the cascode rows.
 STRAPS = [("src_p", 4), ("x_p", 5), ("src_p", 4), ("x_p", 5), ("src_p", 4),
           ("src_n", 4), ("x_n", 5), ("src_n", 4), ("x_n", 5), ("src_n", 4)]
 
