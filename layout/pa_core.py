@@ -56,7 +56,7 @@ DUMMY_FINGERS = 2
 # edge, where a 6 um Metal5 bar takes 10 mA either side of its centre. Four
 # 5 um straps carry vss (40 mA) to a 10 um Metal3 bar at the bottom edge.
 CS_UP = [("src_p", 3), ("src_n", 3), ("gate_bias", 1)]
-CS_DOWN = [("vss", 5), ("g_p", 1.5), ("g_n", 1.5)]
+CS_DOWN = [("vss", 5), ("g_p", 0.8), ("g_n", 0.8)]
 CASC_UP = [("d_p", 5), ("d_n", 5)]
 CASC_DOWN = [("src_p", 5), ("src_n", 5), ("casc_gate", 1)]
 # An x strap is vss across the lv rows and d_p or d_n across the cascode rows.
