@@ -247,7 +247,6 @@ class Mos:
         xr = self.x - 0.65
         cuts("Via1", xr - 0.15, m1, xr + 0.15, m2, 0.055, 0.055)
         rect("Metal2", xr - 0.15, min(m1, y_to), xr + 0.15, max(m2, y_to))
-        self.bar = (x1, p1, x2, p2)
         return xr - 0.15, xr + 0.15
 
 
@@ -322,6 +321,7 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
     # Swap the order of each pair's tracks row by row, so both sides see the same load.
     if index % 2:
         up_nets, down_nets = ([(SWAP.get(net, net), width) for net, width in nets] for nets in (up_nets, down_nets))
+
     # Space the pair's tracks 1 um apart to cut the coupling between the sides.
     y0 = cursor + 1.77 + extent(down_nets, space=1.0)
     up = Channel(y0 + wf, up_nets, True, space=1.0)
