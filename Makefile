@@ -9,16 +9,21 @@ PYTHON   ?= python3
 include mk/logic.mk
 include mk/crossings.mk
 
-.PHONY: all build layout layout-png sim test pytest signoff pending summary plots curves sparam p1db idle pdown powerup func clean
+.PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db idle pdown powerup func clean
 
 all: build
 
 # Build everything the benches read
-build: synth cosim layout
+build: synth cosim layout extract
 
 # Draw pa_core from the kit's PCells
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
+
+# Extract pa_core and merge its fingers, which the benches simulate 8 times faster
+extract: layout
+	signoff extract signoff/pa_core.toml pa_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core_merged.spice
 
 # Picture of the drawn pa_core for the documents
 layout-png: layout
