@@ -24,7 +24,7 @@ MOS = {
     "XMLEG": ("nmos", 7.2, 0.13, 10),
     "XMPSTK": ("pmosHV", 60, 1, 12),
     "XMSTACK_HV": ("nmosHV", 25, 0.45, 5),
-    "XMSTACK_LV": ("nmos", 43.2, 0.13, 60),
+    "XMSTACK_LV": ("nmos", 23.04, 0.13, 32),
     "XMPASS": ("pmosHV", 40, 0.45, 4),
     "XMPASS_N": ("nmosHV", 20, 0.45, 4),
     "XMCASC_CLAMP": ("nmosHV", 5, 0.45, 1),
@@ -38,6 +38,8 @@ CAP = {
     "XCCASC": (26, 26),
     "XCNEU_P": (7.1, 7.1),
     "XCNEU_N": (7.1, 7.1),
+    "XCDS_P": (7.3, 7.3),
+    "XCDS_N": (7.3, 7.3),
 }
 
 # array split
@@ -47,21 +49,46 @@ DUMMY_FINGERS = 2
 
 # Current density. The kit's tech LEF allows 1 mA/um on Metal1, 2 mA/um on
 # Metal2 to Metal5 and 0.4 mA a cut on Via1 to Via4 (DCCURRENTDENSITY AVERAGE),
-# and the 20 mA peak of each side is held to those DC figures. A cascode
-# drain or source finger strip carries 0.5 mA on 0.4 um of Metal2 with a Via1
-# every 0.41 um, an lv strip 0.21 mA on 0.26 um. Each row's src tracks are
-# 3 um (lv rows, 5 mA) and 5 um (cascode rows, 10 mA) of Metal3, the d_p and
-# d_n tracks 5 um, and three 4 um Metal4 straps a side carry src_p and src_n
-# (12 um, 24 mA). Two 5 um Metal4 straps a side carry d_p and d_n to the top
-# edge, where a 6 um Metal5 bar takes 10 mA either side of its centre. Four
-# 5 um straps carry vss (40 mA) to a 10 um Metal3 bar at the bottom edge.
-CS_UP = [("src_p", 3), ("src_n", 3), ("gate_bias", 1)]
-CS_DOWN = [("vss", 5), ("g_p", 0.8), ("g_n", 0.8)]
-CASC_UP = [("d_p", 5), ("d_n", 5)]
-CASC_DOWN = [("src_p", 5), ("src_n", 5), ("casc_gate", 1)]
-# An x strap is vss across the lv rows and d_p or d_n across the cascode rows.
-STRAPS = [("src_p", 4), ("x_p", 5), ("src_p", 4), ("x_p", 5), ("src_p", 4),
-          ("src_n", 4), ("x_n", 5), ("src_n", 4), ("x_n", 5), ("src_n", 4)]
+# and the 20 mA peak of each side is held to those DC figures. An lv strip
+# carries 0.21 mA on 0.26 um of Metal1 and Metal2. A cascode drain or source
+# strip carries 0.5 mA on 0.28 um of Metal2 (1.8 mA/um) with a Via1 every
+# 0.41 um, and its Metal2 covers only the 60% of the finger on the side it
+# leaves by, so the 0.26 um of Metal1 below carries at most 0.2 mA. The src
+# tracks of the lv rows are 3 um of Metal3, and at most 3.3 mA passes any
+# point of them. The cascode
+# rows' src tracks are 4 um and pass at most 7.5 mA, the d_p and d_n tracks
+# 4 um with the same 7.5 mA. Three 4 um Metal4 straps a side carry src_p and
+# src_n (12 um, 24 mA). Two 5 um Metal4 straps a side carry d_p and d_n to the
+# top edge, where a 6 um Metal5 bar takes 10 mA either side of its centre.
+# Four 4 um straps and two 2.5 um edge spines carry vss (42 mA) to a 10 um
+# Metal3 bar at the bottom edge. An lv row's vss runs in its substrate tie and
+# a 0.94 um Metal3 rail over it (2.8 mA), and no more than 1.7 mA passes any
+# point of them.
+
+# lv tracks of each row, listed from the row outward
+CS_TRACKS = [
+    [("src_p", 3), ("src_n", 3), ("gate_bias", 1)],
+    [("src_p", 3), ("src_n", 3), ("gate_bias", 1)],
+    [("src_n", 3), ("src_p", 3), ("gate_bias", 1)],
+    [("src_n", 3), ("src_p", 3), ("gate_bias", 1)],
+]
+CS_SPACE = 1.0
+# The gate tracks run on Metal5 in a lane between two lv rows whose gate bars
+# face each other. Each lane holds one track a side, the first beside the
+# lower row.
+LANES = [("g_p", "g_n"), ("g_n", "g_p")]
+LANE, LANE_EDGE, G_TRACK = 7.0, 1.2, 0.4
+CASC_UP = [("d_p", 4), ("d_n", 4)]
+CASC_DOWN = [("src_p", 4), ("src_n", 4), ("casc_gate", 1)]
+CASC_UP_SPACE, CASC_DOWN_SPACE = 3.0, 1.0
+CASC_COVER = 0.6
+# An x strap is vss across the lv rows and d_n or d_p across the cascode rows.
+# Each strap sits over a gap between lv units (numbered from the left), so
+# every gate bar keeps room for its riser.
+# An x strap narrows to 4 um below the cascode rows to leave that room.
+STRAPS = [("src_p", 4, 0), ("x_n", 5, 2), ("src_p", 4, 3), ("x_n", 5, 4), ("src_p", 4, 5),
+          ("src_n", 4, 8), ("x_p", 5, 9), ("src_n", 4, 10), ("x_p", 5, 11), ("src_n", 4, 13)]
+VSS_STRAP, EDGE = 4, 2.5
 
 # bias rows, each device as (name, source, gate, drain)
 BIAS_ROWS = [
@@ -220,15 +247,67 @@ class Mos:
         self.pitch = l + 0.38
         self.width = ng * self.pitch + 0.30
         self.strips = [self.x + 0.15 + k * self.pitch for k in range(ng + 1)]
-        self.half = 0.20 if kind.endswith("HV") else 0.13
+        self.half = 0.14 if kind.endswith("HV") else 0.13
 
-    def strip(self, k, y_to):
+    def strip(self, k, y_to, cover=1.0):
+        # Cover part of a tall finger with Metal2, on the side the strip
+        # leaves by, to keep drain and source Metal2 out of each other's way.
         xc, h = self.strips[k], self.half
         top_y = self.y + self.wf
-        rect("Metal1", xc - h, self.y, xc + h, top_y)
-        via(1, xc - h, self.y, xc + h, top_y)
-        rect("Metal2", xc - h, min(self.y, y_to), xc + h, max(top_y, y_to))
+        rect("Metal1", xc - 0.13, self.y, xc + 0.13, top_y)
+        if y_to > top_y - 0.01:
+            y1, y2 = top_y - cover * self.wf, top_y
+        else:
+            y1, y2 = self.y, self.y + cover * self.wf
+        via(1, xc - 0.13, y1, xc + 0.13, y2)
+        rect("Metal2", xc - h, min(y1, y_to), xc + h, max(y2, y_to))
         return xc - h, xc + h
+
+    def tie(self, k, box):
+        # Run a source strip on Metal1 alone into the substrate tie.
+        xc = self.strips[k]
+        rect("Metal1", xc - 0.13, min(self.y, box[1]), xc + 0.13, max(self.y + self.wf, box[3]))
+
+    def bar(self, side):
+        """Poly bar across the fingers only; returns its x span and y span."""
+        x1 = self.x + 0.34
+        x2 = x1 + (self.ng - 1) * self.pitch + self.l
+        if side > 0:
+            p1 = self.y + self.wf + 0.18
+            p2 = p1 + 0.34
+        else:
+            p2 = self.y - 0.18
+            p1 = p2 - 0.34
+        rect("GatPoly", x1, p1, x2, p2)
+        return x1, x2, p1, p2
+
+    def riser(self, side, y_track, blocked):
+        # Contact the bar at one point clear of the Metal4 straps and climb
+        # to the Metal5 track there. A bar contacted along its whole length
+        # carried twice the wiring capacitance for a gate resistance that is
+        # small against the tank. The two rows of a lane take opposite ends
+        # of the free stretch, so risers that pass each other never meet.
+        x1, x2, p1, p2 = self.bar(side)
+        spots = [x1 + 0.35 + 0.05 * i for i in range(int((x2 - x1 - 0.7) / 0.05) + 1)]
+        spots = [x for x in spots if all(x < b1 - 0.4 or x > b2 + 0.4 for b1, b2 in blocked)]
+        if not spots:
+            raise ValueError(f"no room for a gate riser on the bar at {x1:.2f}")
+        xs = snap(min(spots) if side > 0 else max(spots))
+        # Hold the Metal2 pad 0.21 um off the finger strips.
+        if side > 0:
+            yv, m1, m2 = p1 + 0.24, p1 + 0.02, p1 + 0.40
+        else:
+            yv, m1, m2 = p2 - 0.24, p2 - 0.40, p2 - 0.02
+        rect("Metal1", xs - 0.3, m1, xs + 0.3, m2)
+        cuts("Cont", xs - 0.3, p1, xs + 0.3, p2, 0.05, 0.09)
+        rect("Metal2", xs - 0.19, yv - 0.19, xs + 0.19, yv + 0.19)
+        rect("Via1", xs - 0.095, yv - 0.095, xs + 0.095, yv + 0.095)
+        rect("Via2", xs - 0.095, yv - 0.095, xs + 0.095, yv + 0.095)
+        rect("Metal3", xs - 0.19, min(yv, y_track) - 0.19, xs + 0.19, max(yv, y_track) + 0.19)
+        rect("Metal4", xs - 0.19, y_track - 0.19, xs + 0.19, y_track + 0.19)
+        rect("Via3", xs - 0.095, y_track - 0.095, xs + 0.095, y_track + 0.095)
+        rect("Via4", xs - 0.095, y_track - 0.095, xs + 0.095, y_track + 0.095)
+        return xs
 
     def gate(self, side, y_to):
         # Bar all fingers on one side, contact it along its length and take
@@ -310,108 +389,213 @@ def row_width(units, l):
 rows = array_rows()
 array_w = max(row_width(units, l) for _, _, _, l, units in rows)
 x_left, x_right = 0.0, array_w
-edge_left, edge_right = Spine("vss", x_left - 2.5, 1.5), Spine("vss", x_right + 2.5, 1.5)
+edge_left, edge_right = Spine("vss", x_left - 2.5, EDGE), Spine("vss", x_right + 2.5, EDGE)
 
+# Find the gaps between lv units, where the straps go
+group, kind, wf, l, units = rows[0]
+x = (array_w - row_width(units, l)) / 2
+gaps = []
+for role, ng in units[:-1]:
+    x += ng * (l + 0.38) + 0.30 + GAP
+    gaps.append(x - GAP / 2)
+straps = [(net, width, gaps[gap]) for net, width, gap in STRAPS]
+blocked = [(xc - (VSS_STRAP if net[0] == "x" else width) / 2, xc + (VSS_STRAP if net[0] == "x" else width) / 2)
+           for net, width, xc in straps]
+
+
+class Lane:
+    """Metal5 gate tracks of one side each between two facing lv rows."""
+
+    def __init__(self, y, nets):
+        self.y = {nets[0]: y + LANE_EDGE, nets[1]: y + LANE - LANE_EDGE}
+        self.x = {net: [] for net in nets}
+        LANES_DRAWN.append(self)
+
+    def draw(self):
+        for net, xs in self.x.items():
+            y = self.y[net]
+            rect("Metal5", min(xs) - 0.4, y - G_TRACK / 2, max(xs) + 0.4, y + G_TRACK / 2)
+
+
+LANES_DRAWN = []
 bottom = Channel(0.4, [("vss", 10)], True)
+channels, rails = [], []
+lanes = []
 cursor = bottom.end + 0.6
-cs_channels, casc_channels = [], []
+cs_count = sum(1 for row in rows if row[0] == "cs")
+casc_channels = []
 for index, (group, kind, wf, l, units) in enumerate(rows):
-    up_nets, down_nets = (CS_UP, CS_DOWN) if group == "cs" else (CASC_UP, CASC_DOWN)
+    if group == "cs":
+        # Even rows face the lane above them and reach their channel below.
+        lower = index % 2 == 0
+        nets = CS_TRACKS[index]
+        if lower:
+            floor = channels[-1].end + CS_SPACE if index else cursor
+            y0 = floor + extent(nets, space=CS_SPACE) + 1.77
+            channel = Channel(y0 - 1.77, nets, False, space=CS_SPACE)
+            tap_y = y0 - 1.77
+            lane = Lane(y0 + wf + 0.52, LANES[index // 2])
+            lanes.append(lane)
+            side, lane_side = -1, 1
+        else:
+            lane = lanes[-1]
+            y0 = lane.y[LANES[index // 2][1]] + LANE_EDGE + 0.52
+            channel = Channel(y0 + wf + 1.77, nets, True, space=CS_SPACE)
+            tap_y = y0 + wf + 0.77
+            side, lane_side = 1, -1
+        channels.append(channel)
+        ptap = tap("ptap1", x_left - 4.5, x_right + 4.5, tap_y)
+        rail = Channel(ptap[1], [("vss", ptap[3] - ptap[1])], True, gap=0)
+        rails.append(rail)
+        y_tap = ptap[1] if side < 0 else ptap[3]
+        x = (array_w - row_width(units, l)) / 2
+        placed = []
+        for role, ng in units:
+            d = Mos(kind, wf, l, ng, x, y0)
+            placed.append((role, d))
+            x += d.width + GAP
+            if role == "D":
+                for k in range(ng + 1):
+                    on_tap(d.strip(k, y_tap), ptap)
+                on_tap(d.gate(side, y_tap), ptap)
+                continue
+            source, gate, drain = ROLES[group][role]
+            for k in range(ng + 1):
+                net = drain if k % 2 else source
+                if net == "vss" and role != "R":
+                    d.tie(k, ptap)
+                    continue
+                xs = d.strip(k, y_tap if net == "vss" else channel.edge(net, y0))
+                if net == "vss":
+                    on_tap(xs, ptap)
+                else:
+                    channel.hook(net, *xs, 2)
+            if role == "R":
+                channel.hook(gate, *d.gate(side, channel.edge(gate, y0)), 2)
+            else:
+                lane.x[gate].append(d.riser(lane_side, lane.y[gate], blocked))
+
+        # Lift the tie onto its rail in the gaps between pair units, where
+        # only Metal1 vss strips stand.
+        for (left_role, left_unit), (right_role, right_unit) in zip(placed, placed[1:]):
+            if {left_role, right_role} & {"R", "D"}:
+                continue
+            x1, x2 = left_unit.x + left_unit.width - 0.3, right_unit.x + 0.3
+            rect("Metal2", x1, ptap[1], x2, ptap[3])
+            on_tap((x1, x2), ptap)
+            rail.hook("vss", x1, x2, 2)
+        if index == cs_count - 1:
+            cursor = channel.end + 0.6
+        continue
 
     # Swap the order of each pair's tracks row by row, so both sides see the same load.
+    up_nets, down_nets = CASC_UP, CASC_DOWN
     if index % 2:
         up_nets, down_nets = ([(SWAP.get(net, net), width) for net, width in nets] for nets in (up_nets, down_nets))
-
-    # Space the pair's tracks 1 um apart to cut the coupling between the sides.
-    y0 = cursor + 1.77 + extent(down_nets, space=1.0)
-    up = Channel(y0 + wf, up_nets, True, space=1.0)
-    down = Channel(y0 - 1.77, down_nets, False, space=1.0)
-    ptap = tap("ptap1", x_left - 3.5, x_right + 3.5, y0 - 1.77)
+    y0 = cursor + 1.77 + extent(down_nets, space=CASC_DOWN_SPACE)
+    up = Channel(y0 + wf, up_nets, True, space=CASC_UP_SPACE)
+    down = Channel(y0 - 1.77, down_nets, False, space=CASC_DOWN_SPACE)
+    ptap = tap("ptap1", x_left - 4.5, x_right + 4.5, y0 - 1.77)
     x = (array_w - row_width(units, l)) / 2
     for role, ng in units:
         d = Mos(kind, wf, l, ng, x, y0)
         x += d.width + GAP
         if role == "D":
             for k in range(ng + 1):
-                on_tap(d.strip(k, ptap[1]), ptap)
+                on_tap(d.strip(k, ptap[1], CASC_COVER), ptap)
             on_tap(d.gate(-1, ptap[1]), ptap)
             continue
         source, gate, drain = ROLES[group][role]
         for k in range(ng + 1):
             net = drain if k % 2 else source
             channel = up if net in up.track else down
-            xs = d.strip(k, channel.edge(net, y0))
-            channel.hook(net, *xs, 2)
-            if group == "cs" and net == "vss":
-                on_tap(xs, ptap)
-        channel = up if gate in up.track else down
-        channel.hook(gate, *d.gate(-1, channel.edge(gate, y0)), 2)
-    if group == "casc":
-        rect("ThickGateOx", x_left - 4.2, ptap[1] - 0.6, x_right + 4.2, y0 + wf + 0.9)
-        for spine in (edge_left, edge_right):
-            via_stack(spine.x1, ptap[1], spine.x2, ptap[3], 1, 4)
-            spine.reach(ptap[1], ptap[3])
-        casc_channels.append((up, down))
-    else:
-        for spine in (edge_left, edge_right):
-            spine.tie(down)
-        cs_channels.append((up, down))
+            channel.hook(net, *d.strip(k, channel.edge(net, y0), CASC_COVER), 2)
+        down.hook(gate, *d.gate(-1, down.edge(gate, y0)), 2)
+    rect("ThickGateOx", x_left - 5.2, ptap[1] - 0.6, x_right + 5.2, y0 + wf + 0.9)
+    for spine in (edge_left, edge_right):
+        via_stack(spine.x1, ptap[1], spine.x2, ptap[3], 1, 4)
+        spine.reach(ptap[1], ptap[3])
+    casc_channels.append((up, down))
     cursor = up.end + 0.6
 y_top = cursor + 1.0
+vss_channels = rails
+for channel in vss_channels:
+    for spine in (edge_left, edge_right):
+        spine.tie(channel)
 
 # Strap the rows together on Metal4
-strap_gap = (array_w - sum(width for _, width in STRAPS)) / (len(STRAPS) - 1)
-x = x_left
 d_straps = {"d_p": [], "d_n": []}
-for net, width in STRAPS:
-    xc = x + width / 2
-    x += width + strap_gap
+src_straps = {"src_p": [], "src_n": []}
+for net, width, xc in straps:
     if net.startswith("src"):
         spine = Spine(net, xc, width)
-        for up, down in cs_channels:
-            spine.tie(up)
+        for channel in channels:
+            spine.tie(channel)
         for up, down in casc_channels:
             spine.tie(down)
+        src_straps[net].append(spine)
         continue
-    low = Spine("vss", xc, width)
+    low = Spine("vss", xc, VSS_STRAP)
     low.tie(bottom)
-    for up, down in cs_channels:
-        low.tie(down)
+    for channel in vss_channels:
+        low.tie(channel)
     high = Spine("d" + net[1:], xc, width)
     for up, down in casc_channels:
         high.tie(up)
-    high.reach(high.y1, y_top)
+    high.reach(high.y1, y_top + 6)
     d_straps[high.net].append(high)
 for spine in (edge_left, edge_right):
     spine.tie(bottom)
 
 # Collect d_p and d_n on Metal5 at the top edge
+bars = {}
 for net, spines in d_straps.items():
     x1, x2 = spines[0].x1, spines[-1].x2
-    rect("Metal5", x1, y_top - 6, x2, y_top)
+    bars[net] = (x1, x2)
+    rect("Metal5", x1, y_top, x2, y_top + 6)
     for spine in spines:
-        via(4, spine.x1, y_top - 6, spine.x2, y_top)
-    label(net, "Metal5", (x1 + x2) / 2 - 1, y_top - 2, (x1 + x2) / 2 + 1, y_top)
+        via(4, spine.x1, y_top, spine.x2, y_top + 6)
+    label(net, "Metal5", (x1 + x2) / 2 - 1, y_top + 4, (x1 + x2) / 2 + 1, y_top + 6)
+
+# Seat each drain-source cap on its drain bar, fed from the middle src strap
+for name, d_net, src_net in [("XCDS_P", "d_n", "src_p"), ("XCDS_N", "d_p", "src_n")]:
+    w, l = CAP[name]
+    source = src_straps[src_net][1]
+    xc = (source.x1 + source.x2) / 2
+    x, y = xc - w / 2, y_top + 6.6
+    pcell("cmim", {"w": um(w), "l": um(l)}, x, y)
+    feed_spine = Spine(src_net, xc, 1.0)
+    feed_spine.reach(source.y2 - 1, y + l + 3.4)
+    t1, t2 = y + l + 1.4, y + l + 3.4
+    rect("TopMetal1", xc - 1, y + l - 2, xc + 1, t2)
+    rect("Metal5", xc - 1, t1, xc + 1, t2)
+    cuts("TopVia1", xc - 1, t1, xc + 1, t2, 0.42, 0.42)
+    via(4, xc - 0.5, t1, xc + 0.5, t2)
 
 # Run the source, replica and gate spines left of the array
 left = {net: Spine(net, x_left - offset, width) for net, offset, width in
-        [("src_p", 6, 1.5), ("src_n", 9, 1.5), ("gate_bias", 12, 1.5), ("g_p", 15.5, 3), ("g_n", 19.5, 3)]}
-for up, down in cs_channels:
+        [("src_p", 6, 1.5), ("src_n", 9, 1.5), ("gate_bias", 12, 1.5), ("g_p", 16, 1.0), ("g_n", 21, 1.0)]}
+for channel in channels:
     for net in ("src_p", "src_n", "gate_bias"):
-        left[net].tie(up)
+        left[net].tie(channel)
+for lane in lanes:
     for net in ("g_p", "g_n"):
-        left[net].tie(down)
-for net in ("g_p", "g_n"):
-    spine = left[net]
-    spine.reach(0, spine.y2)
-    label(net, "Metal4", spine.x1, 0, spine.x2, 2)
+        spine = left[net]
+        lane.x[net].append((spine.x1 + spine.x2) / 2)
+        y = lane.y[net]
+        via(4, spine.x1, y - G_TRACK / 2, spine.x2, y + G_TRACK / 2)
+        spine.reach(y - G_TRACK / 2, y + G_TRACK / 2)
 
 
 def cap(name, x, y, bottom_spine, top_spine):
     w, l = CAP[name]
     pcell("cmim", {"w": um(w), "l": um(l)}, x, y)
-    via(4, max(bottom_spine.x1, x - 0.5), y, min(bottom_spine.x2, x + w + 0.5), y + l)
-    bottom_spine.reach(y, y + l)
+    # Reach the bottom plate's own spine with a Metal5 tab at the plate's middle.
+    xb = (bottom_spine.x1 + bottom_spine.x2) / 2
+    yc = y + l / 2
+    rect("Metal5", min(x + w, xb - 0.5), yc - 0.5, max(x, xb + 0.5), yc + 0.5)
+    via(4, bottom_spine.x1, yc - 0.5, bottom_spine.x2, yc + 0.5)
+    bottom_spine.reach(yc - 0.5, yc + 0.5)
     # Take the top plate out above the cap and drop it onto its spine.
     xc, xs = x + w / 2, (top_spine.x1 + top_spine.x2) / 2
     t1, t2 = y + l + 1.4, y + l + 3.4
@@ -423,16 +607,15 @@ def cap(name, x, y, bottom_spine, top_spine):
     return y + l + 6
 
 
-# Stack the neutralisation caps on the gate spines
-y = cs_channels[0][1].end
-for name, bottom_net, top_net in [("XCNEU_P", "g_n", "src_p"), ("XCNEU_N", "g_p", "src_n")]:
-    spine = left[bottom_net]
-    y = cap(name, (spine.x1 + spine.x2) / 2 - CAP[name][0] / 2, y, spine, left[top_net])
+# Stack the neutralisation caps left of the gate spines, below the first lane
+y = lanes[0].y[LANES[0][0]] - 2 - sum(CAP[name][1] + 6 for name in ("XCNEU_N", "XCNEU_P"))
+for name, bottom_net, top_net in [("XCNEU_N", "g_p", "src_n"), ("XCNEU_P", "g_n", "src_p")]:
+    y = cap(name, x_left - 24 - CAP[name][0], y, left[bottom_net], left[top_net])
 
 
-def resistors(names, x_right_edge, y, nets):
+def resistors(names, x_right_edge, y, nets, space=0.5):
     """Serial rsil segments standing on a channel; both ends of an even count face down."""
-    channel = Channel(y, nets, True)
+    channel = Channel(y, nets, True, space=space)
     y_res = channel.end + 1.5
     x = x_right_edge
     for name, (a, b) in names:
@@ -453,15 +636,18 @@ def resistors(names, x_right_edge, y, nets):
 
 # Stand the gate-feed resistors above the lv rows
 feed, _ = resistors([("XRGP", ("g_p", "gate_bias")), ("XRGN", ("g_n", "gate_bias"))],
-                    x_left - 25, cs_channels[-1][0].end + 1.0,
-                    [("gate_bias", 1), ("g_p", 1), ("g_n", 1)])
+                    x_left - 25, channels[-1].end + 1.0,
+                    [("gate_bias", 1), ("g_p", 0.5), ("g_n", 0.5)], space=2.0)
 for net in ("gate_bias", "g_p", "g_n"):
     left[net].tie(feed)
+for net in ("g_p", "g_n"):
+    spine = left[net]
+    label(net, "Metal4", spine.x1, spine.y2 - 2, spine.x2, spine.y2)
 
 # Place the bias generator right of the array
 r1 = {"gate_bias": Spine("gate_bias", x_right + 5.5, 1.5), "casc_gate": Spine("casc_gate", x_right + 7.5, 1.5)}
-for up, down in cs_channels:
-    r1["gate_bias"].tie(up)
+for channel in channels:
+    r1["gate_bias"].tie(channel)
 for up, down in casc_channels:
     r1["casc_gate"].tie(down)
 
@@ -527,7 +713,7 @@ for net in ("boost_b", "gate_bias"):
     r2[net].tie(boost)
 
 # Link the array's bias spines on Metal5, clear of the MIM stack
-links = [("gate_bias", cs_channels[-1][0].track["gate_bias"]), ("casc_gate", casc_channels[0][1].track["casc_gate"])]
+links = [("gate_bias", channels[-1].track["gate_bias"]), ("casc_gate", casc_channels[0][1].track["casc_gate"])]
 for net, (y1, y2) in links:
     rect("Metal5", r1[net].x1, y1, r2[net].x2, y2)
     for spine in (r1[net], r2[net]):
@@ -553,6 +739,8 @@ label("vss", "Metal3", array_w / 2 - 1, bottom.track["vss"][0], array_w / 2 + 1,
 # Draw the tracks and spines, then write the GDS
 for channel in CHANNELS:
     channel.draw()
+for lane in LANES_DRAWN:
+    lane.draw()
 for spine in SPINES:
     spine.draw()
 
