@@ -22,7 +22,7 @@ layout:
 
 # Extract pa_core and merge its fingers, which the benches simulate 8 times faster
 extract: layout
-	signoff extract signoff/pa_core.toml pa_core
+	signoff extract layout/extract.toml pa_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core_merged.spice
 
 # Picture of the drawn pa_core for the documents

@@ -3,13 +3,13 @@
 .subckt tank_mid d_p d_n g_p g_n vdd vss
 
 * centre-tapped coil, Q 10 at 5.25 GHz
-* Each half tunes the driver drain and the coupled power-stage gate to about
-* 5.15 GHz. Drive pulls the resonance up into the band, which adds to the
+* 3.05 nH puts the chain's small-signal peak at 5.26 to 5.29 GHz with the drawn
+* power stage's gate wiring. Drive pulls the resonance up, which adds to the
 * driver's expansion at 5.25 GHz.
-LTANK_P d_p tank_p 2.9n
-RTANK_P tank_p vdd 9.57
-LTANK_N d_n tank_n 2.9n
-RTANK_N tank_n vdd 9.57
+LTANK_P d_p tank_p 3.05n
+RTANK_P tank_p vdd 10.06
+LTANK_N d_n tank_n 3.05n
+RTANK_N tank_n vdd 10.06
 
 * coupling capacitors, 1.2 pF each
 XCCPL_P d_p g_p cap_cmim w=28.3u l=28.3u
