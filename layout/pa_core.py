@@ -52,14 +52,18 @@ DUMMY_FINGERS = 2
 # and the 20 mA peak of each side is held to those DC figures. An lv strip
 # carries 0.21 mA on 0.26 um of Metal1 and Metal2. A cascode drain or source
 # strip carries 0.5 mA on 0.28 um of Metal2 (1.8 mA/um) with a Via1 every
-# 0.41 um, and its Metal2 covers only the 60% of the finger on the side it
-# leaves by, so the 0.26 um of Metal1 below carries at most 0.2 mA. The src
+# 0.41 um, and its Metal2 covers only the half of the finger on the side it
+# leaves by, so the 0.26 um of Metal1 below carries at most 0.25 mA. The src
 # tracks of the lv rows are 3 um of Metal3, and at most 3.3 mA passes any
-# point of them. The cascode
-# rows' src tracks are 4 um and pass at most 7.5 mA, the d_p and d_n tracks
-# 4 um with the same 7.5 mA. Three 4 um Metal4 straps a side carry src_p and
+# point of them. The cascode rows' src tracks are 4 um and pass at most 7.5 mA, the d_p and d_n tracks
+# 4 um with the same 7.5 mA. A cascode unit whose drain track is the farther
+# one gathers its drains on a 0.7 um Metal2 bar (1.25 mA either side of its
+# middle) and crosses the nearer track with one 1.4 um riser (2.5 mA). Three 4 um Metal4 straps a side carry src_p and
 # src_n (12 um, 24 mA). Two 5 um Metal4 straps a side carry d_p and d_n to the
 # top edge, where a 6 um Metal5 bar takes 10 mA either side of its centre.
+# Below their second row the d straps carry 10 mA and narrow to 3 um where
+# they cross other tracks, and the src straps narrow to 2 um (12 mA a side)
+# across the first cascode row's drain tracks.
 # Four 4 um straps and two 2.5 um edge spines carry vss (42 mA) to a 10 um
 # Metal3 bar at the bottom edge. An lv row's vss runs in its substrate tie and
 # a 0.94 um Metal3 rail over it (2.8 mA), and no more than 1.7 mA passes any
@@ -77,18 +81,22 @@ CS_SPACE = 1.0
 # face each other. Each lane holds one track a side, the first beside the
 # lower row.
 LANES = [("g_p", "g_n"), ("g_n", "g_p")]
-LANE, LANE_EDGE, G_TRACK = 7.0, 1.2, 0.4
+LANE, LANE_EDGE, G_TRACK = 5.0, 1.0, 0.4
 CASC_UP = [("d_p", 4), ("d_n", 4)]
 CASC_DOWN = [("src_p", 4), ("src_n", 4), ("casc_gate", 1)]
 CASC_UP_SPACE, CASC_DOWN_SPACE = 3.0, 1.0
-CASC_COVER = 0.6
+CASC_COVER = 0.5
 # An x strap is vss across the lv rows and d_n or d_p across the cascode rows.
 # Each strap sits over a gap between lv units (numbered from the left), so
 # every gate bar keeps room for its riser.
-# An x strap narrows to 4 um below the cascode rows to leave that room.
+# An x strap narrows to 4 um below the cascode rows to leave that room. Where
+# a strap crosses a gate lane it narrows further, to the current that crosses
+# there: row 0's src (5 mA a side) and rows 1 to 3's vss (30 mA) at the first
+# lane, rows 0 to 2's src (15 mA a side) and row 3's vss (10 mA) at the second.
 STRAPS = [("src_p", 4, 0), ("x_n", 5, 2), ("src_p", 4, 3), ("x_n", 5, 4), ("src_p", 4, 5),
           ("src_n", 4, 8), ("x_p", 5, 9), ("src_n", 4, 10), ("x_p", 5, 11), ("src_n", 4, 13)]
 VSS_STRAP, EDGE = 4, 2.5
+NECKS = {"src_p": (1.5, 3), "src_n": (1.5, 3), "x_p": (3, 1.5), "x_n": (3, 1.5)}
 
 # bias rows, each device as (name, source, gate, drain)
 BIAS_ROWS = [
@@ -224,7 +232,11 @@ class Spine:
     def __init__(self, net, x, width):
         self.net, self.x1, self.x2 = net, x - width / 2, x + width / 2
         self.y1, self.y2 = 1e9, -1e9
+        self.necks = []
         SPINES.append(self)
+
+    def neck(self, y1, y2, width):
+        self.necks.append((y1, y2, width))
 
     def reach(self, y1, y2):
         self.y1, self.y2 = min(self.y1, y1), max(self.y2, y2)
@@ -234,8 +246,16 @@ class Spine:
         self.reach(*channel.track[self.net])
 
     def draw(self):
-        if self.y1 < self.y2:
-            rect("Metal4", self.x1, self.y1, self.x2, self.y2)
+        if self.y1 >= self.y2:
+            return
+        y, xc = self.y1, (self.x1 + self.x2) / 2
+        for y1, y2, width in sorted(self.necks):
+            if y1 < self.y1 or y2 > self.y2:
+                continue
+            rect("Metal4", self.x1, y, self.x2, y1)
+            rect("Metal4", xc - width / 2, y1, xc + width / 2, y2)
+            y = y2
+        rect("Metal4", self.x1, y, self.x2, self.y2)
 
 
 class Mos:
@@ -399,14 +419,15 @@ for role, ng in units[:-1]:
     x += ng * (l + 0.38) + 0.30 + GAP
     gaps.append(x - GAP / 2)
 straps = [(net, width, gaps[gap]) for net, width, gap in STRAPS]
-blocked = [(xc - (VSS_STRAP if net[0] == "x" else width) / 2, xc + (VSS_STRAP if net[0] == "x" else width) / 2)
-           for net, width, xc in straps]
+blocked = [[(xc - NECKS[net][lane] / 2, xc + NECKS[net][lane] / 2) for net, width, xc in straps]
+           for lane in range(len(LANES))]
 
 
 class Lane:
     """Metal5 gate tracks of one side each between two facing lv rows."""
 
     def __init__(self, y, nets):
+        self.span = (y, y + LANE)
         self.y = {nets[0]: y + LANE_EDGE, nets[1]: y + LANE - LANE_EDGE}
         self.x = {net: [] for net in nets}
         LANES_DRAWN.append(self)
@@ -473,7 +494,7 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
             if role == "R":
                 channel.hook(gate, *d.gate(side, channel.edge(gate, y0)), 2)
             else:
-                lane.x[gate].append(d.riser(lane_side, lane.y[gate], blocked))
+                lane.x[gate].append(d.riser(lane_side, lane.y[gate], blocked[index // 2]))
 
         # Lift the tie onto its rail in the gaps between pair units, where
         # only Metal1 vss strips stand.
@@ -506,10 +527,21 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
             on_tap(d.gate(-1, ptap[1]), ptap)
             continue
         source, gate, drain = ROLES[group][role]
+        far = drain != up_nets[0][0]
+        top_y = y0 + wf
         for k in range(ng + 1):
             net = drain if k % 2 else source
+            if net == drain and far:
+                d.strip(k, top_y + 0.6, CASC_COVER)
+                continue
             channel = up if net in up.track else down
             channel.hook(net, *d.strip(k, channel.edge(net, y0), CASC_COVER), 2)
+        if far:
+            # Gather the drains on a bar and cross the nearer track once.
+            xc = d.strips[ng // 2]
+            rect("Metal2", d.strips[1] - 0.14, top_y - 0.1, d.strips[ng - 1] + 0.14, top_y + 0.6)
+            rect("Metal2", xc - 0.7, top_y, xc + 0.7, up.edge(drain, y0))
+            up.hook(drain, xc - 0.7, xc + 0.7, 2)
         down.hook(gate, *d.gate(-1, down.edge(gate, y0)), 2)
     rect("ThickGateOx", x_left - 5.2, ptap[1] - 0.6, x_right + 5.2, y0 + wf + 0.9)
     for spine in (edge_left, edge_right):
@@ -529,6 +561,8 @@ src_straps = {"src_p": [], "src_n": []}
 for net, width, xc in straps:
     if net.startswith("src"):
         spine = Spine(net, xc, width)
+        for lane, neck in zip(lanes, NECKS[net]):
+            spine.neck(*lane.span, neck)
         for channel in channels:
             spine.tie(channel)
         for up, down in casc_channels:
@@ -536,6 +570,8 @@ for net, width, xc in straps:
         src_straps[net].append(spine)
         continue
     low = Spine("vss", xc, VSS_STRAP)
+    for lane, neck in zip(lanes, NECKS[net]):
+        low.neck(*lane.span, neck)
     low.tie(bottom)
     for channel in vss_channels:
         low.tie(channel)
@@ -546,6 +582,20 @@ for net, width, xc in straps:
     d_straps[high.net].append(high)
 for spine in (edge_left, edge_right):
     spine.tie(bottom)
+
+# Narrow the straps over the cascode tracks they only cross
+(first_up, _), (second_up, second_down) = casc_channels
+crossed = [track for channel in (first_up, second_down, second_up) for track in channel.track.items()]
+for net, spines in d_straps.items():
+    low, high = first_up.track[net][1], second_up.track[net][0]
+    for spine in spines:
+        for other, (y1, y2) in crossed:
+            if other != net and y1 >= low and y2 <= high:
+                spine.neck(y1 - 0.3, y2 + 0.3, 3)
+for spines in src_straps.values():
+    for spine in spines:
+        for y1, y2 in first_up.track.values():
+            spine.neck(y1 - 0.3, y2 + 0.3, 2)
 
 # Collect d_p and d_n on Metal5 at the top edge
 bars = {}
