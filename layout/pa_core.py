@@ -657,10 +657,11 @@ def cap(name, x, y, bottom_spine, top_spine):
     return y + l + 6
 
 
-# Stack the neutralisation caps left of the gate spines, below the first lane
-y = lanes[0].y[LANES[0][0]] - 2 - sum(CAP[name][1] + 6 for name in ("XCNEU_N", "XCNEU_P"))
-for name, bottom_net, top_net in [("XCNEU_N", "g_p", "src_n"), ("XCNEU_P", "g_n", "src_p")]:
-    y = cap(name, x_left - 24 - CAP[name][0], y, left[bottom_net], left[top_net])
+# Stack the neutralisation caps left of the gate spines, between the lanes
+y = lanes[0].y[LANES[0][1]] + 1.5
+for name, bottom_net, top_net, x in [("XCNEU_N", "g_p", "src_n", -24), ("XCNEU_P", "g_n", "src_p", -33)]:
+    cap(name, x_left + x - CAP[name][0], y, left[bottom_net], left[top_net])
+    y += CAP[name][1] + 0.5
 
 
 def resistors(names, x_right_edge, y, nets, space=0.5):
@@ -684,10 +685,10 @@ def resistors(names, x_right_edge, y, nets, space=0.5):
     return channel, y_res + max(RES[n][1] / RES[n][2] for n, _ in names) + 1
 
 
-# Stand the gate-feed resistors above the lv rows
-feed, _ = resistors([("XRGP", ("g_p", "gate_bias")), ("XRGN", ("g_n", "gate_bias"))],
-                    x_left - 25, channels[-1].end + 1.0,
-                    [("gate_bias", 1), ("g_p", 0.5), ("g_n", 0.5)], space=2.0)
+# Stand the gate-feed resistors above the second lane, gate ends nearest the spines
+feed, _ = resistors([("XRGN", ("gate_bias", "g_n")), ("XRGP", ("gate_bias", "g_p"))],
+                    x_left - 23, lanes[1].y[LANES[1][1]] + 1.2,
+                    [("g_n", 0.5), ("g_p", 0.5), ("gate_bias", 1)], space=2.0)
 for net in ("gate_bias", "g_p", "g_n"):
     left[net].tie(feed)
 for net in ("g_p", "g_n"):
