@@ -49,8 +49,10 @@ DUMMY_FINGERS = 2
 
 # Current density. The kit's tech LEF allows 1 mA/um on Metal1, 2 mA/um on
 # Metal2 to Metal5 and 0.4 mA a cut on Via1 to Via4 (DCCURRENTDENSITY AVERAGE),
-# and the 20 mA peak of each side is held to those DC figures. An lv strip
-# carries 0.21 mA on 0.26 um of Metal1 and Metal2. A cascode drain or source
+# and the 20 mA peak of each side is held to those DC figures. An lv drain
+# strip carries 0.21 mA on 0.26 um of Metal2 over the half of the finger it
+# leaves by, and an lv source strip runs on 0.26 um of Metal1 alone into the
+# substrate tie. A cascode drain or source
 # strip carries 0.5 mA on 0.28 um of Metal2 (1.8 mA/um) with a Via1 every
 # 0.41 um, and its Metal2 covers only the half of the finger on the side it
 # leaves by, so the 0.26 um of Metal1 below carries at most 0.25 mA. The src
@@ -81,11 +83,12 @@ CS_SPACE = 1.0
 # face each other. Each lane holds one track a side, the first beside the
 # lower row.
 LANES = [("g_p", "g_n"), ("g_n", "g_p")]
-LANE, LANE_EDGE, G_TRACK = 5.0, 1.0, 0.4
+LANE, LANE_EDGE, G_TRACK = 5.0, 0.8, 0.3
 CASC_UP = [("d_p", 4), ("d_n", 4)]
 CASC_DOWN = [("src_p", 4), ("src_n", 4), ("casc_gate", 1)]
 CASC_UP_SPACE, CASC_DOWN_SPACE = 3.0, 1.0
 CASC_COVER = 0.5
+CS_COVER = 0.5
 # An x strap is vss across the lv rows and d_n or d_p across the cascode rows.
 # Each strap sits over a gap between lv units (numbered from the left), so
 # every gate bar keeps room for its riser.
@@ -323,7 +326,7 @@ class Mos:
         rect("Metal2", xs - 0.19, yv - 0.19, xs + 0.19, yv + 0.19)
         rect("Via1", xs - 0.095, yv - 0.095, xs + 0.095, yv + 0.095)
         rect("Via2", xs - 0.095, yv - 0.095, xs + 0.095, yv + 0.095)
-        rect("Metal3", xs - 0.19, min(yv, y_track) - 0.19, xs + 0.19, max(yv, y_track) + 0.19)
+        rect("Metal3", xs - 0.15, min(yv, y_track) - 0.19, xs + 0.15, max(yv, y_track) + 0.19)
         rect("Metal4", xs - 0.19, y_track - 0.19, xs + 0.19, y_track + 0.19)
         rect("Via3", xs - 0.095, y_track - 0.095, xs + 0.095, y_track + 0.095)
         rect("Via4", xs - 0.095, y_track - 0.095, xs + 0.095, y_track + 0.095)
@@ -486,7 +489,7 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
                 if net == "vss" and role != "R":
                     d.tie(k, ptap)
                     continue
-                xs = d.strip(k, y_tap if net == "vss" else channel.edge(net, y0))
+                xs = d.strip(k, y_tap if net == "vss" else channel.edge(net, y0), CS_COVER)
                 if net == "vss":
                     on_tap(xs, ptap)
                 else:
@@ -622,12 +625,14 @@ for name, d_net, src_net in [("XCDS_P", "d_n", "src_p"), ("XCDS_N", "d_p", "src_
     cuts("TopVia1", xc - 1, t1, xc + 1, t2, 0.42, 0.42)
     via(4, xc - 0.5, t1, xc + 0.5, t2)
 
-# Run the source, replica and gate spines left of the array
-left = {net: Spine(net, x_left - offset, width) for net, offset, width in
-        [("src_p", 6, 1.5), ("src_n", 9, 1.5), ("gate_bias", 12, 1.5), ("g_p", 16, 1.0), ("g_n", 21, 1.0)]}
-for channel in channels:
-    for net in ("src_p", "src_n", "gate_bias"):
-        left[net].tie(channel)
+# Run the source, replica and gate spines left of the array. Each src spine
+# reaches one channel between the lanes and the replica spine only the last
+# channel, so no gate track crosses them.
+left = {net: Spine(net, x_left - offset, 1.0) for net, offset in
+        [("src_p", 4.85), ("src_n", 6.7), ("g_p", 9), ("g_n", 12.5), ("gate_bias", 15)]}
+left["src_n"].tie(channels[1])
+left["src_p"].tie(channels[2])
+left["gate_bias"].tie(channels[-1])
 for lane in lanes:
     for net in ("g_p", "g_n"):
         spine = left[net]
@@ -659,7 +664,7 @@ def cap(name, x, y, bottom_spine, top_spine):
 
 # Stack the neutralisation caps left of the gate spines, between the lanes
 y = lanes[0].y[LANES[0][1]] + 1.5
-for name, bottom_net, top_net, x in [("XCNEU_N", "g_p", "src_n", -24), ("XCNEU_P", "g_n", "src_p", -33)]:
+for name, bottom_net, top_net, x in [("XCNEU_N", "g_p", "src_n", -14.5), ("XCNEU_P", "g_n", "src_p", -23.5)]:
     cap(name, x_left + x - CAP[name][0], y, left[bottom_net], left[top_net])
     y += CAP[name][1] + 0.5
 
@@ -687,7 +692,7 @@ def resistors(names, x_right_edge, y, nets, space=0.5):
 
 # Stand the gate-feed resistors above the second lane, gate ends nearest the spines
 feed, _ = resistors([("XRGN", ("gate_bias", "g_n")), ("XRGP", ("gate_bias", "g_p"))],
-                    x_left - 23, lanes[1].y[LANES[1][1]] + 1.2,
+                    x_left - 16.5, lanes[1].y[LANES[1][1]] + 1.2,
                     [("g_n", 0.5), ("g_p", 0.5), ("gate_bias", 1)], space=2.0)
 for net in ("gate_bias", "g_p", "g_n"):
     left[net].tie(feed)
