@@ -49,27 +49,33 @@ DUMMY_FINGERS = 2
 
 # Current density. The kit's tech LEF allows 1 mA/um on Metal1, 2 mA/um on
 # Metal2 to Metal5 and 0.4 mA a cut on Via1 to Via4 (DCCURRENTDENSITY AVERAGE),
-# and the 20 mA peak of each side is held to those DC figures. An lv drain
-# strip carries 0.21 mA on 0.26 um of Metal2 over the half of the finger it
-# leaves by, and an lv source strip runs on 0.26 um of Metal1 alone into the
-# substrate tie. A cascode drain or source
-# strip carries 0.5 mA on 0.28 um of Metal2 (1.8 mA/um) with a Via1 every
-# 0.41 um, and its Metal2 covers only the half of the finger on the side it
-# leaves by, so the 0.26 um of Metal1 below carries at most 0.25 mA. The src
-# tracks of the lv rows are 3 um of Metal3, and at most 3.3 mA passes any
-# point of them. The cascode rows' src tracks are 4 um and pass at most 7.5 mA, the d_p and d_n tracks
-# 4 um with the same 7.5 mA. A cascode unit whose drain track is the farther
-# one gathers its drains on a 0.7 um Metal2 bar (1.25 mA either side of its
-# middle) and crosses the nearer track with one 1.4 um riser (2.5 mA). Three 4 um Metal4 straps a side carry src_p and
-# src_n (12 um, 24 mA). Two 5 um Metal4 straps a side carry d_p and d_n to the
-# top edge, where a 6 um Metal5 bar takes 10 mA either side of its centre.
-# Below their second row the d straps carry 10 mA and narrow to 3 um where
-# they cross other tracks, and the src straps narrow to 2 um (12 mA a side)
-# across the first cascode row's drain tracks.
-# Four 4 um straps and two 2.5 um edge spines carry vss (42 mA) to a 10 um
-# Metal3 bar at the bottom edge. An lv row's vss runs in its substrate tie and
-# a 0.94 um Metal3 rail over it (2.8 mA), and no more than 1.7 mA passes any
-# point of them.
+# and the 20 mA peak of each side is held to those DC figures.
+#
+# An lv drain strip carries 0.21 mA on 0.26 um of Metal2, and an lv source
+# strip of the pair the same on 0.26 um of Metal1 into the substrate tie. A
+# cascode drain or source strip carries 0.5 mA on 0.28 um of Metal2 (1.8 mA/um)
+# with a Via1 every 0.41 um. The strips of the pair and the cascode keep their
+# Metal2 on the half of the finger they leave by, so the 0.26 um of Metal1
+# below carries at most 0.25 mA.
+#
+# The lv src tracks are 3 um of Metal3 and pass at most 3.3 mA, the cascode
+# src, d_p and d_n tracks 4 um with at most 7.5 mA. A cascode unit whose drain
+# track is the farther one gathers its drains on a 0.7 um Metal2 bar (1.25 mA
+# either side of its middle) and crosses the nearer track with one 1.4 um
+# riser (2.5 mA). An lv row's vss runs in its substrate tie and a 0.94 um
+# Metal3 rail over it (2.8 mA), and no more than 1.7 mA passes any point.
+#
+# Three 4 um Metal4 straps a side carry src_p and src_n (12 um, 24 mA). Two
+# 5 um straps a side carry d_p and d_n to the top edge, where a 6 um Metal5 bar
+# takes 10 mA either side of its centre. Four 4 um straps and two 2.5 um edge
+# spines carry vss (42 mA) to a 10 um Metal3 bar at the bottom edge. A strap
+# narrows where it carries less: the d straps to 3 um between the two cascode
+# rows (10 mA a side), the src straps to 2 um across the first cascode row's
+# drain tracks (12 mA a side), and both src and vss straps across the gate
+# lanes, to the widths in NECKS. Across the first lane pass row 0's src (5 mA
+# a side, 4.5 um) and the vss of rows 1 to 3 (30 mA, 12 um and the edges);
+# across the second the src of rows 0 to 2 (15 mA a side, 9 um) and row 3's
+# vss (10 mA, 6 um and the edges).
 
 # lv tracks of each row, listed from the row outward
 CS_TRACKS = [
@@ -89,16 +95,13 @@ CASC_DOWN = [("src_p", 4), ("src_n", 4), ("casc_gate", 1)]
 CASC_UP_SPACE, CASC_DOWN_SPACE = 3.0, 1.0
 CASC_COVER = 0.5
 CS_COVER = 0.5
-# An x strap is vss across the lv rows and d_n or d_p across the cascode rows.
-# Each strap sits over a gap between lv units (numbered from the left), so
-# every gate bar keeps room for its riser.
-# An x strap narrows to 4 um below the cascode rows to leave that room. Where
-# a strap crosses a gate lane it narrows further, to the current that crosses
-# there: row 0's src (5 mA a side) and rows 1 to 3's vss (30 mA) at the first
-# lane, rows 0 to 2's src (15 mA a side) and row 3's vss (10 mA) at the second.
+# An x strap is vss across the lv rows (VSS_STRAP wide) and d_n or d_p across
+# the cascode rows. Each strap sits over a gap between lv units, numbered from
+# the left, so that every gate bar keeps room for its riser beside the necks.
 STRAPS = [("src_p", 4, 0), ("x_n", 5, 2), ("src_p", 4, 3), ("x_n", 5, 4), ("src_p", 4, 5),
           ("src_n", 4, 8), ("x_p", 5, 9), ("src_n", 4, 10), ("x_p", 5, 11), ("src_n", 4, 13)]
 VSS_STRAP, EDGE = 4, 2.5
+# strap widths across the first and the second gate lane
 NECKS = {"src_p": (1.5, 3), "src_n": (1.5, 3), "x_p": (3, 1.5), "x_n": (3, 1.5)}
 
 # bias rows, each device as (name, source, gate, drain)
@@ -273,8 +276,8 @@ class Mos:
         self.half = 0.14 if kind.endswith("HV") else 0.13
 
     def strip(self, k, y_to, cover=1.0):
-        # Cover part of a tall finger with Metal2, on the side the strip
-        # leaves by, to keep drain and source Metal2 out of each other's way.
+        # Cover part of the finger with Metal2, on the side the strip leaves
+        # by, so that drain and source Metal2 do not run side by side.
         xc, h = self.strips[k], self.half
         top_y = self.y + self.wf
         rect("Metal1", xc - 0.13, self.y, xc + 0.13, top_y)
@@ -306,10 +309,10 @@ class Mos:
 
     def riser(self, side, y_track, blocked):
         # Contact the bar at one point clear of the Metal4 straps and climb
-        # to the Metal5 track there. A bar contacted along its whole length
-        # carried twice the wiring capacitance for a gate resistance that is
-        # small against the tank. The two rows of a lane take opposite ends
-        # of the free stretch, so risers that pass each other never meet.
+        # to the Metal5 track there. One contact keeps metal off the rest of
+        # the bar, and the poly it leaves in series is small against the
+        # tank. The two rows of a lane take opposite ends of the free stretch,
+        # so risers that pass each other do not meet.
         x1, x2, p1, p2 = self.bar(side)
         spots = [x1 + 0.35 + 0.05 * i for i in range(int((x2 - x1 - 0.7) / 0.05) + 1)]
         spots = [x for x in spots if all(x < b1 - 0.4 or x > b2 + 0.4 for b1, b2 in blocked)]
@@ -586,15 +589,11 @@ for net, width, xc in straps:
 for spine in (edge_left, edge_right):
     spine.tie(bottom)
 
-# Narrow the straps over the cascode tracks they only cross
+# Narrow the straps where they carry one cascode row
 (first_up, _), (second_up, second_down) = casc_channels
-crossed = [track for channel in (first_up, second_down, second_up) for track in channel.track.items()]
 for net, spines in d_straps.items():
-    low, high = first_up.track[net][1], second_up.track[net][0]
     for spine in spines:
-        for other, (y1, y2) in crossed:
-            if other != net and y1 >= low and y2 <= high:
-                spine.neck(y1 - 0.3, y2 + 0.3, 3)
+        spine.neck(first_up.track[net][1], second_up.track[net][0], 3)
 for spines in src_straps.values():
     for spine in spines:
         for y1, y2 in first_up.track.values():
