@@ -49,21 +49,33 @@ DUMMY_FINGERS = 2
 
 # Current density. The kit's tech LEF allows 1 mA/um on Metal1, 2 mA/um on
 # Metal2 to Metal5 and 0.4 mA a cut on Via1 to Via4 (DCCURRENTDENSITY AVERAGE),
-# and the 20 mA peak of each side is held to those DC figures. An lv strip
-# carries 0.21 mA on 0.26 um of Metal1 and Metal2. A cascode drain or source
-# strip carries 0.5 mA on 0.28 um of Metal2 (1.8 mA/um) with a Via1 every
-# 0.41 um, and its Metal2 covers only the 60% of the finger on the side it
-# leaves by, so the 0.26 um of Metal1 below carries at most 0.2 mA. The src
-# tracks of the lv rows are 3 um of Metal3, and at most 3.3 mA passes any
-# point of them. The cascode
-# rows' src tracks are 4 um and pass at most 7.5 mA, the d_p and d_n tracks
-# 4 um with the same 7.5 mA. Three 4 um Metal4 straps a side carry src_p and
-# src_n (12 um, 24 mA). Two 5 um Metal4 straps a side carry d_p and d_n to the
-# top edge, where a 6 um Metal5 bar takes 10 mA either side of its centre.
-# Four 4 um straps and two 2.5 um edge spines carry vss (42 mA) to a 10 um
-# Metal3 bar at the bottom edge. An lv row's vss runs in its substrate tie and
-# a 0.94 um Metal3 rail over it (2.8 mA), and no more than 1.7 mA passes any
-# point of them.
+# and the 20 mA peak of each side is held to those DC figures.
+#
+# An lv drain strip carries 0.21 mA on 0.26 um of Metal2, and an lv source
+# strip of the pair the same on 0.26 um of Metal1 into the substrate tie. A
+# cascode drain or source strip carries 0.5 mA on 0.28 um of Metal2 (1.8 mA/um)
+# with a Via1 every 0.41 um. The strips of the pair and the cascode keep their
+# Metal2 on the half of the finger they leave by, so the 0.26 um of Metal1
+# below carries at most 0.25 mA.
+#
+# The lv src tracks are 3 um of Metal3 and pass at most 3.3 mA, the cascode
+# src, d_p and d_n tracks 4 um with at most 7.5 mA. A cascode unit whose drain
+# track is the farther one gathers its drains on a 0.7 um Metal2 bar (1.25 mA
+# either side of its middle) and crosses the nearer track with one 1.4 um
+# riser (2.5 mA). An lv row's vss runs in its substrate tie and a 0.94 um
+# Metal3 rail over it (2.8 mA), and no more than 1.7 mA passes any point.
+#
+# Three 4 um Metal4 straps a side carry src_p and src_n (12 um, 24 mA). Two
+# 5 um straps a side carry d_p and d_n to the top edge, where a 6 um Metal5 bar
+# takes 10 mA either side of its centre. Four 4 um straps and two 2.5 um edge
+# spines carry vss (42 mA) to a 10 um Metal3 bar at the bottom edge. A strap
+# narrows where it carries less: the d straps to 3 um between the two cascode
+# rows (10 mA a side), the src straps to 2 um across the first cascode row's
+# drain tracks (12 mA a side), and both src and vss straps across the gate
+# lanes, to the widths in NECKS. Across the first lane pass row 0's src (5 mA
+# a side, 4.5 um) and the vss of rows 1 to 3 (30 mA, 12 um and the edges);
+# across the second the src of rows 0 to 2 (15 mA a side, 9 um) and row 3's
+# vss (10 mA, 6 um and the edges).
 
 # lv tracks of each row, listed from the row outward
 CS_TRACKS = [
@@ -77,18 +89,20 @@ CS_SPACE = 1.0
 # face each other. Each lane holds one track a side, the first beside the
 # lower row.
 LANES = [("g_p", "g_n"), ("g_n", "g_p")]
-LANE, LANE_EDGE, G_TRACK = 7.0, 1.2, 0.4
+LANE, LANE_EDGE, G_TRACK = 5.0, 0.8, 0.3
 CASC_UP = [("d_p", 4), ("d_n", 4)]
 CASC_DOWN = [("src_p", 4), ("src_n", 4), ("casc_gate", 1)]
 CASC_UP_SPACE, CASC_DOWN_SPACE = 3.0, 1.0
-CASC_COVER = 0.6
-# An x strap is vss across the lv rows and d_n or d_p across the cascode rows.
-# Each strap sits over a gap between lv units (numbered from the left), so
-# every gate bar keeps room for its riser.
-# An x strap narrows to 4 um below the cascode rows to leave that room.
+CASC_COVER = 0.5
+CS_COVER = 0.5
+# An x strap is vss across the lv rows (VSS_STRAP wide) and d_n or d_p across
+# the cascode rows. Each strap sits over a gap between lv units, numbered from
+# the left, so that every gate bar keeps room for its riser beside the necks.
 STRAPS = [("src_p", 4, 0), ("x_n", 5, 2), ("src_p", 4, 3), ("x_n", 5, 4), ("src_p", 4, 5),
           ("src_n", 4, 8), ("x_p", 5, 9), ("src_n", 4, 10), ("x_p", 5, 11), ("src_n", 4, 13)]
 VSS_STRAP, EDGE = 4, 2.5
+# strap widths across the first and the second gate lane
+NECKS = {"src_p": (1.5, 3), "src_n": (1.5, 3), "x_p": (3, 1.5), "x_n": (3, 1.5)}
 
 # bias rows, each device as (name, source, gate, drain)
 BIAS_ROWS = [
@@ -224,7 +238,11 @@ class Spine:
     def __init__(self, net, x, width):
         self.net, self.x1, self.x2 = net, x - width / 2, x + width / 2
         self.y1, self.y2 = 1e9, -1e9
+        self.necks = []
         SPINES.append(self)
+
+    def neck(self, y1, y2, width):
+        self.necks.append((y1, y2, width))
 
     def reach(self, y1, y2):
         self.y1, self.y2 = min(self.y1, y1), max(self.y2, y2)
@@ -234,8 +252,16 @@ class Spine:
         self.reach(*channel.track[self.net])
 
     def draw(self):
-        if self.y1 < self.y2:
-            rect("Metal4", self.x1, self.y1, self.x2, self.y2)
+        if self.y1 >= self.y2:
+            return
+        y, xc = self.y1, (self.x1 + self.x2) / 2
+        for y1, y2, width in sorted(self.necks):
+            if y1 < self.y1 or y2 > self.y2:
+                continue
+            rect("Metal4", self.x1, y, self.x2, y1)
+            rect("Metal4", xc - width / 2, y1, xc + width / 2, y2)
+            y = y2
+        rect("Metal4", self.x1, y, self.x2, self.y2)
 
 
 class Mos:
@@ -250,8 +276,8 @@ class Mos:
         self.half = 0.14 if kind.endswith("HV") else 0.13
 
     def strip(self, k, y_to, cover=1.0):
-        # Cover part of a tall finger with Metal2, on the side the strip
-        # leaves by, to keep drain and source Metal2 out of each other's way.
+        # Cover part of the finger with Metal2, on the side the strip leaves
+        # by, so that drain and source Metal2 do not run side by side.
         xc, h = self.strips[k], self.half
         top_y = self.y + self.wf
         rect("Metal1", xc - 0.13, self.y, xc + 0.13, top_y)
@@ -283,10 +309,10 @@ class Mos:
 
     def riser(self, side, y_track, blocked):
         # Contact the bar at one point clear of the Metal4 straps and climb
-        # to the Metal5 track there. A bar contacted along its whole length
-        # carried twice the wiring capacitance for a gate resistance that is
-        # small against the tank. The two rows of a lane take opposite ends
-        # of the free stretch, so risers that pass each other never meet.
+        # to the Metal5 track there. One contact keeps metal off the rest of
+        # the bar, and the poly it leaves in series is small against the
+        # tank. The two rows of a lane take opposite ends of the free stretch,
+        # so risers that pass each other do not meet.
         x1, x2, p1, p2 = self.bar(side)
         spots = [x1 + 0.35 + 0.05 * i for i in range(int((x2 - x1 - 0.7) / 0.05) + 1)]
         spots = [x for x in spots if all(x < b1 - 0.4 or x > b2 + 0.4 for b1, b2 in blocked)]
@@ -303,7 +329,7 @@ class Mos:
         rect("Metal2", xs - 0.19, yv - 0.19, xs + 0.19, yv + 0.19)
         rect("Via1", xs - 0.095, yv - 0.095, xs + 0.095, yv + 0.095)
         rect("Via2", xs - 0.095, yv - 0.095, xs + 0.095, yv + 0.095)
-        rect("Metal3", xs - 0.19, min(yv, y_track) - 0.19, xs + 0.19, max(yv, y_track) + 0.19)
+        rect("Metal3", xs - 0.15, min(yv, y_track) - 0.19, xs + 0.15, max(yv, y_track) + 0.19)
         rect("Metal4", xs - 0.19, y_track - 0.19, xs + 0.19, y_track + 0.19)
         rect("Via3", xs - 0.095, y_track - 0.095, xs + 0.095, y_track + 0.095)
         rect("Via4", xs - 0.095, y_track - 0.095, xs + 0.095, y_track + 0.095)
@@ -399,14 +425,15 @@ for role, ng in units[:-1]:
     x += ng * (l + 0.38) + 0.30 + GAP
     gaps.append(x - GAP / 2)
 straps = [(net, width, gaps[gap]) for net, width, gap in STRAPS]
-blocked = [(xc - (VSS_STRAP if net[0] == "x" else width) / 2, xc + (VSS_STRAP if net[0] == "x" else width) / 2)
-           for net, width, xc in straps]
+blocked = [[(xc - NECKS[net][lane] / 2, xc + NECKS[net][lane] / 2) for net, width, xc in straps]
+           for lane in range(len(LANES))]
 
 
 class Lane:
     """Metal5 gate tracks of one side each between two facing lv rows."""
 
     def __init__(self, y, nets):
+        self.span = (y, y + LANE)
         self.y = {nets[0]: y + LANE_EDGE, nets[1]: y + LANE - LANE_EDGE}
         self.x = {net: [] for net in nets}
         LANES_DRAWN.append(self)
@@ -465,7 +492,7 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
                 if net == "vss" and role != "R":
                     d.tie(k, ptap)
                     continue
-                xs = d.strip(k, y_tap if net == "vss" else channel.edge(net, y0))
+                xs = d.strip(k, y_tap if net == "vss" else channel.edge(net, y0), CS_COVER)
                 if net == "vss":
                     on_tap(xs, ptap)
                 else:
@@ -473,7 +500,7 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
             if role == "R":
                 channel.hook(gate, *d.gate(side, channel.edge(gate, y0)), 2)
             else:
-                lane.x[gate].append(d.riser(lane_side, lane.y[gate], blocked))
+                lane.x[gate].append(d.riser(lane_side, lane.y[gate], blocked[index // 2]))
 
         # Lift the tie onto its rail in the gaps between pair units, where
         # only Metal1 vss strips stand.
@@ -506,10 +533,21 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
             on_tap(d.gate(-1, ptap[1]), ptap)
             continue
         source, gate, drain = ROLES[group][role]
+        far = drain != up_nets[0][0]
+        top_y = y0 + wf
         for k in range(ng + 1):
             net = drain if k % 2 else source
+            if net == drain and far:
+                d.strip(k, top_y + 0.6, CASC_COVER)
+                continue
             channel = up if net in up.track else down
             channel.hook(net, *d.strip(k, channel.edge(net, y0), CASC_COVER), 2)
+        if far:
+            # Gather the drains on a bar and cross the nearer track once.
+            xc = d.strips[ng // 2]
+            rect("Metal2", d.strips[1] - 0.14, top_y - 0.1, d.strips[ng - 1] + 0.14, top_y + 0.6)
+            rect("Metal2", xc - 0.7, top_y, xc + 0.7, up.edge(drain, y0))
+            up.hook(drain, xc - 0.7, xc + 0.7, 2)
         down.hook(gate, *d.gate(-1, down.edge(gate, y0)), 2)
     rect("ThickGateOx", x_left - 5.2, ptap[1] - 0.6, x_right + 5.2, y0 + wf + 0.9)
     for spine in (edge_left, edge_right):
@@ -529,6 +567,8 @@ src_straps = {"src_p": [], "src_n": []}
 for net, width, xc in straps:
     if net.startswith("src"):
         spine = Spine(net, xc, width)
+        for lane, neck in zip(lanes, NECKS[net]):
+            spine.neck(*lane.span, neck)
         for channel in channels:
             spine.tie(channel)
         for up, down in casc_channels:
@@ -536,6 +576,8 @@ for net, width, xc in straps:
         src_straps[net].append(spine)
         continue
     low = Spine("vss", xc, VSS_STRAP)
+    for lane, neck in zip(lanes, NECKS[net]):
+        low.neck(*lane.span, neck)
     low.tie(bottom)
     for channel in vss_channels:
         low.tie(channel)
@@ -546,6 +588,16 @@ for net, width, xc in straps:
     d_straps[high.net].append(high)
 for spine in (edge_left, edge_right):
     spine.tie(bottom)
+
+# Narrow the straps where they carry one cascode row
+(first_up, _), (second_up, second_down) = casc_channels
+for net, spines in d_straps.items():
+    for spine in spines:
+        spine.neck(first_up.track[net][1], second_up.track[net][0], 3)
+for spines in src_straps.values():
+    for spine in spines:
+        for y1, y2 in first_up.track.values():
+            spine.neck(y1 - 0.3, y2 + 0.3, 2)
 
 # Collect d_p and d_n on Metal5 at the top edge
 bars = {}
@@ -572,12 +624,14 @@ for name, d_net, src_net in [("XCDS_P", "d_n", "src_p"), ("XCDS_N", "d_p", "src_
     cuts("TopVia1", xc - 1, t1, xc + 1, t2, 0.42, 0.42)
     via(4, xc - 0.5, t1, xc + 0.5, t2)
 
-# Run the source, replica and gate spines left of the array
-left = {net: Spine(net, x_left - offset, width) for net, offset, width in
-        [("src_p", 6, 1.5), ("src_n", 9, 1.5), ("gate_bias", 12, 1.5), ("g_p", 16, 1.0), ("g_n", 21, 1.0)]}
-for channel in channels:
-    for net in ("src_p", "src_n", "gate_bias"):
-        left[net].tie(channel)
+# Run the source, replica and gate spines left of the array. Each src spine
+# reaches one channel between the lanes and the replica spine only the last
+# channel, so no gate track crosses them.
+left = {net: Spine(net, x_left - offset, 1.0) for net, offset in
+        [("src_p", 4.85), ("src_n", 6.7), ("g_p", 9), ("g_n", 12.5), ("gate_bias", 15)]}
+left["src_n"].tie(channels[1])
+left["src_p"].tie(channels[2])
+left["gate_bias"].tie(channels[-1])
 for lane in lanes:
     for net in ("g_p", "g_n"):
         spine = left[net]
@@ -607,10 +661,11 @@ def cap(name, x, y, bottom_spine, top_spine):
     return y + l + 6
 
 
-# Stack the neutralisation caps left of the gate spines, below the first lane
-y = lanes[0].y[LANES[0][0]] - 2 - sum(CAP[name][1] + 6 for name in ("XCNEU_N", "XCNEU_P"))
-for name, bottom_net, top_net in [("XCNEU_N", "g_p", "src_n"), ("XCNEU_P", "g_n", "src_p")]:
-    y = cap(name, x_left - 24 - CAP[name][0], y, left[bottom_net], left[top_net])
+# Stack the neutralisation caps left of the gate spines, between the lanes
+y = lanes[0].y[LANES[0][1]] + 1.5
+for name, bottom_net, top_net, x in [("XCNEU_N", "g_p", "src_n", -14.5), ("XCNEU_P", "g_n", "src_p", -23.5)]:
+    cap(name, x_left + x - CAP[name][0], y, left[bottom_net], left[top_net])
+    y += CAP[name][1] + 0.5
 
 
 def resistors(names, x_right_edge, y, nets, space=0.5):
@@ -634,10 +689,10 @@ def resistors(names, x_right_edge, y, nets, space=0.5):
     return channel, y_res + max(RES[n][1] / RES[n][2] for n, _ in names) + 1
 
 
-# Stand the gate-feed resistors above the lv rows
-feed, _ = resistors([("XRGP", ("g_p", "gate_bias")), ("XRGN", ("g_n", "gate_bias"))],
-                    x_left - 25, channels[-1].end + 1.0,
-                    [("gate_bias", 1), ("g_p", 0.5), ("g_n", 0.5)], space=2.0)
+# Stand the gate-feed resistors above the second lane, gate ends nearest the spines
+feed, _ = resistors([("XRGN", ("gate_bias", "g_n")), ("XRGP", ("gate_bias", "g_p"))],
+                    x_left - 16.5, lanes[1].y[LANES[1][1]] + 1.2,
+                    [("g_n", 0.5), ("g_p", 0.5), ("gate_bias", 1)], space=2.0)
 for net in ("gate_bias", "g_p", "g_n"):
     left[net].tie(feed)
 for net in ("g_p", "g_n"):
