@@ -3,12 +3,12 @@
 .subckt pa_core g_p g_n d_p d_n iref bias_on bias_off casc_on casc_off vdd vss
 
 * common-source pair
-* 192 fingers of 0.72 um, twelve times the reference diode, 9.6 mA at rest
+* 192 fingers of 0.72 um, twelve times the reference diode, 12 mA at rest
 XM1P src_p g_p vss vss sg13_lv_nmos w=138.24u l=0.13u ng=192
 XM1N src_n g_n vss vss sg13_lv_nmos w=138.24u l=0.13u ng=192
 
 * cascode pair
-* 24 uA/um at rest; wider loses gain to the source capacitance at 5 GHz
+* 30 uA/um at rest; wider loses gain to the source capacitance at 5 GHz
 XM2P d_p casc_gate src_p vss sg13_hv_nmos w=400u l=0.45u ng=80
 XM2N d_n casc_gate src_n vss sg13_hv_nmos w=400u l=0.45u ng=80
 
@@ -27,7 +27,7 @@ XMPD pmir pmir vdd vdd sg13_hv_pmos w=20u l=1u ng=4
 XMPOFF pmir bias_on vdd vdd sg13_hv_pmos w=2u l=0.45u    $ holds the mirror off in power-down
 
 * reference diode
-XMPREF gate_bias pmir vdd vdd sg13_hv_pmos w=80u l=1u ng=16    $ 0.8 mA, 50 uA a finger below
+XMPREF gate_bias pmir vdd vdd sg13_hv_pmos w=100u l=1u ng=20    $ 1 mA, 62.5 uA a finger below
 XMREF gate_bias gate_bias vss vss sg13_lv_nmos w=11.52u l=0.13u ng=16
 XCBIAS gate_bias vss cap_cmim w=18u l=18u
 XMBIAS_CLAMP gate_bias bias_off vss vss sg13_hv_nmos w=2u l=0.45u
@@ -45,9 +45,9 @@ XMLEG leg_b gate_bias vss vss sg13_lv_nmos w=7.2u l=0.13u ng=10
 * cascode replica stack
 * The hv diode runs at the cascode's own density, so the lv drains rest at the
 * lv diode's gate voltage whatever the hv threshold does.
-XMPSTK casc_bias pmir vdd vdd sg13_hv_pmos w=60u l=1u ng=12    $ 0.6 mA
-XMSTACK_HV casc_bias casc_bias stack_mid vss sg13_hv_nmos w=25u l=0.45u ng=5    $ 24 uA/um, as the cascode
-XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=23.04u l=0.13u ng=32    $ 19 uA a finger, so the lv drains rest just below the gate bias
+XMPSTK casc_bias pmir vdd vdd sg13_hv_pmos w=75u l=1u ng=15    $ 0.75 mA
+XMSTACK_HV casc_bias casc_bias stack_mid vss sg13_hv_nmos w=25u l=0.45u ng=5    $ 30 uA/um, as the cascode
+XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=18.72u l=0.13u ng=26    $ 29 uA a finger, so the lv drains rest just below the gate bias
 XCSTACK casc_bias vss cap_cmim w=26u l=26u
 
 * cascode-gate switch
@@ -61,14 +61,14 @@ XCCASC casc_gate vss cap_cmim w=26u l=26u
 * cross-coupled neutralisation
 * Each cancels the gate-drain capacitance of an lv device, whose feedback into
 * the interstage tank gives a negative output resistance just below the band.
-XCNEU_P src_p g_n cap_cmim w=7.1u l=7.1u
-XCNEU_N src_n g_p cap_cmim w=7.1u l=7.1u
+XCNEU_P src_p g_n cap_cmim w=6u l=6u    $ 54 fF, with the drawn lv drain wiring
+XCNEU_N src_n g_p cap_cmim w=6u l=6u
 
 * cross-coupled drain-source neutralisation
 * When an lv device turns off, its drain floats on little capacitance and the
 * rising hv drain couples it up by 0.3 to 0.4 V at full swing. The same charge
 * from the falling opposite drain cancels the differential part.
-XCDS_P src_p d_n cap_cmim w=7.3u l=7.3u    $ 80 fF
-XCDS_N src_n d_p cap_cmim w=7.3u l=7.3u
+XCDS_P src_p d_n cap_cmim w=8.4u l=8.4u    $ 106 fF, less the 35 fF that the drawn straps add on each side
+XCDS_N src_n d_p cap_cmim w=8.4u l=8.4u
 
 .ends pa_core

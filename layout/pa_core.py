@@ -15,16 +15,16 @@ MOS = {
     "XMMUL": ("nmosHV", 16, 2, 4),
     "XMPD": ("pmosHV", 20, 1, 4),
     "XMPOFF": ("pmosHV", 2, 0.45, 1),
-    "XMPREF": ("pmosHV", 80, 1, 16),
+    "XMPREF": ("pmosHV", 100, 1, 20),
     "XMBIAS_CLAMP": ("nmosHV", 2, 0.45, 1),
     "XMBOOST_P1": ("pmosHV", 10, 0.45, 1),
     "XMBOOST_P2": ("pmosHV", 10, 0.45, 1),
     "XMLEG_N1": ("nmosHV", 10, 0.45, 1),
     "XMLEG_N2": ("nmosHV", 10, 0.45, 1),
     "XMLEG": ("nmos", 7.2, 0.13, 10),
-    "XMPSTK": ("pmosHV", 60, 1, 12),
+    "XMPSTK": ("pmosHV", 75, 1, 15),
     "XMSTACK_HV": ("nmosHV", 25, 0.45, 5),
-    "XMSTACK_LV": ("nmos", 23.04, 0.13, 32),
+    "XMSTACK_LV": ("nmos", 18.72, 0.13, 26),
     "XMPASS": ("pmosHV", 40, 0.45, 4),
     "XMPASS_N": ("nmosHV", 20, 0.45, 4),
     "XMCASC_CLAMP": ("nmosHV", 5, 0.45, 1),
@@ -36,10 +36,10 @@ CAP = {
     "XCBIAS": (18, 18),
     "XCSTACK": (26, 26),
     "XCCASC": (26, 26),
-    "XCNEU_P": (7.1, 7.1),
-    "XCNEU_N": (7.1, 7.1),
-    "XCDS_P": (7.3, 7.3),
-    "XCDS_N": (7.3, 7.3),
+    "XCNEU_P": (6, 6),
+    "XCNEU_N": (6, 6),
+    "XCDS_P": (8.4, 8.4),
+    "XCDS_N": (8.4, 8.4),
 }
 
 # array split
@@ -665,7 +665,8 @@ def cap(name, x, y, bottom_spine, top_spine):
 y = lanes[0].y[LANES[0][1]] + 1.5
 for name, bottom_net, top_net, x in [("XCNEU_N", "g_p", "src_n", -14.5), ("XCNEU_P", "g_n", "src_p", -23.5)]:
     cap(name, x_left + x - CAP[name][0], y, left[bottom_net], left[top_net])
-    y += CAP[name][1] + 0.5
+    # Keep a 7.6 um pitch, so the top-plate take-outs clear the TopMetal1 space rule
+    y += max(CAP[name][1], 7.1) + 0.5
 
 
 def resistors(names, x_right_edge, y, nets, space=0.5):

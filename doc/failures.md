@@ -45,3 +45,11 @@ The power stage's cascode bias rested on an rsil resistor carrying a mirrored cu
 ## lv drain kicked up at the current null
 
 At full swing the lv drain of the power stage rose 0.3 to 0.4 V above the level at which its hv cascode turns off. When the lv device turns off, its drain floats on the junction and overlap capacitance alone, and the hv drain, rising by up to 4 V within a quarter cycle, couples charge into it. Raising the cascode gate for P1dB at 2.3 V therefore raised the lv drain at 2.7 V still faster, and the `swing` bench gave 1.355 V at ss_hot and 2.7 V. A smaller neutralisation capacitor or 100 fF from each lv drain to ground took only 25 to 60 mV off. An 80 fF capacitor from each lv drain to the opposite hv drain cancels the differential part of that charge. In the `p1db` sweep at tt the lv drain peak at 0 dBm fell from 1.42 to 1.04 V and the small-signal gain moved by less than 0.3 dB.
+
+## Drawn wiring detuned the interstage tank
+
+The first drawn pa_core carried 184 fF of wiring on each gate net against the 15 fF that the schematic assumed, and 174 fF on each drain. With it in the chain the `sparam` bench at tt gave its gain peak at 4.77 GHz and only 10.2 dB at 5.25 GHz. The gate tracks moved to narrow Metal5 lanes away from vss, which brought the gates to 58 fF and the drains to 108 fF, and the interstage coil was retuned for the drawn gate load.
+
+## Drawn lv drain capacitance cut the driver's expansion
+
+The drawn core puts about 350 fF of wiring on each lv drain, most of it between the drain and source strips of the 192 fingers and 90 fF between the two sides. The `p1db` bench at ff_hot and 2.3 V fell from 9.09 dBm on the schematic to 6.50 dBm on the extracted core, with the driver's gain change at P1dB down from +3.3 to +1.4 dB. The same run with only the lv drain wiring removed gave 9.32 dBm, which placed the loss there. The extra capacitance left the neutralisation too strong, so the small-signal gain rose and the driver's expansion no longer matched the stage's compression.
