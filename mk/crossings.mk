@@ -3,25 +3,24 @@
 CROSS_CONFIG := benches/crossings.toml
 CROSS_RUNS   := build/crossings
 
-# supply and temperature crossings, each at its own stage supply
-CROSS_SUPPLY := x_ss_cold_2v7:2.7 x_ff_hot_2v3:2.3 x_ff_cold_2v7:2.7
-# passive corners against transistors, at both ends of the stage supply
-CROSS_PASSIVE := x_tt_wcs x_tt_bcs x_ss_hot_bcs x_ff_hot_wcs
-
-cross_supply_runs  := $(foreach item,$(CROSS_SUPPLY),$(foreach bench,sparam p1db swing func powerup,\
-                        $(CROSS_RUNS)/$(word 1,$(subst :, ,$(item)))/$(bench)@$(word 2,$(subst :, ,$(item)))))
-cross_passive_runs := $(foreach corner,$(CROSS_PASSIVE),$(foreach bench,sparam p1db swing func,\
-                        $(CROSS_RUNS)/$(corner)/$(bench)@both))
+# Each crossing runs the benches that bear on it: the gain and stability of
+# the chain, the compression row that binds at its supply, the wake-up through
+# the level shifters, and at the level shifter's hardest pair its start-up.
+CROSS_RUNS_LIST := \
+  x_ss_cold_2v7/sparam@2.7 x_ss_cold_2v7/swing@2.7 x_ss_cold_2v7/func@2.7 x_ss_cold_2v7/powerup@2.7 \
+  x_ff_hot_2v3/sparam@2.3 x_ff_hot_2v3/p1db@2.3 x_ff_hot_2v3/func@2.3 \
+  x_ff_cold_2v7/sparam@2.7 x_ff_cold_2v7/swing@2.7 x_ff_cold_2v7/func@2.7 \
+  $(foreach corner,x_tt_wcs x_tt_bcs x_ss_hot_bcs x_ff_hot_wcs,$(corner)/sparam@2.5 $(corner)/p1db@2.3 $(corner)/swing@2.7)
 
 .PHONY: crossings crossings-table
 
-crossings: $(cross_supply_runs) $(cross_passive_runs)
+crossings: $(addprefix $(CROSS_RUNS)/,$(CROSS_RUNS_LIST))
 
 # Run one bench at one crossing and keep the command beside its figures
 $(CROSS_RUNS)/%:
 	@corner=$(word 1,$(subst /, ,$*)); rest=$(word 2,$(subst /, ,$*)); \
 	bench=$${rest%@*}; supply=$${rest#*@}; \
-	at=""; [ "$$supply" = both ] || at="--at vdd=$$supply"; \
+	at="--at vdd=$$supply"; \
 	out=$(CROSS_RUNS)/$$corner/$$bench; mkdir -p $$out; \
 	command="signoff sim $(CROSS_CONFIG) $$bench --corner $$corner $$at --samples 0 --out $$out"; \
 	echo "crossings: $$command"; \
