@@ -9,7 +9,7 @@ PYTHON   ?= python3
 include mk/logic.mk
 include mk/crossings.mk
 
-.PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db idle pdown powerup func clean
+.PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db swing idle pdown powerup func pa_stage clean
 
 all: build
 
@@ -56,8 +56,8 @@ pending:
 
 # Copy the last sign-off table into the README
 summary:
-	$(PYTHON) scripts/readme_results.py build/signoff/trillium_drive/spec/table.md README.md \
-	  --run "signoff run $(CONFIG)"
+	$(PYTHON) scripts/readme_results.py README.md build/signoff/trillium_drive/spec/table.md \
+	  build/signoff/pa_core/spec/table.md --run "make signoff"
 
 # Plot the device curves at three corners into doc/
 plots:
@@ -65,8 +65,12 @@ plots:
 	$(PYTHON) scripts/plot_curves.py $(RUNS)/curves/spec/curves doc/device_curves.png
 
 # One bench at one corner, for example make p1db CORNER=ss_hot
-curves sparam p1db idle pdown powerup func: build
+curves sparam p1db swing idle pdown powerup func: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(RUNS)/$@-$(CORNER)
+
+# The power stage alone, on its extracted layout
+pa_stage: build
+	signoff sim signoff/pa_core.toml $@ --corner $(CORNER) --out $(RUNS)/$@-$(CORNER)
 
 clean:
 	rm -rf build

@@ -95,7 +95,9 @@ and each is closed by the fix and the run named beside it.
      - The rows run at both ends of vdd_pa at every corner. The lv drain kick at
        the current null was traced to the hv drain's coupling and cancelled with
        cross-coupled drain-source capacitors, which left room to raise the
-       cascode gate for P1dB at 2.3 V.
+       cascode gate for P1dB at 2.3 V. On the extracted chain P1dB holds at
+       every corner and supply end, and the lv drain still misses at ss_cold
+       (1.294 V at 2.7 V), which stands in ``signoff/pending``.
      - rows ``p1db`` and ``lv_drain`` with ``at = {vdd = [2.3, 2.7]}``
    * - The lv drain was read during a 30-cycle power step, before the bias
        lines had settled. A tone held at 0 dBm for 400 ns gave 1.216 V at tt,
@@ -103,8 +105,9 @@ and each is closed by the fix and the run named beside it.
      - high
      - The ``swing`` bench finds the drive that compresses the gain by 5 dB,
        holds the higher of that and 0 dBm, and fails unless the lv drain peak
-       moves less than 5 mV over the last 50 ns. A 300 ns hold at ss_hot and
-       2.7 V gives the same 1.1038 V as the 100 ns hold of CI.
+       moves less than 5 mV over the last 50 ns. With the schematic power
+       stage at ss_hot and 2.7 V, a 300 ns hold gave the same 1.1038 V as the
+       100 ns hold that CI runs.
      - rows ``lv_drain`` and ``lv_drain_mismatch``
    * - The bias references were too small to match. One 0.72 um finger set 194,
        and the driver's reference sat in weak inversion, so 8 samples spread the

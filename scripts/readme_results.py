@@ -10,18 +10,25 @@ END = "<!-- end results -->"
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", help="spec/table.md of a signoff run")
     parser.add_argument("readme")
-    parser.add_argument("--run", required=True, help="the command that made the table")
+    parser.add_argument("tables", nargs="+", help="spec/table.md of each signoff run, in order")
+    parser.add_argument("--run", required=True, help="the commands that made the tables")
     args = parser.parse_args()
 
-    try:
-        with open(args.table) as handle:
-            table = handle.read().strip()
-    except OSError as error:
-        sys.exit(f"readme_results: failed: {error}")
-    if not table.startswith("| Row |") or table.count("\n") < 2:
-        sys.exit(f"readme_results: failed: {args.table} is not a results table")
+    tables = []
+    for path in args.tables:
+        try:
+            with open(path) as handle:
+                table = handle.read().strip()
+        except OSError as error:
+            sys.exit(f"readme_results: failed: {error}")
+        if not table.startswith("| Row |") or table.count("\n") < 2:
+            sys.exit(f"readme_results: failed: {path} is not a results table")
+        tables.append(table)
+    if len(tables) > 1:
+        # Join the tables under one header
+        tables = [tables[0]] + ["\n".join(table.splitlines()[2:]) for table in tables[1:]]
+    table = "\n".join(tables)
 
     with open(args.readme) as handle:
         readme = handle.read()
@@ -30,7 +37,9 @@ def main():
 
     # place the table with the run that made it
     text = (f"{BEGIN}\nThe figures below come from `{args.run}`, the run that `make test` and CI make, "
-            "with every block simulated as transistors from its schematic. Worst is the worst corner or mismatch sample.\n\n"
+            "with pa_core simulated from its extracted layout (capacitance only, fingers merged) and every other "
+            "block as transistors from its schematic. The Status column says which netlist each row was judged on. "
+            "Worst is the worst corner or mismatch sample.\n\n"
             f"{table}\n{END}")
     pattern = re.escape(BEGIN) + ".*?" + re.escape(END)
     readme = re.sub(pattern, lambda match: text, readme, flags=re.S)

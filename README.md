@@ -15,7 +15,7 @@ en, clk, rst_n --> seq_wake --> bias_en, casc_en --> (1.2 V to 2.5 V)
                             +--> ready
 ```
 
-Coils and the transformer are lumped models with a Q of 10 at 5.25 GHz, outside the core. Everything else is the kit's transistors, rsil resistors and cap_cmim capacitors.
+Coils and the transformer are lumped models with a Q of 10 at 5.25 GHz, outside the core. Everything else is the kit's transistors, rsil resistors and cap_cmim capacitors. The power stage pa_core, with its bias generator, is drawn by a script from the kit's PCells, and the chain is signed off with its extracted netlist in place of the schematic.
 
 ## Results
 
@@ -52,9 +52,21 @@ The figures below come from `signoff run signoff/trillium_drive.toml`, the run t
 
 ## Sizing
 
-The sizes follow from the device curves below, which the `curves` bench makes at tt, ss_cold and ff_hot (`make plots`). The power stage runs its sg13_lv pair at 70 uA/um (9.7 mA a side in 140 um) under 400 um of sg13_hv cascode. The driver runs at 2 uA/um (0.25 mA a side in 120 um), where its gain expands with drive. Cross-coupled 75 fF capacitors from each power-stage lv drain to the opposite gate cancel the feedback that otherwise makes the output resistance negative just below the band.
+The sizes follow from the device curves below, which the `curves` bench makes at tt, ss_cold and ff_hot (`make plots`). The power stage runs its sg13_lv pair at 87 uA/um (12 mA a side in 138 um, 192 fingers) under 400 um of sg13_hv cascode. The driver runs at 2 uA/um (0.25 mA a side in 120 um), where its gain expands with drive.
+
+Each stage sets its current from its 50 uA reference pin through two long-channel mirrors in strong inversion, which multiply the pin current so that the reference diode runs at its pair's own density with many fingers. The reference diode of the power stage has 16 fingers and sets its pair twelve times over. The cascode gate of each stage comes from a mirrored copy of the same current in an hv diode at the cascode's own density over an lv diode, so it holds no resistor term and follows the devices over process and temperature.
+
+Two pairs of cross-coupled capacitors sit in the power stage. 54 fF from each lv drain to the opposite gate cancel the feedback that otherwise makes the output resistance negative just below the band. 106 fF from each lv drain to the opposite hv drain cancel the charge that the rising hv drain couples into the floating lv drain when the lv device turns off, which otherwise lifts the lv drain 0.3 to 0.4 V at full swing.
 
 ![Vgs and gm/Id against current density](doc/device_curves.png)
+
+## Layout
+
+`layout/pa_core.py` draws pa_core from the kit's PCells, and `make layout` writes `build/layout/pa_core.gds`. The common-source pair and its reference diode are interdigitated in four rows of 8-finger units, each row reading dummy, P and N units in turn, the reference in the middle, and dummy, with P and N swapped from row to row. The cascode pair sits in two mirrored rows above them, and the bias generator stands to the right. The gate tracks run on narrow Metal5 lanes away from vss, and the drain and source metal is sized for 20 mA peak a side at the current densities of the kit's tech LEF. The block is 255 um by 153 um.
+
+![pa_core layout](doc/pa_core_layout.png)
+
+`make extract` extracts the layout with capacitance only and merges the parallel fingers of each device (`scripts/merge_fingers.py`), which makes the RF benches about 8 times faster than a netlist with one device per finger. The drawn wiring adds about 58 fF to each gate, 108 fF to each drain and 350 fF to each lv drain, and the interstage coil and both neutralisation capacitors are tuned with it.
 
 ## Pinout
 
@@ -62,7 +74,7 @@ The sizes follow from the device curves below, which the `curves` bench makes at
 |---|---|---|---|
 | rfin_p, rfin_n | in | RF | differential input, 100 ohm source |
 | rfout_p, rfout_n | out | RF | differential output, 100 ohm load |
-| iref_drv, iref_pa | in | vdd_pa | 50 uA each, sourced into the pin, blocked in power-down. iref_drv sits near 0.5 V and iref_pa near 1.7 V, so the source needs 0.5 V below vdd_pa |
+| iref_drv, iref_pa | in | vdd_pa | 50 uA each, sourced into the pin, blocked in power-down. Both pins sit at 1.41 to 1.47 V with the chain enabled at tt, ss_cold and ff_hot, so at 2.3 V the source has about 0.8 V of headroom |
 | en | in | vdd_ctl | 1 to transmit, asynchronous to clk |
 | clk | in | vdd_ctl | 80 MHz sequencer clock |
 | rst_n | in | vdd_ctl | asynchronous reset, active low |
@@ -97,23 +109,27 @@ Pass the tests and sign off every configuration in `signoff/`, as CI does:
 make test
 ```
 
-One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORNER=ss_hot`. The benches are `curves`, `sparam`, `p1db`, `idle`, `pdown`, `powerup` and `func`. `make synth` maps the sequencer onto the kit's cells and writes `build/seq_wake.sp`, and `make cosim` compiles it for ngspice's d_cosim.
+One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORNER=ss_hot`. The benches are `curves`, `sparam`, `p1db`, `swing`, `idle`, `pdown`, `powerup` and `func` on the chain, and `pa_stage` on the power stage alone. `make build` runs `make synth`, which maps the sequencer onto the kit's cells and writes `build/seq_wake.sp`, `make cosim`, which compiles it for ngspice's d_cosim, `make layout`, which draws pa_core, and `make extract`, which extracts it and merges its fingers. `make layout-png` remakes the layout picture.
+
+The crossings of the specification's ranges that the locked corners do not hold run outside CI with `make -j3 crossings`, and `make crossings-table` writes their figures into `doc/crossings.md`.
 
 ## Benches
 
-| Bench | What it does | CPU at tt |
+| Bench | What it does | CPU a run |
 |---|---|---|
 | curves | Vgs and gm/Id against current density of both device types | 1 s |
 | sparam | forward and reverse AC, 0.1 to 20 GHz, differential ports | 5 s |
-| p1db | 23 steps of 1 dB from -22 dBm, 30 cycles each, at 5.25 GHz | 95 s |
+| p1db | 23 steps of 1 dB from -22 dBm, 30 cycles each, at 5.25 GHz, with each stage's gain and the hv drain-source peak at P1dB | 250 s |
+| swing | a short stepped search for the drive that compresses the gain by 5 dB, then the higher of that and 0 dBm held for 100 ns; fails unless the lv drain peak moves less than 5 mV over the last 50 ns | 300 s |
 | idle | enabled chain, no input, supplies averaged over the last 100 ns | 10 s |
 | pdown | enable low, clock at 80 MHz, sequencer on transistors | 15 s |
 | powerup | three copies, supplies ramped in both orders and vdd_pa alone | 105 s |
 | func | whole IP with the sequencer co-simulated, -30 dBm tone, en at 20 ns | 110 s |
+| pa_stage | the extracted pa_core alone, driven through the interstage tank from a source with the driver's output resistance and capacitance (3.8 kohm and 128 fF a side), held at full swing as in `swing` | 80 s |
+
+The p1db, swing and pa_stage figures are CPU times of single runs on the extracted pa_core while the machine was loaded (`time signoff sim ... --samples 0`), so they are upper bounds. The other figures are from the schematic chain and were measured before the layout went in. The lock runs p1db 17 times, swing 17 times, powerup 12 times, func 4 times and pa_stage 8 times, so a whole `make signoff` takes about 3 CPU hours. It took 55 minutes of wall time on 8 cores with other work running beside it.
 
 `benches/lvl_unit.sp` is a unit check of the level shifter at typical. It runs by hand with ngspice from `benches/`, with the PDK's `.spiceinit` copied beside it, and prints its delays and edge times.
-
-A whole `signoff run`, with its planted fault, takes about 35 to 40 CPU minutes, and 5 to 7 minutes on 8 cores.
 
 ## Folders
 
@@ -122,7 +138,9 @@ A whole `signoff run`, with its planted fault, takes about 35 to 40 CPU minutes,
 | circuit | one block a file, hand-written SPICE, and the top netlist |
 | rtl | the sequencer |
 | benches | ngspice testbenches |
-| scripts | synthesis, netlisting and measurement scripts |
+| layout | the layout script of pa_core, its picture script and its extraction configuration |
+| mk | make fragments for the logic and the crossing runs |
+| scripts | synthesis, netlisting, finger merging and measurement scripts |
 | signoff | sign-off configuration, locked limits, unmet figures |
 | tests | tests of the measurement code, planted faults |
 | doc | design review, design failures, plots |

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the circuit was designed and its corners were closed, with its cause and the fix. The figures come from the bench named in each entry, run on the schematic at the state of the circuit described there.
+Each entry is a failure met while the circuit was designed and its corners were closed, with its cause and the fix. The figures come from the bench named in each entry, run on the schematic or on the extracted power stage as the entry says, at the state of the circuit described there.
 
 ## First cut compressed at 4.8 dBm
 
@@ -53,3 +53,20 @@ The first drawn pa_core carried 184 fF of wiring on each gate net against the 15
 ## Drawn lv drain capacitance cut the driver's expansion
 
 The drawn core puts about 350 fF of wiring on each lv drain, most of it between the drain and source strips of the 192 fingers and 90 fF between the two sides. The `p1db` bench at ff_hot and 2.3 V fell from 9.09 dBm on the schematic to 6.50 dBm on the extracted core, with the driver's gain change at P1dB down from +3.3 to +1.4 dB. The same run with only the lv drain wiring removed gave 9.32 dBm, which placed the loss there. The extra capacitance left the neutralisation too strong, so the small-signal gain rose and the driver's expansion no longer matched the stage's compression.
+
+## Driver current followed a weak-inversion reference
+
+The driver's 24 um reference diode set a pair five times wider at 2 uA/um, where a threshold error moves the current exponentially, and its cascode bias was a resistor from vdd_pa into a diode stack. The pin current is now multiplied in long-channel hv mirrors into a reference diode as wide as the pair, and a mirrored copy feeds the cascode replica stack. The pair and the diode are built from repeated small cells, each its own instance, because the kit's models draw a length error for each instance, and one 120 um device would carry about 4% of current error from it.
+
+## lv drain at the cold slow corner, still open
+
+The lv drain row is not met on the extracted chain. The power stage's cascode gate comes from an lv diode whose gate voltage rises as the temperature falls, while the drive that sets the peak changes little, so the lv drain is highest at ss_cold. The attempts, each with the `swing` bench at 2.7 V and the `p1db` bench at 2.3 V, were these.
+
+| Attempt | Change | lv drain | P1dB |
+|---|---|---|---|
+| 1 | stack lv diode of 60 fingers, schematic | 1.039 V at ss_hot | 8.29 dBm at ff_hot |
+| 2 | 12 fingers, schematic | 1.249 V at ss_hot | 10.02 dBm at ff_hot |
+| 3 | 32 fingers, schematic | 1.104 V at ss_hot, 1.215 V at ss_cold | 9.09 dBm at ff_hot |
+| 4 | drawn core, 26 fingers, 12 mA a side, neutralisation rebalanced | 1.161 V at ss_hot, 1.294 V at ss_cold | 8.63 dBm at ff_hot, 8.31 dBm at ss_hot |
+
+Any cascode gate low enough for ss_cold at 2.7 V costs more P1dB at ss_hot and 2.3 V than the row's 0.3 dB of margin there. The next step is a cascode gate that falls as the temperature falls, for example part of the lv diode's voltage replaced by an rsil drop, whose +3100 ppm/K works the other way, sized against the resistor corner at every corner and supply end.
