@@ -35,7 +35,7 @@ The table below was read from the run folders of `signoff run signoff/trillium_d
 | Power-down current, ff_hot | at most 2 uA | 0.380 uA | ff_hot | 0.380 | 0.380 | met, extracted |
 | Wake-up | at most 100 ns | 80.7 ns | ss_hot | 72.9 | 80.7 | met, extracted |
 | lv drain at full swing, both supply ends | at most 1.2 V | 1.294 V | ss_cold, 2.7 V | 1.047 | 1.294 | missed, listed in signoff/pending |
-| lv drain, 8 samples, ss_hot, 2.7 V | at most 1.2 V | 1.179 V (5 of 8 samples) | sample 1 | 1.161 | 1.179 | met in the samples that finished |
+| lv drain, 8 samples, ss_hot, 2.7 V | at most 1.2 V | 1.180 V | sample 8 | 1.150 | 1.180 | met, extracted (from the CI run of the same commit) |
 | Whole circuit gain, every corner | at least 12 dB | 15.15 dB | ss_hot | 15.15 | 18.03 | met, extracted |
 | Start-up current, supply orders and 8 samples | at most 2 uA | 0.488 uA | ff_hot | 0.004 | 0.488 | met, extracted |
 | ready after the settled output | at least 0 ns | 15.5 ns | ss_hot | 15.5 | 23.2 | met, extracted |
