@@ -123,7 +123,7 @@ The crossings of the specification's ranges that the locked corners do not hold 
 | func | whole IP with the sequencer co-simulated, -30 dBm tone, en at 20 ns | 110 s |
 | pa_stage | the extracted pa_core alone, driven through the interstage tank from a source with the driver's output resistance and capacitance (3.8 kohm and 128 fF a side), held at full swing as in `swing` | 80 s |
 
-The p1db, swing and pa_stage figures are CPU times of single runs on the extracted pa_core while the machine was loaded (`time signoff sim ... --samples 0`), so they are upper bounds. The other figures are from the schematic chain and were measured before the layout went in. The lock runs p1db 17 times, swing 17 times, powerup 12 times, func 4 times and pa_stage 8 times, so a whole `make signoff` takes about 3 CPU hours. The sign-off run at commit 531d8f3 took more than 55 minutes of wall time on 8 cores with other work running beside it.
+The p1db, swing and pa_stage figures are CPU times of single runs on the extracted pa_core while the machine was loaded (`time signoff sim ... --samples 0`), so they are upper bounds. The other figures are from the schematic chain and were measured before the layout went in. The lock runs p1db 17 times, swing 17 times, powerup 12 times, func 4 times and pa_stage 8 times, so a whole `make signoff` takes about 3 CPU hours. A whole `.ci/run` in a fresh clone at commit 531d8f3 took 46 minutes of wall time and 302 CPU minutes on 8 cores, over the 30-minute aim.
 
 `benches/lvl_unit.sp` is a unit check of the level shifter at typical. It runs by hand with ngspice from `benches/`, with the PDK's `.spiceinit` copied beside it, and prints its delays and edge times.
 
