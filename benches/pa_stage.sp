@@ -41,7 +41,7 @@ XDUT pa_g_p pa_g_n pa_d_p pa_d_n iref_pa bias_on bias_off casc_on casc_off vdd_p
 XXFMR pa_d_p pa_d_n rfout_p rfout_n vdd_pa 0 xfmr_out
 RLOAD rfout_p rfout_n 100
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

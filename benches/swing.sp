@@ -9,14 +9,14 @@ VCASC_EN casc_src 0 {vctl}
 RBIAS_EN bias_src bias_en 50
 RCASC_EN casc_src casc_en 50
 
-* search sweep, -22 dBm available, then 2 dB steps of 20 cycles from -4 to +8 dBm
+* search sweep, -22 dBm available, then 2 dB steps of 20 cycles from 0 to +8 dBm;
+* levels under 0 dBm are left out, because the hold is never below 0 dBm
 .param search = 1
 .param drive = 0.89443
 VSWEEP sweep 0 pwl(
-+ 0.0000n 0.07105 5.7143n 0.07105 5.7343n 0.56435 9.5238n 0.56435
-+ 9.5438n 0.71047 13.3333n 0.71047 13.3533n 0.89443 17.1429n 0.89443
-+ 17.1629n 1.12601 20.9524n 1.12601 20.9724n 1.41754 24.7619n 1.41754
-+ 24.7819n 1.78457 28.5714n 1.78457 28.5914n 2.24664 32.3810n 2.24664)
++ 0.0000n 0.07105 5.7143n 0.07105 5.7343n 0.89443 9.5238n 0.89443
++ 9.5438n 1.12601 13.3333n 1.12601 13.3533n 1.41754 17.1429n 1.41754
++ 17.1629n 1.78457 20.9524n 1.78457 20.9724n 2.24664 24.7619n 2.24664)
 
 * held tone, 30 cycles at -22 dBm for the small-signal gain, then full swing
 VHOLD hold 0 pwl(0 0.07105 5.7143n 0.07105 5.7343n {drive} 400n {drive})
@@ -32,7 +32,7 @@ RLOAD rfout_p rfout_n 100
 
 XDUT rfin_p rfin_n rfout_p rfout_n iref_drv iref_pa bias_en casc_en vdd_pa vdd_ctl 0 trillium_drive
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
@@ -40,16 +40,16 @@ set wr_vecnames
 
 * find the drive that compresses the gain by 5 dB
 save src_p src_n rfout_p rfout_n
-tran 5p 32.381n 0 5p
+tran 5p 24.7619n 0 5p
 linearize
 let vs = v(src_p)-v(src_n)
 let vout = v(rfout_p)-v(rfout_n)
 let omega = 2*pi*5.25e9
-compose levels values (-22) (-4) (-2) 0 2 4 6 8
-compose ends values 5.7143e-9 9.5238e-9 13.3333e-9 17.1429e-9 20.9524e-9 24.7619e-9 28.5714e-9 32.3810e-9
+compose levels values (-22) 0 2 4 6 8
+compose ends values 5.7143e-9 9.5238e-9 13.3333e-9 17.1429e-9 20.9524e-9 24.7619e-9
 let gains = levels*0
 let step = 0
-while step < 8
+while step < 6
   let last = floor(ends[step]/5e-12) - 1
   let first = last - 380
   let tw = time[$&first,$&last]
@@ -62,8 +62,13 @@ while step < 8
 end
 let compression = gains[0] - gains
 let full_dbm = -99
-let step = 1
-while step < 8
+* at 0 dBm already 5 dB down: the 5 dB point lies below the search, and the hold is 0 dBm
+if compression[1] >= 5
+  echo "swing: the gain is 5 dB down at 0 dBm already"
+  let full_dbm = 0
+end
+let step = 2
+while step < 6
   if full_dbm < -90
     if compression[step] >= 5
       let before = step - 1
@@ -76,7 +81,9 @@ if full_dbm < -90
   echo "swing: the gain never compresses by 5 dB up to +8 dBm available"
   quit 1
 end
-echo "swing_5db_dbm = $&full_dbm"
+if compression[1] < 5
+  echo "swing_5db_dbm = $&full_dbm"
+end
 let hold_dbm = full_dbm
 if hold_dbm < 0
   let hold_dbm = 0

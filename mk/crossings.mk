@@ -16,7 +16,8 @@ CROSS_RUNS_LIST := \
 
 crossings: $(addprefix $(CROSS_RUNS)/,$(CROSS_RUNS_LIST))
 
-# Run one bench at one crossing and keep the command beside its figures
+# Run one bench at one crossing and keep the command beside its figures;
+# the file corner/bench@supply marks a finished run, so make skips it next time
 $(CROSS_RUNS)/%:
 	@corner=$(word 1,$(subst /, ,$*)); rest=$(word 2,$(subst /, ,$*)); \
 	bench=$${rest%@*}; supply=$${rest#*@}; \
@@ -24,8 +25,8 @@ $(CROSS_RUNS)/%:
 	out=$(CROSS_RUNS)/$$corner/$$bench; mkdir -p $$out; \
 	command="signoff sim $(CROSS_CONFIG) $$bench --corner $$corner $$at --samples 0 --out $$out"; \
 	echo "crossings: $$command"; \
-	$$command > $$out.log 2>&1 || echo "crossings: $$bench at $$corner failed, see $$out.log"; \
-	echo "$$command" > $$out/command.txt
+	if $$command > $$out.log 2>&1; then echo "$$command" > $$out/command.txt; touch $@; \
+	else echo "$$command" > $$out/command.txt; echo "crossings: $$bench at $$corner failed, see $$out.log"; fi
 
 crossings-table:
 	$(PYTHON) scripts/crossings_table.py $(CROSS_RUNS) doc/crossings.md --config $(CROSS_CONFIG)
