@@ -30,3 +30,19 @@ $(CROSS_RUNS)/%:
 
 crossings-table:
 	$(PYTHON) scripts/crossings_table.py $(CROSS_RUNS) doc/crossings.md --config $(CROSS_CONFIG)
+
+# Settling of the held tone, outside CI: the swing bench as it is and with a
+# 300 ns hold, at the corner where the lv drain rose most while settling
+SETTLE_CORNER ?= ss_hot
+SETTLE_VDD    ?= 2.7
+
+.PHONY: settling
+
+build/settling/swing_long.sp: benches/swing.sp
+	@mkdir -p $(@D)
+	sed 's/^tran 5p 105.7143n 0 5p$$/tran 5p 305.7143n 0 5p/' $< > $@
+	grep -q '^tran 5p 305.7143n 0 5p$$' $@
+
+settling: build/settling/swing_long.sp
+	signoff sim benches/settling.toml swing --corner $(SETTLE_CORNER) --at vdd=$(SETTLE_VDD) --samples 0 --out build/settling/hold_100ns
+	signoff sim benches/settling.toml swing_long --corner $(SETTLE_CORNER) --at vdd=$(SETTLE_VDD) --samples 0 --out build/settling/hold_300ns

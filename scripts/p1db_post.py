@@ -103,8 +103,7 @@ def main():
     arguments.add_argument("--measure-cycles", type=int, required=True, help="cycles at the end of each step taken")
     arguments.add_argument("--vdd", type=float, help="stage supply in volts (default: $SIGNOFF_VDD)")
     arguments.add_argument("--vctl", type=float, help="control supply in volts (default: $SIGNOFF_VCTL)")
-    arguments.add_argument("--rs", type=float, default=100.0, help="source differential resistance in ohms")
-    arguments.add_argument("--rl", type=float, default=100.0, help="load differential resistance in ohms")
+    rfmeas.terminations(arguments)
     options = arguments.parse_args()
     rfmeas.run(NAME, lambda: measure(options))
 

@@ -242,6 +242,12 @@ def parser(description):
     return arguments
 
 
+def terminations(arguments):
+    """The source and load resistances that turn voltages into powers."""
+    arguments.add_argument("--rs", type=float, default=100.0, help="source differential resistance in ohms")
+    arguments.add_argument("--rl", type=float, default=100.0, help="load differential resistance in ohms")
+
+
 def option_from_env(value, option, variable):
     if value is not None:
         return value

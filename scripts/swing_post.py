@@ -93,8 +93,7 @@ def main():
     arguments.add_argument("--tolerance-mv", type=float, default=5.0, help="largest rise of the peak in that window")
     arguments.add_argument("--least-dbm", type=float, default=0.0, help="lowest available power that is full swing")
     arguments.add_argument("--stages", choices=sorted(STAGES), default="chain", help="stages whose drains are read")
-    arguments.add_argument("--rs", type=float, default=100.0, help="source differential resistance in ohms")
-    arguments.add_argument("--rl", type=float, default=100.0, help="load differential resistance in ohms")
+    rfmeas.terminations(arguments)
     options = arguments.parse_args()
     rfmeas.run(NAME, lambda: measure(options))
 
