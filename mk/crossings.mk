@@ -17,7 +17,8 @@ CROSS_RUNS_LIST := \
 crossings: $(addprefix $(CROSS_RUNS)/,$(CROSS_RUNS_LIST))
 
 # Run one bench at one crossing and keep the command beside its figures;
-# the file corner/bench@supply marks a finished run, so make skips it next time
+# the file corner/bench@supply marks a run that gave its figures, missed rows
+# included, so make skips it next time
 $(CROSS_RUNS)/%:
 	@corner=$(word 1,$(subst /, ,$*)); rest=$(word 2,$(subst /, ,$*)); \
 	bench=$${rest%@*}; supply=$${rest#*@}; \
@@ -25,8 +26,10 @@ $(CROSS_RUNS)/%:
 	out=$(CROSS_RUNS)/$$corner/$$bench; mkdir -p $$out; \
 	command="signoff sim $(CROSS_CONFIG) $$bench --corner $$corner $$at --samples 0 --out $$out"; \
 	echo "crossings: $$command"; \
-	if $$command > $$out.log 2>&1; then echo "$$command" > $$out/command.txt; touch $@; \
-	else echo "$$command" > $$out/command.txt; echo "crossings: $$bench at $$corner failed, see $$out.log"; fi
+	$$command > $$out.log 2>&1; echo "$$command" > $$out/command.txt; \
+	if grep -q "not measured" $$out.log || ! test -s $$out/spec/values.csv; then \
+	  echo "crossings: $$bench at $$corner gave no figure, see $$out.log"; \
+	else touch $@; grep "^row .*missed" $$out.log || true; fi
 
 crossings-table:
 	$(PYTHON) scripts/crossings_table.py $(CROSS_RUNS) doc/crossings.md --config $(CROSS_CONFIG)
@@ -35,6 +38,7 @@ crossings-table:
 # 300 ns hold, at the corner where the lv drain rose most while settling
 SETTLE_CORNER ?= ss_hot
 SETTLE_VDD    ?= 2.7
+SETTLE_TEMP   ?= 85
 
 .PHONY: settling
 
@@ -44,5 +48,5 @@ build/settling/swing_long.sp: benches/swing.sp
 	grep -q '^tran 5p 305.7143n 0 5p$$' $@
 
 settling: build/settling/swing_long.sp
-	signoff sim benches/settling.toml swing --corner $(SETTLE_CORNER) --at vdd=$(SETTLE_VDD) --samples 0 --out build/settling/hold_100ns
-	signoff sim benches/settling.toml swing_long --corner $(SETTLE_CORNER) --at vdd=$(SETTLE_VDD) --samples 0 --out build/settling/hold_300ns
+	signoff sim benches/settling.toml swing swing_long --corner $(SETTLE_CORNER) --at vdd=$(SETTLE_VDD) \
+	  --at temp=$(SETTLE_TEMP) --samples 0 --out build/settling/runs
