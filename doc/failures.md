@@ -78,6 +78,22 @@ The RF benches integrated with the second-order Gear rule at a relative toleranc
 
 The trapezoidal rule does not damp, and its figures move by less than 0.02 dB in P1dB, 1 mV in the lv drain and 18 mV in the hv peak between the two tolerances, so `p1db`, `swing` and `pa_stage` now integrate with it at 1e-3, in less than half the CPU time. `powerup` and `func` keep Gear at 1e-4. At ss_cold the trapezoidal rule moved the nanoampere supply currents of `powerup` (2.1 to 9.1 nA on vdd_ctl), which is ringing on the latch's stiff nodes, not a change of the circuit. `func` with the trapezoidal rule stopped with a timestep too small at 59.4 ns, while the level shifters switched, at two crossings (ff, 85 C, 2.3 V and ss, -40 C, 2.7 V); its rows are timing rows and a gain limit 3 dB under the figure, which the Gear damping moves by less than 0.1 dB. The P1dB figures recorded before this change were up to 0.2 dB high.
 
+## Capacitor corner against the neutralisation, still open
+
+With the cascode gate free of rsil, the passive corner now works through the cap_cmim neutralisation. The crossing runs (Crossings, Findings) gave P1dB 7.34 dBm at ff, 85 C, 2.3 V with wcs passives, and lv drains of 1.228 V at ss, 85 C, 2.7 V and 1.213 V at tt, 2.7 V with bcs passives. Splitting the ff case showed the capacitors at wcs cost 0.93 dB and the resistors 0.19 dB, and setting single capacitors back to their typical value placed it in the 54 fF lv-drain-to-gate neutralisation (0.38 dB of the 0.93; the drain-source pair 0.06 dB, the output, input and coupling capacitors 0.03 dB or less). More neutralisation than the lv device's gate-drain capacitance raises the small-signal gain and leaves less of the driver's expansion at P1dB. The runs that traded it, `p1db` at 2.3 V and `swing` at 2.7 V on the extracted chain, with both copies of each capacitor scaled in area (experiment copies of the netlists, not committed):
+
+| Neutralisation, scale | Drain-source, scale | P1dB, ff, wcs | P1dB, ss_hot | P1dB, ff_hot | S21 least, 2.3 V | lv drain, ss_hot, 2.7 V |
+|---|---|---|---|---|---|---|
+| 1.0 (54 fF) | 1.0 (106 fF) | 7.34 dBm | 8.12 dBm | 8.46 dBm | 13.72 dB (ss, bcs) | 1.162 V |
+| 0.9 | 1.0 | 7.79 dBm | 8.49 dBm | 8.69 dBm | | |
+| 0.8 | 1.0 | 8.13 dBm | 8.77 dBm | 8.87 dBm | 12.84 dB (ss, bcs) | 1.177 V; 8 samples up to 1.196 V |
+| 0.7 | 1.0 | 8.41 dBm | 8.99 dBm | 9.00 dBm | 12.42 dB | |
+| 0.6 | 1.0 | 8.61 dBm | 9.15 dBm | 9.12 dBm | 12.03 dB | |
+| 0.8 | 1.25 | 7.79 dBm | 8.45 dBm | | | 1.134 V (1.198 V at ss with bcs) |
+| 0.8 | 1.5 | 7.38 dBm | 8.07 dBm | | | 1.097 V (1.160 V at ss with bcs) |
+
+Less neutralisation buys P1dB at the low supply and costs gain and lv drain at the high supply; more drain-source capacitance buys lv drain and costs both gain and P1dB. At 0.8 the P1dB crossing is met, but the row `lv_drain_mismatch` keeps only 4 mV, the cold rows still miss (1.303 V at ss_cold and 1.221 V at ff, -40 C, both at 2.7 V), and the bcs crossings were not rerun, because they miss at 54 fF already and the lv drain rises as the neutralisation falls. No setting of the two capacitors meets both crossings, so the circuit keeps 54 fF and 106 fF and the passive crossings stand in `signoff/pending`. The fix is the one that the lv drain at the cold corner needs: a cascode gate that falls as the stage supply rises and as the temperature falls, so that the lv drain at 2.7 V no longer binds the neutralisation.
+
 ## lv drain at the cold slow corner, still open
 
 The lv drain row is not met on the extracted chain. The power stage's cascode gate comes from an lv diode whose gate voltage rises as the temperature falls, while the drive that sets the peak changes little, so the lv drain is highest at ss_cold. The attempts, each with the `swing` bench at 2.7 V and the `p1db` bench at 2.3 V, were these.
