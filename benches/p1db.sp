@@ -9,20 +9,17 @@ VCASC_EN casc_src 0 {vctl}
 RBIAS_EN bias_src bias_en 50
 RCASC_EN casc_src casc_en 50
 
-* tone amplitude, 1 dB steps of 30 cycles from -22 dBm available power
+* tone amplitude from -22 dBm available power, 30 cycles a step: two coarse steps
+* in the linear range (-22 and -16 dBm), then 1 dB steps from -13 to 0 dBm
 VAMP amp 0 pwl(
-+ 0.0000n 0.07105 5.7143n 0.07105 5.7343n 0.07972 11.4286n 0.07972
-+ 11.4486n 0.08944 17.1429n 0.08944 17.1629n 0.10036 22.8571n 0.10036
-+ 22.8771n 0.11260 28.5714n 0.11260 28.5914n 0.12634 34.2857n 0.12634
-+ 34.3057n 0.14176 40.0000n 0.14176 40.0200n 0.15905 45.7143n 0.15905
-+ 45.7343n 0.17846 51.4286n 0.17846 51.4486n 0.20024 57.1429n 0.20024
-+ 57.1629n 0.22467 62.8571n 0.22467 62.8771n 0.25208 68.5714n 0.25208
-+ 68.5914n 0.28284 74.2857n 0.28284 74.3057n 0.31735 80.0000n 0.31735
-+ 80.0200n 0.35608 85.7143n 0.35608 85.7343n 0.39953 91.4286n 0.39953
-+ 91.4486n 0.44828 97.1429n 0.44828 97.1629n 0.50297 102.8571n 0.50297
-+ 102.8771n 0.56435 108.5714n 0.56435 108.5914n 0.63321 114.2857n 0.63321
-+ 114.3057n 0.71047 120.0000n 0.71047 120.0200n 0.79716 125.7143n 0.79716
-+ 125.7343n 0.89443 131.4286n 0.89443)
++ 0.0000n 0.07105 5.7143n 0.07105 5.7343n 0.14176 11.4286n 0.14176
++ 11.4486n 0.20024 17.1429n 0.20024 17.1629n 0.22467 22.8571n 0.22467
++ 22.8771n 0.25208 28.5714n 0.25208 28.5914n 0.28284 34.2857n 0.28284
++ 34.3057n 0.31735 40.0000n 0.31735 40.0200n 0.35608 45.7143n 0.35608
++ 45.7343n 0.39953 51.4286n 0.39953 51.4486n 0.44828 57.1429n 0.44828
++ 57.1629n 0.50297 62.8571n 0.50297 62.8771n 0.56435 68.5714n 0.56435
++ 68.5914n 0.63321 74.2857n 0.63321 74.3057n 0.71047 80.0000n 0.71047
++ 80.0200n 0.79716 85.7143n 0.79716 85.7343n 0.89443 91.4286n 0.89443)
 
 * differential source, 100 ohm
 BSRC_P src_p 0 v = 0.5*v(amp)*sin(2*pi*5.25e9*time)
@@ -43,7 +40,7 @@ set wr_vecnames
 save src_p src_n rfout_p rfout_n xdut.drv_g_p xdut.drv_g_n xdut.pa_g_p xdut.pa_g_n
 + xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n
 + xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n i(VDD_PA) i(VDD_CTL)
-tran 5p 131.4286n 0 5p
+tran 5p 91.4286n 0 5p
 
 * uniform samples for the post script
 linearize

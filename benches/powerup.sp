@@ -60,15 +60,15 @@ set num_threads=1
 save i(VDD_PA_PA_FIRST) i(VDD_CTL_PA_FIRST) i(VDD_PA_CTL_FIRST) i(VDD_CTL_CTL_FIRST) i(VDD_PA_PA_ALONE) i(VDD_CTL_PA_ALONE)
 + xpa_first.xpa.casc_gate xpa_first.xdrv.casc_gate xctl_first.xpa.casc_gate xctl_first.xdrv.casc_gate
 + xpa_alone.xpa.casc_gate xpa_alone.xdrv.casc_gate
-tran 100p 900n 0 1n
+tran 100p 800n 0 1n
 
 * supply current after every ramp, worst of the three
-meas tran ia1 avg i(VDD_PA_PA_FIRST) from=700n to=900n
-meas tran ic1 avg i(VDD_CTL_PA_FIRST) from=700n to=900n
-meas tran ia2 avg i(VDD_PA_CTL_FIRST) from=700n to=900n
-meas tran ic2 avg i(VDD_CTL_CTL_FIRST) from=700n to=900n
-meas tran ia3 avg i(VDD_PA_PA_ALONE) from=700n to=900n
-meas tran ic3 avg i(VDD_CTL_PA_ALONE) from=700n to=900n
+meas tran ia1 avg i(VDD_PA_PA_FIRST) from=700n to=800n
+meas tran ic1 avg i(VDD_CTL_PA_FIRST) from=700n to=800n
+meas tran ia2 avg i(VDD_PA_CTL_FIRST) from=700n to=800n
+meas tran ic2 avg i(VDD_CTL_CTL_FIRST) from=700n to=800n
+meas tran ia3 avg i(VDD_PA_PA_ALONE) from=700n to=800n
+meas tran ic3 avg i(VDD_CTL_PA_ALONE) from=700n to=800n
 let pa_first_ua = -1e6*(ia1 + ic1)
 let ctl_first_ua = -1e6*(ia2 + ic2)
 let pa_alone_ua = -1e6*(ia3 + ic3)

@@ -115,8 +115,8 @@ The crossings of the specification's ranges that the locked corners do not hold 
 |---|---|---|
 | curves | Vgs and gm/Id against current density of both device types | 1 s |
 | sparam | forward and reverse AC, 0.1 to 20 GHz, differential ports | 5 s |
-| p1db | 23 steps of 1 dB from -22 dBm, 30 cycles each, at 5.25 GHz, with each stage's gain and the hv drain-source peak at P1dB | 250 s |
-| swing | a short stepped search for the drive that compresses the gain by 5 dB, then the higher of that and 0 dBm held for 100 ns; fails unless the lv drain peak moves less than 5 mV over the last 50 ns | 300 s |
+| p1db | 16 steps of 30 cycles at 5.25 GHz, -22 and -16 dBm available and then 1 dB steps from -13 to 0 dBm, with each stage's gain and the hv drain-source peak at P1dB | CPU_P1DB |
+| swing | a search for the drive that compresses the gain by 5 dB (-22 dBm, then 0 to +8 dBm in 2 dB steps of 20 cycles), then the higher of that and 0 dBm held for 100 ns; fails unless the lv drain peak moves less than 5 mV over the last 50 ns | CPU_SWING |
 | idle | enabled chain, no input, supplies averaged over the last 100 ns | 10 s |
 | pdown | enable low, clock at 80 MHz, sequencer on transistors | 15 s |
 | powerup | three copies, supplies ramped in both orders and vdd_pa alone | 105 s |

@@ -16,11 +16,19 @@ The slow corner at 85 C and 2.7 V is a locked run, because the `lv_drain` and `l
 
 ## Findings
 
-Every crossing that was run wakes, amplifies and stays stable: S21 is 14.2 dB or more, K 171 or more and wake-up 75.4 ns or less. The level shifter flips and starts up clamped at ss, -40 C, 2.7 V and 1.08 V. P1dB at ff, 85 C, 2.3 V and 1.08 V is 8.63 dBm, as at the locked ff_hot corner at 2.3 V.
+Every run below was made with the circuit of commit 531d8f3, unchanged since, and the benches of commit 7b7cf34 (`p1db` and `swing` integrated with the trapezoidal rule, `func` and `powerup` with Gear; Design failures, section "Gear integration understated the gain"). The `swing` runs also ran the row `lv_drain_ff_cold` at -40 C at each crossing's process and passives, because `signoff sim` takes that row's `at` at every corner it is given; those cold runs are real points of the specification's ranges and are kept in the table.
 
-The lv drain misses at both cold corners at 2.7 V: 1.294 V with slow transistors and 1.210 V with fast ones. The fast case is kept as the row `lv_drain_ff_cold` (ff_hot at -40 C and 2.7 V), and both stand in `signoff/pending` with the `lv_drain` row, because the fix is the same. The section "lv drain at the cold slow corner" of the design failures gives the cause.
+What holds at every crossing: the chain wakes, amplifies and stays stable, with S21 14.17 dB or more, K 171 or more, |Delta| 0.9685 or less and wake-up 75.4 ns or less. The level shifter flips and starts up clamped at ss, -40 C, 2.7 V and 1.08 V (0.009 uA). P1dB at ff, 85 C, 2.3 V and 1.08 V is 8.46 dBm.
 
-The runs with typical, slow and fast transistors against the opposite passive corners were stopped before their compression benches ran, to leave the machine to the sign-off run, so it is not yet known whether the locked corners still bound the passive crossings after the redesign. Those runs are listed in `signoff/pending`. Only `sparam` at x_tt_wcs and x_tt_bcs finished.
+Transistor crossings at the ends of the supply: the lv drain misses at ss, -40 C, 2.7 V (1.288 V, the locked ss_cold corner at the other supply end, which the row `lv_drain` runs too) and reaches 1.1998 V at ff, -40 C, 2.7 V, which the row `lv_drain_ff_cold` holds. Both follow the cascode gate's rise at cold (Design failures, section "lv drain at the cold slow corner").
+
+Passive crossings: the locked corners no longer bound them. With the rsil term gone from the cascode gate, the passive corner works through the cap_cmim neutralisation, and both compression rows now bind at the pairings that the locked corners do not hold:
+
+- P1dB is lowest with fast transistors and wcs passives: 7.34 dBm at ff, 85 C, 2.3 V, against 8.46 dBm at the locked ff corner with bcs passives and 8.12 dBm at the locked ss corner with wcs passives. Typical transistors give 8.52 dBm with wcs and 9.43 dBm with bcs.
+- The lv drain is highest with bcs passives: 1.228 V at ss, 85 C, 2.7 V and 1.213 V at tt, 2.7 V, against 1.162 V at the locked ss_hot corner with wcs passives. With wcs the tt figure is 1.148 V.
+- The cold runs of the same crossings are higher still: 1.364 V at ss with bcs, 1.296 V at tt with bcs and 1.224 V at tt with wcs, all at -40 C and 2.7 V.
+
+These misses stand in `signoff/pending` under the key `crossings`. The section "Capacitor corner against the neutralisation" of the design failures records the runs that traded the neutralisation against them and the fix that is still to come.
 
 ## Figures
 
@@ -28,25 +36,35 @@ The runs with typical, slow and fast transistors against the opposite passive co
 | Where | Row | Figure | Limit | Status | Command |
 |---|---|---|---|---|---|
 | x_ff_cold_2v7 vdd=2.7 | wake | 69.66 ns | at most 100 | met | `signoff sim benches/crossings.toml func --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/func` |
-| x_ff_cold_2v7 vdd=2.7 | main_tt | 17.82 dB | at least 12 | met | `signoff sim benches/crossings.toml func --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/func` |
-| x_ff_cold_2v7 vdd=2.7 | main | 17.82 dB | at least 12 | met | `signoff sim benches/crossings.toml func --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/func` |
+| x_ff_cold_2v7 vdd=2.7 | main_tt | 17.9 dB | at least 12 | met | `signoff sim benches/crossings.toml func --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/func` |
+| x_ff_cold_2v7 vdd=2.7 | main | 17.9 dB | at least 12 | met | `signoff sim benches/crossings.toml func --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/func` |
 | x_ff_cold_2v7 vdd=2.7 | ready_after_settle | 26.49 ns | at least 0 | met | `signoff sim benches/crossings.toml func --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/func` |
 | x_ff_cold_2v7 vdd=2.7 | s21 | 17.22 dB | at least 12 | met | `signoff sim benches/crossings.toml sparam --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/sparam` |
 | x_ff_cold_2v7 vdd=2.7 | k_factor | 908.4  | at least 1 | met | `signoff sim benches/crossings.toml sparam --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/sparam` |
 | x_ff_cold_2v7 vdd=2.7 | delta | 0.9533  | at most 1 | met | `signoff sim benches/crossings.toml sparam --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/sparam` |
 | x_ff_cold_2v7 vdd=2.7 | s11 | -11.44 dB | at most -8 (stretch) | met | `signoff sim benches/crossings.toml sparam --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/sparam` |
-| x_ff_cold_2v7 vdd=2.7 | lv_drain | 1.21 V | at most 1.2 | missed | `signoff sim benches/crossings.toml swing --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/swing` |
+| x_ff_cold_2v7 vdd=2.7 | lv_drain | 1.2 V | at most 1.2 | met | `signoff sim benches/crossings.toml swing --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/swing` |
+| x_ff_cold_2v7 temp=-40 vdd=2.7 | lv_drain_ff_cold | 1.2 V | at most 1.2 | met | `signoff sim benches/crossings.toml swing --corner x_ff_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ff_cold_2v7/swing` |
 | x_ff_hot_2v3 vdd=2.3 | wake | 74.05 ns | at most 100 | met | `signoff sim benches/crossings.toml func --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/func` |
 | x_ff_hot_2v3 vdd=2.3 | main_tt | 14.69 dB | at least 12 | met | `signoff sim benches/crossings.toml func --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/func` |
 | x_ff_hot_2v3 vdd=2.3 | main | 14.69 dB | at least 12 | met | `signoff sim benches/crossings.toml func --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/func` |
 | x_ff_hot_2v3 vdd=2.3 | ready_after_settle | 22.12 ns | at least 0 | met | `signoff sim benches/crossings.toml func --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/func` |
-| x_ff_hot_2v3 vdd=2.3 | p1db | 8.626 dBm | at least 8 | met | `signoff sim benches/crossings.toml p1db --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/p1db` |
-| x_ff_hot_2v3 vdd=2.3 | pae | 9.288 % | at least 15 (stretch) | missed | `signoff sim benches/crossings.toml p1db --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/p1db` |
-| x_ff_hot_2v3 vdd=2.3 | drv_expansion | 3.464 dB | at least 0 | met | `signoff sim benches/crossings.toml p1db --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/p1db` |
+| x_ff_hot_2v3 vdd=2.3 | p1db | 8.462 dBm | at least 8 | met | `signoff sim benches/crossings.toml p1db --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/p1db` |
+| x_ff_hot_2v3 vdd=2.3 | pae | 9.118 % | at least 15 (stretch) | missed | `signoff sim benches/crossings.toml p1db --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/p1db` |
+| x_ff_hot_2v3 vdd=2.3 | drv_expansion | 3.136 dB | at least 0 | met | `signoff sim benches/crossings.toml p1db --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/p1db` |
 | x_ff_hot_2v3 vdd=2.3 | s21 | 14.17 dB | at least 12 | met | `signoff sim benches/crossings.toml sparam --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/sparam` |
 | x_ff_hot_2v3 vdd=2.3 | k_factor | 1186  | at least 1 | met | `signoff sim benches/crossings.toml sparam --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/sparam` |
 | x_ff_hot_2v3 vdd=2.3 | delta | 0.9549  | at most 1 | met | `signoff sim benches/crossings.toml sparam --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/sparam` |
 | x_ff_hot_2v3 vdd=2.3 | s11 | -16.32 dB | at most -8 (stretch) | met | `signoff sim benches/crossings.toml sparam --corner x_ff_hot_2v3 --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_2v3/sparam` |
+| x_ff_hot_wcs vdd=2.3 | p1db | 7.343 dBm | at least 8 | missed | `signoff sim benches/crossings.toml p1db --corner x_ff_hot_wcs --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_wcs/p1db` |
+| x_ff_hot_wcs vdd=2.3 | pae | 7.186 % | at least 15 (stretch) | missed | `signoff sim benches/crossings.toml p1db --corner x_ff_hot_wcs --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_wcs/p1db` |
+| x_ff_hot_wcs vdd=2.3 | drv_expansion | 2.059 dB | at least 0 | met | `signoff sim benches/crossings.toml p1db --corner x_ff_hot_wcs --at vdd=2.3 --samples 0 --out build/crossings/x_ff_hot_wcs/p1db` |
+| x_ff_hot_wcs vdd=2.5 | s21 | 15.3 dB | at least 12 | met | `signoff sim benches/crossings.toml sparam --corner x_ff_hot_wcs --at vdd=2.5 --samples 0 --out build/crossings/x_ff_hot_wcs/sparam` |
+| x_ff_hot_wcs vdd=2.5 | k_factor | 298.7  | at least 1 | met | `signoff sim benches/crossings.toml sparam --corner x_ff_hot_wcs --at vdd=2.5 --samples 0 --out build/crossings/x_ff_hot_wcs/sparam` |
+| x_ff_hot_wcs vdd=2.5 | delta | 0.9685  | at most 1 | met | `signoff sim benches/crossings.toml sparam --corner x_ff_hot_wcs --at vdd=2.5 --samples 0 --out build/crossings/x_ff_hot_wcs/sparam` |
+| x_ff_hot_wcs vdd=2.5 | s11 | -21.51 dB | at most -8 (stretch) | met | `signoff sim benches/crossings.toml sparam --corner x_ff_hot_wcs --at vdd=2.5 --samples 0 --out build/crossings/x_ff_hot_wcs/sparam` |
+| x_ff_hot_wcs vdd=2.7 | lv_drain | 1.03 V | at most 1.2 | met | `signoff sim benches/crossings.toml swing --corner x_ff_hot_wcs --at vdd=2.7 --samples 0 --out build/crossings/x_ff_hot_wcs/swing` |
+| x_ff_hot_wcs temp=-40 vdd=2.7 | lv_drain_ff_cold | 1.136 V | at most 1.2 | met | `signoff sim benches/crossings.toml swing --corner x_ff_hot_wcs --at vdd=2.7 --samples 0 --out build/crossings/x_ff_hot_wcs/swing` |
 | x_ss_cold_2v7 vdd=2.7 | wake | 75.38 ns | at most 100 | met | `signoff sim benches/crossings.toml func --corner x_ss_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ss_cold_2v7/func` |
 | x_ss_cold_2v7 vdd=2.7 | main_tt | 18.75 dB | at least 12 | met | `signoff sim benches/crossings.toml func --corner x_ss_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ss_cold_2v7/func` |
 | x_ss_cold_2v7 vdd=2.7 | main | 18.75 dB | at least 12 | met | `signoff sim benches/crossings.toml func --corner x_ss_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ss_cold_2v7/func` |
@@ -56,13 +74,33 @@ The runs with typical, slow and fast transistors against the opposite passive co
 | x_ss_cold_2v7 vdd=2.7 | k_factor | 171.4  | at least 1 | met | `signoff sim benches/crossings.toml sparam --corner x_ss_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ss_cold_2v7/sparam` |
 | x_ss_cold_2v7 vdd=2.7 | delta | 0.9673  | at most 1 | met | `signoff sim benches/crossings.toml sparam --corner x_ss_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ss_cold_2v7/sparam` |
 | x_ss_cold_2v7 vdd=2.7 | s11 | -13.55 dB | at most -8 (stretch) | met | `signoff sim benches/crossings.toml sparam --corner x_ss_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ss_cold_2v7/sparam` |
-| x_ss_cold_2v7 vdd=2.7 | lv_drain | 1.294 V | at most 1.2 | missed | `signoff sim benches/crossings.toml swing --corner x_ss_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ss_cold_2v7/swing` |
+| x_ss_cold_2v7 vdd=2.7 | lv_drain | 1.288 V | at most 1.2 | missed | `signoff sim benches/crossings.toml swing --corner x_ss_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ss_cold_2v7/swing` |
+| x_ss_cold_2v7 temp=-40 vdd=2.7 | lv_drain_ff_cold | 1.288 V | at most 1.2 | missed | `signoff sim benches/crossings.toml swing --corner x_ss_cold_2v7 --at vdd=2.7 --samples 0 --out build/crossings/x_ss_cold_2v7/swing` |
+| x_ss_hot_bcs vdd=2.3 | p1db | 9.068 dBm | at least 8 | met | `signoff sim benches/crossings.toml p1db --corner x_ss_hot_bcs --at vdd=2.3 --samples 0 --out build/crossings/x_ss_hot_bcs/p1db` |
+| x_ss_hot_bcs vdd=2.3 | pae | 9.732 % | at least 15 (stretch) | missed | `signoff sim benches/crossings.toml p1db --corner x_ss_hot_bcs --at vdd=2.3 --samples 0 --out build/crossings/x_ss_hot_bcs/p1db` |
+| x_ss_hot_bcs vdd=2.3 | drv_expansion | 4.12 dB | at least 0 | met | `signoff sim benches/crossings.toml p1db --corner x_ss_hot_bcs --at vdd=2.3 --samples 0 --out build/crossings/x_ss_hot_bcs/p1db` |
+| x_ss_hot_bcs vdd=2.5 | s21 | 14.26 dB | at least 12 | met | `signoff sim benches/crossings.toml sparam --corner x_ss_hot_bcs --at vdd=2.5 --samples 0 --out build/crossings/x_ss_hot_bcs/sparam` |
+| x_ss_hot_bcs vdd=2.5 | k_factor | 760.9  | at least 1 | met | `signoff sim benches/crossings.toml sparam --corner x_ss_hot_bcs --at vdd=2.5 --samples 0 --out build/crossings/x_ss_hot_bcs/sparam` |
+| x_ss_hot_bcs vdd=2.5 | delta | 0.9548  | at most 1 | met | `signoff sim benches/crossings.toml sparam --corner x_ss_hot_bcs --at vdd=2.5 --samples 0 --out build/crossings/x_ss_hot_bcs/sparam` |
+| x_ss_hot_bcs vdd=2.5 | s11 | -15.93 dB | at most -8 (stretch) | met | `signoff sim benches/crossings.toml sparam --corner x_ss_hot_bcs --at vdd=2.5 --samples 0 --out build/crossings/x_ss_hot_bcs/sparam` |
+| x_ss_hot_bcs vdd=2.7 | lv_drain | 1.228 V | at most 1.2 | missed | `signoff sim benches/crossings.toml swing --corner x_ss_hot_bcs --at vdd=2.7 --samples 0 --out build/crossings/x_ss_hot_bcs/swing` |
+| x_ss_hot_bcs temp=-40 vdd=2.7 | lv_drain_ff_cold | 1.364 V | at most 1.2 | missed | `signoff sim benches/crossings.toml swing --corner x_ss_hot_bcs --at vdd=2.7 --samples 0 --out build/crossings/x_ss_hot_bcs/swing` |
+| x_tt_bcs vdd=2.3 | p1db | 9.432 dBm | at least 8 | met | `signoff sim benches/crossings.toml p1db --corner x_tt_bcs --at vdd=2.3 --samples 0 --out build/crossings/x_tt_bcs/p1db` |
+| x_tt_bcs vdd=2.3 | pae | 10.72 % | at least 15 (stretch) | missed | `signoff sim benches/crossings.toml p1db --corner x_tt_bcs --at vdd=2.3 --samples 0 --out build/crossings/x_tt_bcs/p1db` |
+| x_tt_bcs vdd=2.3 | drv_expansion | 2.932 dB | at least 0 | met | `signoff sim benches/crossings.toml p1db --corner x_tt_bcs --at vdd=2.3 --samples 0 --out build/crossings/x_tt_bcs/p1db` |
 | x_tt_bcs vdd=2.5 | s21 | 15.96 dB | at least 12 | met | `signoff sim benches/crossings.toml sparam --corner x_tt_bcs --at vdd=2.5 --samples 0 --out build/crossings/x_tt_bcs/sparam` |
 | x_tt_bcs vdd=2.5 | k_factor | 736.3  | at least 1 | met | `signoff sim benches/crossings.toml sparam --corner x_tt_bcs --at vdd=2.5 --samples 0 --out build/crossings/x_tt_bcs/sparam` |
 | x_tt_bcs vdd=2.5 | delta | 0.9541  | at most 1 | met | `signoff sim benches/crossings.toml sparam --corner x_tt_bcs --at vdd=2.5 --samples 0 --out build/crossings/x_tt_bcs/sparam` |
 | x_tt_bcs vdd=2.5 | s11 | -14.02 dB | at most -8 (stretch) | met | `signoff sim benches/crossings.toml sparam --corner x_tt_bcs --at vdd=2.5 --samples 0 --out build/crossings/x_tt_bcs/sparam` |
+| x_tt_bcs vdd=2.7 | lv_drain | 1.213 V | at most 1.2 | missed | `signoff sim benches/crossings.toml swing --corner x_tt_bcs --at vdd=2.7 --samples 0 --out build/crossings/x_tt_bcs/swing` |
+| x_tt_bcs temp=-40 vdd=2.7 | lv_drain_ff_cold | 1.296 V | at most 1.2 | missed | `signoff sim benches/crossings.toml swing --corner x_tt_bcs --at vdd=2.7 --samples 0 --out build/crossings/x_tt_bcs/swing` |
+| x_tt_wcs vdd=2.3 | p1db | 8.519 dBm | at least 8 | met | `signoff sim benches/crossings.toml p1db --corner x_tt_wcs --at vdd=2.3 --samples 0 --out build/crossings/x_tt_wcs/p1db` |
+| x_tt_wcs vdd=2.3 | pae | 8.802 % | at least 15 (stretch) | missed | `signoff sim benches/crossings.toml p1db --corner x_tt_wcs --at vdd=2.3 --samples 0 --out build/crossings/x_tt_wcs/p1db` |
+| x_tt_wcs vdd=2.3 | drv_expansion | 1.931 dB | at least 0 | met | `signoff sim benches/crossings.toml p1db --corner x_tt_wcs --at vdd=2.3 --samples 0 --out build/crossings/x_tt_wcs/p1db` |
 | x_tt_wcs vdd=2.5 | s21 | 16.78 dB | at least 12 | met | `signoff sim benches/crossings.toml sparam --corner x_tt_wcs --at vdd=2.5 --samples 0 --out build/crossings/x_tt_wcs/sparam` |
 | x_tt_wcs vdd=2.5 | k_factor | 213.9  | at least 1 | met | `signoff sim benches/crossings.toml sparam --corner x_tt_wcs --at vdd=2.5 --samples 0 --out build/crossings/x_tt_wcs/sparam` |
 | x_tt_wcs vdd=2.5 | delta | 0.968  | at most 1 | met | `signoff sim benches/crossings.toml sparam --corner x_tt_wcs --at vdd=2.5 --samples 0 --out build/crossings/x_tt_wcs/sparam` |
 | x_tt_wcs vdd=2.5 | s11 | -17.38 dB | at most -8 (stretch) | met | `signoff sim benches/crossings.toml sparam --corner x_tt_wcs --at vdd=2.5 --samples 0 --out build/crossings/x_tt_wcs/sparam` |
+| x_tt_wcs vdd=2.7 | lv_drain | 1.148 V | at most 1.2 | met | `signoff sim benches/crossings.toml swing --corner x_tt_wcs --at vdd=2.7 --samples 0 --out build/crossings/x_tt_wcs/swing` |
+| x_tt_wcs temp=-40 vdd=2.7 | lv_drain_ff_cold | 1.224 V | at most 1.2 | missed | `signoff sim benches/crossings.toml swing --corner x_tt_wcs --at vdd=2.7 --samples 0 --out build/crossings/x_tt_wcs/swing` |
 <!-- end crossings -->
