@@ -76,7 +76,7 @@ The RF benches integrated with the second-order Gear rule at a relative toleranc
 | `func`, ss_hot | Gear, 1e-4 | 15.15 dB | wake-up 80.712 ns | 395 s |
 | | trapezoidal, 1e-3 | 15.23 dB | 80.712 ns | 213 s |
 
-The trapezoidal rule does not damp, and its figures move by less than 0.02 dB in P1dB, 1 mV in the lv drain and 18 mV in the hv peak between the two tolerances, so `p1db`, `swing` and `pa_stage` now integrate with it at 1e-3, in less than half the CPU time. `powerup` and `func` keep Gear at 1e-4. At ss_cold the trapezoidal rule moved the nanoampere supply currents of `powerup` (2.1 to 9.1 nA on vdd_ctl), which is ringing on the latch's stiff nodes, not a change of the circuit. `func` with the trapezoidal rule stopped with a timestep too small at 59.4 ns, while the level shifters switched, at two crossings (ff, 85 C, 2.3 V and ss, -40 C, 2.7 V); its rows are timing rows and a gain limit 3 dB under the figure, which the Gear damping moves by less than 0.1 dB. The P1dB figures recorded before this change were up to 0.2 dB high.
+The trapezoidal rule does not damp, and its figures move by less than 0.02 dB in P1dB, 1 mV in the lv drain and 18 mV in the hv peak between the two tolerances, so `p1db`, `swing` and `pa_stage` now integrate with it at 1e-3, in less than half the CPU time. `powerup` keeps Gear at 1e-4, and `func` uses Gear at 1e-3. At ss_cold the trapezoidal rule moved the nanoampere supply currents of `powerup` (2.1 to 9.1 nA on vdd_ctl), which is ringing on the latch's stiff nodes, not a change of the circuit. `func` with the trapezoidal rule stopped with a timestep too small at 59.4 ns, while the level shifters switched, at two crossings (ff, 85 C, 2.3 V and ss, -40 C, 2.7 V); its rows are timing rows and a gain limit 3 dB under the figure. With Gear at 1e-3 `func` takes 244 s at ss_hot against 395 s at 1e-4, its wake-up and ready figures agree within 0.01 ns at ss_hot and at both of those crossings, and its gain reads 14.83 dB against 15.15 dB at 1e-4 and 15.23 dB with the trapezoidal rule, an error of 0.4 dB on the safe side of its 12 dB limit, which the `sparam` rows measure in AC analysis. The P1dB figures recorded before this change were up to 0.2 dB high.
 
 ## Capacitor corner against the neutralisation, still open
 
