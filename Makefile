@@ -5,6 +5,7 @@ CONFIG   := signoff/trillium_drive.toml
 CORNER   ?= tt
 RUNS     := build/runs
 PYTHON   ?= python3
+SUMMARY_RUN ?= make signoff at commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
 include mk/logic.mk
 include mk/crossings.mk
@@ -57,7 +58,7 @@ pending:
 # Copy the last sign-off table into the README
 summary:
 	$(PYTHON) scripts/readme_results.py README.md build/signoff/trillium_drive/spec/table.md \
-	  build/signoff/pa_core/spec/table.md --run "make signoff"
+	  build/signoff/pa_core/spec/table.md --run "$(SUMMARY_RUN)"
 
 # Plot the device curves at three corners into doc/
 plots:

@@ -38,8 +38,9 @@ def main():
     # place the table with the run that made it
     text = (f"{BEGIN}\nThe figures below come from `{args.run}`, the run that `make test` and CI make, "
             "with pa_core simulated from its extracted layout (capacitance only, fingers merged) and every other "
-            "block as transistors from its schematic. The Status column says which netlist each row was judged on. "
-            "Worst is the worst corner or mismatch sample.\n\n"
+            "block as transistors from its schematic. In the chain's rows sign-off writes 'on the schematic', because "
+            "every block but pa_core is a schematic; pa_core in them is its extracted layout. The last rows are pa_core "
+            "alone, from its extracted layout. Worst is the worst corner or mismatch sample.\n\n"
             f"{table}\n{END}")
     pattern = re.escape(BEGIN) + ".*?" + re.escape(END)
     readme = re.sub(pattern, lambda match: text, readme, flags=re.S)
