@@ -139,7 +139,7 @@ The crossings of the specification's ranges that the locked corners do not hold 
 | func | whole IP with the sequencer co-simulated, -30 dBm tone, en at 20 ns | 222 s |
 | pa_stage | the extracted pa_core alone, driven through the interstage tank from a source with the driver's output resistance and capacitance (3.8 kohm and 128 fF a side), held at full swing as in `swing` | 36 s |
 
-The CPU figures are the mean time of one run in `make signoff` at commit 78a961b, read from the file times of each run folder. Each run is one ngspice thread and 8 ran at once on 8 cores, so the figures are upper bounds; `curves` is not run by the sign-off and was timed alone earlier. The lock runs p1db 17 times, swing 17, powerup 12, func 4 and pa_stage 8. That whole `make signoff` took 22.0 minutes of wall time and 147 CPU minutes (`time make signoff`).
+The CPU figures are the mean time of one run in `make signoff` at commit 78a961b, read from the file times of each run folder. Each run is one ngspice thread and 8 ran at once on 8 cores, so the figures are upper bounds; `curves` is not run by the sign-off and was timed alone earlier. The lock runs p1db 17 times, swing 17, powerup 12, func 4 and pa_stage 8. That whole `make signoff` took 22.0 minutes of wall time and 147 CPU minutes (`time make signoff`). A whole `.ci/run` in a fresh clone at commit aca0d82, with an empty HOME, took 23.8 minutes of wall time and 149 CPU minutes on 8 cores, under the 30-minute aim, and its sign-off figures were the same as those in the table above.
 
 `p1db`, `swing` and `pa_stage` integrate with the trapezoidal rule at a relative tolerance of 1e-3, `func` with Gear at 1e-3 and `powerup` with Gear at 1e-4. Gear damps a sampled sine and read the chain's gain about 0.3 dB low at 1e-4; the study that chose these settings is in Design failures, section "Gear integration understated the gain".
 
