@@ -5,7 +5,6 @@ CONFIG   := signoff/trillium_drive.toml
 CORNER   ?= tt
 RUNS     := build/runs
 PYTHON   ?= python3
-SUMMARY_RUN ?= make signoff at commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
 include mk/logic.mk
 include mk/crossings.mk
@@ -42,7 +41,11 @@ pytest:
 	$(PYTHON) -m pytest tests -v
 
 # The list of unmet figures is printed whatever the verdict.
+# The commit it ran at is kept for make summary; a tree with changes is marked so.
+SIGNOFF_COMMIT := build/signoff_commit.txt
+
 signoff:
+	@mkdir -p build; git describe --always --dirty > $(SIGNOFF_COMMIT) 2>/dev/null || echo "not a git checkout" > $(SIGNOFF_COMMIT)
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
@@ -57,8 +60,9 @@ pending:
 
 # Copy the last sign-off table into the README
 summary:
+	@test -s $(SIGNOFF_COMMIT) || { echo "summary: $(SIGNOFF_COMMIT) is missing; run make signoff first"; exit 1; }
 	$(PYTHON) scripts/readme_results.py README.md build/signoff/trillium_drive/spec/table.md \
-	  build/signoff/pa_core/spec/table.md --run "$(SUMMARY_RUN)"
+	  build/signoff/pa_core/spec/table.md --run "make signoff at commit $$(cat $(SIGNOFF_COMMIT))"
 
 # Plot the device curves at three corners into doc/
 plots:
