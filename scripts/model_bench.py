@@ -1,7 +1,5 @@
 """Chain model: stage sweeps, tables and the model's compression."""
 
-import argparse
-import math
 import os
 import shutil
 import subprocess

@@ -44,8 +44,9 @@ def driver_limit(tables):
 # Two tones
 
 def im3_rows(folder, tables):
+    # Give each tone its EMF for the available power, sqrt(8 Rs P)
+    # two_tone() sums two tones of the amplitude given, so each gets half.
     samples = [modelmeas.two_tone(np.sqrt(8 * RS * 1e-3 * 10 ** (level / 10)) / 2) for level in IM3_TONE_DBM]
-    # A tone of available power P has an EMF of amplitude sqrt(8 Rs P), and each tone carries half of it
     output, over = model_bench.play(folder, tables, np.concatenate(samples), "two_tone")
     if over:
         raise MeasError(f"{over} two-tone samples lie past the model's tables")
@@ -57,7 +58,7 @@ def im3_rows(folder, tables):
     return rows
 
 
-def record_im3(corner, tables, folder, command):
+def record_im3(corner, tables, folder):
     op1db = model_bench.model_op1db(folder, tables)
     rows = im3_rows(folder, tables)
     target = op1db - OIP3_BELOW_P1DB_DB
@@ -74,7 +75,7 @@ def record_im3(corner, tables, folder, command):
 
 # OFDM
 
-def record_ofdm(corner, tables, folder, command):
+def record_ofdm(corner, tables, folder):
     op1db = model_bench.model_op1db(folder, tables)
     waveform, reference = modelmeas.ofdm(OFDM_SYMBOLS, OFDM_SEED, OVERSAMPLE)
     limit = driver_limit(tables)
@@ -142,7 +143,7 @@ def main():
                 raise MeasError(f"'{entry}' does not name a corner and a folder of tables")
             folder = work / corner
             folder.mkdir(exist_ok=True)
-            lines += record(corner, Path(tables).resolve(), folder, options.command)
+            lines += record(corner, Path(tables).resolve(), folder)
         Path(options.out).write_text("\n".join(lines))
         rfmeas.progress(NAME, f"wrote {options.out}")
         return {}

@@ -8,6 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rfmeas import progress  # noqa: E402
+
 NAME = "seq_reset"
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "seq_reset.sv"
@@ -25,10 +28,6 @@ TIMEOUT_S = 600
 
 class TestError(Exception):
     pass
-
-
-def progress(name, text):
-    print(f"{name}: {text}", file=sys.stderr, flush=True)
 
 
 def shown(path):

@@ -106,3 +106,7 @@ The lv drain row is not met on the extracted chain. The power stage's cascode ga
 | 4 | drawn core, 26 fingers, 12 mA a side, neutralisation rebalanced | 1.161 V at ss_hot, 1.294 V at ss_cold | 8.63 dBm at ff_hot, 8.31 dBm at ss_hot |
 
 Any cascode gate low enough for ss_cold at 2.7 V costs more P1dB at ss_hot and 2.3 V than the row's 0.3 dB of margin there. The next step is a cascode gate that falls as the temperature falls, for example part of the lv diode's voltage replaced by an rsil drop, whose +3100 ppm/K works the other way, sized against the resistor corner at every corner and supply end.
+
+## Model's driver sweep without the power stage's load
+
+The first stage sweep for the chain model loaded the driver with the power stage's input alone, its drains tied to vdd_pa. Without the drain swing, the power stage's input impedance differed from the chain's. The driver's small-signal gain then read 0.7 dB low, and its expansion read as much too high. The model's P1dB came out 10.21 dBm against the transistors' 9.79 dBm at tt, 0.43 dB off against the 0.5 dB that the model_p1db row allows (`signoff sim` of the model_fit bench at tt, in a trial configuration). The driver sweep now runs the power stage into xfmr_out and 100 ohm, as in the chain, and the model bench at tt read 9.797 dBm against 9.787 dBm, an error of 0.0098 dB (same trial configuration). The power stage's own sweep, driven at its gates by an ideal source, still reads its gain up to 0.2 dB low near 0 dBm in, which this error includes.
