@@ -8,6 +8,7 @@ PYTHON   ?= python3
 
 include mk/logic.mk
 include mk/crossings.mk
+include mk/model.mk
 
 .PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db swing idle pdown powerup func pa_stage clean
 

@@ -36,14 +36,15 @@ XDUT rfin_p rfin_n rfout_p rfout_n iref_drv iref_pa bias_en casc_en vdd_pa vdd_c
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save en ready src_p src_n rfout_p rfout_n
+save en casc_en ready src_p src_n rfout_p rfout_n
 tran 5p 180n 0 5p
 linearize
 let vs = v(src_p)-v(src_n)
 let vout = v(rfout_p)-v(rfout_n)
 let en = v(en)
+let casc = v(casc_en)
 let ready = v(ready)
-wrdata func.txt en ready vs vout
+wrdata func.txt en casc ready vs vout
 let points = length(vout)
 echo "func_points = $&points"
 .endc

@@ -156,3 +156,22 @@ and each is closed by the fix and the run named beside it.
      - Passive crossings are run once and recorded with their commands. A miss
        there is mended, or listed in ``signoff/pending``.
      - ``doc/crossings.md``
+   * - The model's planted fault would sit on the ``model`` bench, which also
+       runs the chain's stepped tone on transistors, so rerunning the fault at
+       four corners would cost four of the longest runs.
+     - medium
+     - A shorter ``model_fit`` bench runs the stage sweeps and the model alone.
+       It carries the project row ``model_fit_p1db`` and the planted fault
+       that gives the driver's reference diode half its cells.
+     - row ``model_fit_p1db`` at every corner, planted fault
+       ``tests/faults/drv_ref_half_cells.patch``
+   * - New measurement code was planned without tests: the held-tone and
+       power-stage measurements, the model's P1dB and its error against the
+       transistors, IM3, EVM and the flow-report reader.
+     - medium
+     - Each measurement script has tests with a known answer, unequal values in
+       both orders where it picks a worst, and a missing or garbled input that
+       must fail.
+     - ``tests/test_swing.py``, ``tests/test_modelmeas.py``,
+       ``tests/test_flow_reports.py`` and ``tests/test_rfmeas.py``, run by
+       ``make pytest`` in CI

@@ -4,6 +4,7 @@
 
 module trillium_model #(
     parameter TABLES    = "model/tables/tt",
+    // func bench at ss_hot, the slowest wake-up: 22.12 ns from casc_en
     parameter real   SETTLE_NS = 22.1
 ) (
     input  logic bias_en,

@@ -20,7 +20,7 @@ def measure(options):
 
     table = rfmeas.read_table(folder / "func.txt", "time")
     time = rfmeas.uniform_time(table.scale)
-    enable, ready, source, output = (table.real(name) for name in ("en", "ready", "vs", "vout"))
+    enable, cascode, ready, source, output = (table.real(name) for name in ("en", "casc", "ready", "vs", "vout"))
     rfmeas.progress(NAME, f"read {len(time)} points up to {time[-1] * 1e9:g} ns")
 
     # Find the enable and ready edges
@@ -33,7 +33,13 @@ def measure(options):
     if not len(edges):
         raise MeasError(f"ready never rises through {threshold:g} V after en at {enable_time * 1e9:.3f} ns")
     ready_time = edges[0]
-    rfmeas.progress(NAME, f"en rises at {enable_time * 1e9:.3f} ns, ready at {ready_time * 1e9:.3f} ns")
+    edges = rfmeas.rising_edges(time, cascode, threshold)
+    edges = edges[edges >= enable_time]
+    if not len(edges):
+        raise MeasError(f"casc_en never rises through {threshold:g} V after en at {enable_time * 1e9:.3f} ns")
+    cascode_time = edges[0]
+    rfmeas.progress(NAME, f"en rises at {enable_time * 1e9:.3f} ns, casc_en at {cascode_time * 1e9:.3f} ns, "
+                    f"ready at {ready_time * 1e9:.3f} ns")
 
     # Take the final level
     ends, amplitudes = rfmeas.envelope(time, output, options.f0)
@@ -50,6 +56,8 @@ def measure(options):
     if ends[last] <= enable_time:
         raise MeasError(f"the output settles at {ends[last] * 1e9:.3f} ns, before en rises")
     wake = ends[last] - enable_time
+    if ends[last] <= cascode_time:
+        raise MeasError(f"the output settles at {ends[last] * 1e9:.3f} ns, before casc_en rises")
     rfmeas.progress(NAME, f"envelope settles at {ends[last] * 1e9:.3f} ns to {final:.4g} V")
 
     # Measure the gain over the final cycles
@@ -63,6 +71,7 @@ def measure(options):
         "en_ns": enable_time * 1e9,
         "ready_ns": (ready_time - enable_time) * 1e9,
         "wake_ns": wake * 1e9,
+        "settle_ns": (ends[last] - cascode_time) * 1e9,
         "ready_margin_ns": (ready_time - enable_time - wake) * 1e9,
         "gain_db": rfmeas.db(2 * output_amplitude / source_amplitude),
         "final_vout_v": final,

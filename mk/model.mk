@@ -1,0 +1,19 @@
+# Chain model tables, outside CI
+
+MODEL_CORNERS ?= tt ss_hot
+MODEL_RUNS    := build/model
+
+.PHONY: model-tables
+
+# Fit the model at each corner and keep its tables in model/tables/
+# The files are copied unchanged from the model_fit run, whose first line
+# names the sweep that made them.
+model-tables: build
+	@for corner in $(MODEL_CORNERS); do \
+	  out=$(MODEL_RUNS)/fit-$$corner; tables=$$out/spec/model_fit/$$corner/tables; \
+	  echo "model-tables: signoff sim $(CONFIG) model_fit --corner $$corner"; \
+	  signoff sim $(CONFIG) model_fit --corner $$corner --samples 0 --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
+	  test -s $$tables/drv_core.table || { echo "model-tables: model_fit left no tables at $$corner, see $$out.log"; exit 1; }; \
+	  rm -rf model/tables/$$corner; mkdir -p model/tables; cp -r $$tables model/tables/$$corner; \
+	  echo "model-tables: wrote model/tables/$$corner"; \
+	done
