@@ -17,3 +17,16 @@ model-tables: build
 	  rm -rf model/tables/$$corner; mkdir -p model/tables; cp -r $$tables model/tables/$$corner; \
 	  echo "model-tables: wrote model/tables/$$corner"; \
 	done
+
+# Model records, from the committed tables only
+MODEL_RECORDS := $(MODEL_RUNS)/records
+MODEL_TABLES  := $(foreach corner,$(MODEL_CORNERS),$(corner)=model/tables/$(corner))
+
+.PHONY: im3 ofdm
+
+# Sweep two tones and an 802.11a burst through the model
+im3 ofdm:
+	@mkdir -p $(MODEL_RECORDS)
+	@echo "$@: scripts/model_records.py on $(MODEL_TABLES), work files in $(MODEL_RECORDS)/$@"
+	python3 scripts/model_records.py $@ --tables $(MODEL_TABLES) --work $(MODEL_RECORDS)/$@ \
+		--out doc/$@.md --command "make $@"

@@ -146,9 +146,17 @@ def read_envelope(path, count):
 # Two-tone intermodulation
 
 def two_tone(amplitude, samples_per_period=256):
-    """Envelope of two equal tones at +-1 offset, one period of their beat."""
+    """Envelope of two tones, each of the given amplitude, at +-1 offset, one period of their beat."""
     phase = 2 * np.pi * np.arange(samples_per_period) / samples_per_period
     return amplitude * (np.exp(1j * phase) + np.exp(-1j * phase))
+
+
+def source_emf(available_dbm, rs):
+    """Peak EMF of a tone of the given available power from a source of resistance rs."""
+    available_dbm = np.asarray(available_dbm, dtype=float)
+    if not np.all(np.isfinite(available_dbm)) or rs <= 0:
+        raise MeasError("a source level must be finite and its resistance positive")
+    return np.sqrt(8 * rs * 1e-3 * 10 ** (available_dbm / 10))
 
 
 def im3(output, rl):

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
+import model_records  # noqa: E402
 import modelmeas  # noqa: E402
 from rfmeas import MeasError  # noqa: E402
 
@@ -111,6 +112,20 @@ def test_im3_picks_the_worse_product(lower, upper):
     assert modelmeas.im3(output, rl=100)[1] == pytest.approx(20 * math.log10(0.02))
 
 
+def test_two_tone_levels_are_per_tone():
+    # Half the EMF lands on a matched load, so each tone reads its available power
+    for level in (-22.0, -10.0, 0.0):
+        tone, _ = modelmeas.im3(modelmeas.two_tone(modelmeas.source_emf(level, 100.0)) / 2, rl=100.0)
+        assert tone == pytest.approx(level, abs=1e-9)
+    assert modelmeas.source_emf(10.0, 50.0) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("level, rs", [(float("nan"), 100.0), (0.0, 0.0), (0.0, -50.0)])
+def test_source_emf_garbled(level, rs):
+    with pytest.raises(MeasError, match="finite"):
+        modelmeas.source_emf(level, rs)
+
+
 def test_oip3_known_and_refused():
     assert modelmeas.oip3(0.0, -40.0) == pytest.approx(20.0)
     with pytest.raises(MeasError, match="no intercept"):
@@ -190,3 +205,40 @@ def test_model_fails_on_a_bad_table(tmp_path):
     (tmp_path / "tables" / "pa_core.table").unlink()
     with pytest.raises(MeasError, match="the model failed"):
         model_bench.play(tmp_path, tmp_path / "tables", np.array([0.05]), "missing")
+
+
+def write_linear_tables(folder):
+    # Unity stages and a 0.5 transformer put each tone's available power on the load
+    folder.mkdir()
+    for name, gain in (("match_in", "1.0 0"), ("tank_mid", "1.0 0"), ("xfmr_out", "0.5 0")):
+        (folder / f"{name}.gain").write_text(f"# linear test\n{gain}\n")
+    table = "# linear test\n0.01 0.01 30\n10 10 30\n"
+    (folder / "drv_core.table").write_text(table)
+    (folder / "pa_core.table").write_text(table)
+
+
+def test_im3_sweep_through_the_model(tmp_path):
+    write_linear_tables(tmp_path / "tables")
+    rows = model_records.im3_sweep(tmp_path, tmp_path / "tables", "linear")
+    assert rows[:, 0] == pytest.approx(model_records.IM3_TONE_DBM, abs=1e-6)
+    assert np.all(rows[:, 1] < -150)
+
+
+def test_im3_sweep_refuses_a_short_table(tmp_path):
+    write_linear_tables(tmp_path / "tables")
+    (tmp_path / "tables" / "drv_core.table").write_text("0.01 0.01 30\n0.1 0.1 30\n")
+    with pytest.raises(MeasError, match="past the model's tables"):
+        model_records.im3_sweep(tmp_path, tmp_path / "tables", "short")
+
+
+def test_split_tables(tmp_path):
+    write_tables(tmp_path / "tables")
+    (tmp_path / "work").mkdir()
+    copies = model_records.split_tables(tmp_path / "tables", tmp_path / "work")
+    am = np.loadtxt(copies["am"] / "drv_core.table")
+    pm = np.loadtxt(copies["pm"] / "pa_core.table")
+    assert am[:, 1] == pytest.approx([0.2, 1.5]) and am[:, 2] == pytest.approx([0.0, 0.0])
+    assert pm[:, 1] == pytest.approx([0.2, 2.0]) and pm[:, 2] == pytest.approx([0.0, 10.0])
+    (tmp_path / "tables" / "pa_core.table").write_text("0.1 0.2\n")
+    with pytest.raises(MeasError, match="rows of 3 numbers"):
+        model_records.split_tables(tmp_path / "tables", tmp_path / "work")
