@@ -6,9 +6,12 @@ CORNER   ?= tt
 RUNS     := build/runs
 PYTHON   ?= python3
 
+.DEFAULT_GOAL := all
+
 include mk/logic.mk
 include mk/crossings.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 .PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db swing idle pdown powerup func pa_stage clean
 

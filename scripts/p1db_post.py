@@ -31,13 +31,20 @@ def measure_steps(table, options):
     for index in range(options.steps):
         end = options.start_ns * 1e-9 + (index + 1) * step - sample
         start, end = rfmeas.check_window(time, end - window, end, options.f0)
-        amplitude = {name: abs(rfmeas.phasor(time, waves[name], options.f0, start, end)) for name in VECTORS}
+        phasors = {name: rfmeas.phasor(time, waves[name], options.f0, start, end) for name in VECTORS}
         idd = rfmeas.mean(time, waves["idd"], start, end)
         ictl = rfmeas.mean(time, waves["ictl"], start, end)
         inside = (time >= start) & (time <= end)
-        rows.append([amplitude[name] for name in VECTORS] + [options.vdd * idd + options.vctl * ictl,
-                                                             hv_vds[inside].max()])
+        rows.append([abs(phasors[name]) for name in VECTORS] + [options.vdd * idd + options.vctl * ictl,
+                                                                hv_vds[inside].max(),
+                                                                np.angle(phasors["vout"] * np.conj(phasors["vs"]))])
     return np.array(rows).T
+
+
+def am_pm(phase):
+    """Phase in degrees relative to the first step, unwrapped from step to step."""
+    unwrapped = np.unwrap(phase)
+    return np.degrees(unwrapped - unwrapped[0])
 
 
 def measure(options):
@@ -50,12 +57,13 @@ def measure(options):
     # Measure every step
     table = rfmeas.read_table(folder / "p1db.txt", "time")
     rfmeas.progress(NAME, f"read {len(table.scale)} points up to {table.scale[-1] * 1e9:g} ns")
-    source, driver, stage, output, pdc, hv_peak = measure_steps(table, options)
+    source, driver, stage, output, pdc, hv_peak, phase = measure_steps(table, options)
     pin_dbm = rfmeas.dbm(source ** 2 / (8 * options.rs))
     pout_dbm = rfmeas.dbm(output ** 2 / (2 * options.rl))
     gain = pout_dbm - pin_dbm
     driver_gain = rfmeas.db(stage / driver)
     stage_gain = rfmeas.db(output / stage)
+    phase_deg = am_pm(phase)
     if np.any(np.diff(pin_dbm) <= 0):
         raise MeasError("the source amplitude does not rise from step to step")
     if np.any(pdc <= 0):
@@ -65,10 +73,12 @@ def measure(options):
     # Write the curve before judging it, so a failed sweep can still be plotted
     with open(folder / CURVE, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["step", "pin_dbm", "pout_dbm", "gain_db", "drv_gain_db", "pa_gain_db", "pdc_mw", "hv_vds_v"])
+        writer.writerow(["step", "pin_dbm", "pout_dbm", "gain_db", "drv_gain_db", "pa_gain_db", "pdc_mw", "hv_vds_v",
+                         "phase_deg"])
         for index in range(options.steps):
             writer.writerow([index] + [f"{value[index]:.6g}" for value in
-                                       (pin_dbm, pout_dbm, gain, driver_gain, stage_gain, pdc * 1e3, hv_peak)])
+                                       (pin_dbm, pout_dbm, gain, driver_gain, stage_gain, pdc * 1e3, hv_peak,
+                                        phase_deg)])
     rfmeas.progress(NAME, f"wrote {CURVE}")
 
     # Find the first 1 dB drop

@@ -221,10 +221,10 @@ HV_SWING = 1.0
 
 
 def write_p1db(folder, gain_db, driver_db, stage_db, idd, pin0_dbm=-20.0, pin_step_db=1.0, step=5e-12, jitter=0.0,
-               hv_order=(0, 1, 2, 3)):
-    """Write p1db.txt with a known gain per step.
+               hv_order=(0, 1, 2, 3), phase_deg=None, source_phase_deg=None):
+    """Write p1db.txt with a known gain, output phase and source phase per step.
 
-    The first half of each step carries wrong amplitudes and currents, so only the last cycles may be used.
+    The first half of each step carries wrong amplitudes, currents and phases, so only the last cycles may be used.
     """
     count = len(gain_db)
     time = step * np.arange(round(count * STEP_NS * 1e-9 / step) + 1)
@@ -238,12 +238,16 @@ def write_p1db(folder, gain_db, driver_db, stage_db, idd, pin0_dbm=-20.0, pin_st
     stage = output / 10 ** (np.asarray(stage_db) / 20)
     driver = stage / 10 ** (np.asarray(driver_db) / 20)
     wrong = np.where(settling, 1.5, 1.0)
+    source_phase = np.radians(np.zeros(count) if source_phase_deg is None else np.asarray(source_phase_deg))
+    phase = source_phase + np.radians(np.zeros(count) if phase_deg is None else np.asarray(phase_deg))
+    source_angle = omega * time + source_phase[index]
+    output_angle = omega * time + 2.0 + phase[index] + np.where(settling, 0.7, 0.0)
 
     columns = [
-        ("vs", source[index] * np.cos(omega * time)),
+        ("vs", source[index] * np.cos(source_angle)),
         ("vdrv", 0.3 + wrong * driver[index] * np.cos(omega * time + 0.4)),
         ("vpa", stage[index] * np.cos(omega * time - 1.1)),
-        ("vout", wrong * output[index] * (np.cos(omega * time + 2.0) + 0.2 * np.cos(3 * omega * time))),
+        ("vout", wrong * output[index] * (np.cos(output_angle) + 0.2 * np.cos(3 * omega * time))),
         ("idd", wrong * np.asarray(idd)[index] + 0.01 * np.cos(2 * omega * time)),
         ("ictl", CURRENT_CTL + 0 * time),
     ]
@@ -299,6 +303,26 @@ def test_p1db_known_law(tmp_path, gain_db, crossing):
     assert [int(row["step"]) for row in rows] == list(range(steps))
     assert [float(row["gain_db"]) for row in rows] == pytest.approx(gain_db, abs=1e-3)
     assert [float(row["pin_dbm"]) for row in rows] == pytest.approx(pin_dbm, abs=1e-3)
+
+
+@pytest.mark.parametrize("phase_deg", [
+    -25.0 * np.arange(12),
+    [0.0, 0.4, 1.1, 2.0, -3.5, -12.0, -30.0, -55.0, -80.0, -110.0, -140.0, -170.0],
+])
+def test_p1db_am_pm(tmp_path, phase_deg):
+    # The first law runs past -180 degrees, so the column must be unwrapped, and the source turns from step to step
+    gain_db = [15.0, 15.0, 14.9, 14.8, 14.6, 14.3, 14.0, 13.6, 13.0, 12.4, 11.6, 10.8]
+    steps = len(gain_db)
+    write_p1db(tmp_path, gain_db, [8] * steps, [9] * steps, [0.02] * steps, phase_deg=np.asarray(phase_deg) + 170,
+               source_phase_deg=40.0 * np.arange(steps))
+
+    code, figures, errors = run_command("p1db_post.py", tmp_path, *p1db_options(steps))
+    assert code == 0, errors
+    with open(tmp_path / "p1db_curve.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    expected = np.asarray(phase_deg) - phase_deg[0]
+    assert [float(row["phase_deg"]) for row in rows] == pytest.approx(expected, abs=0.01)
+    assert [float(row["gain_db"]) for row in rows] == pytest.approx(gain_db, abs=1e-3)
 
 
 @pytest.mark.parametrize("hv_order", [(0, 1, 2, 3), (3, 2, 1, 0), (1, 3, 0, 2)])
@@ -380,6 +404,7 @@ def test_p1db_missing_current(tmp_path):
 # Wake-up
 
 ENABLE_NS = 20.05
+CASC_NS = 40.05
 READY_NS = 55.05
 SOURCE = 0.2
 FINAL = 0.5
@@ -389,7 +414,7 @@ def boundary(time_ns):
     return math.ceil(time_ns * 1e-9 * F0) / F0
 
 
-def write_func(folder, levels, step=5e-12, length_ns=80.0, ready=True, enable=True):
+def write_func(folder, levels, step=5e-12, length_ns=80.0, ready=True, enable=True, cascode=True):
     """Write func.txt; levels lists (start in ns, share of the final amplitude), changing on cycle boundaries."""
     time = step * np.arange(round(length_ns * 1e-9 / step) + 1)
     omega = 2 * np.pi * F0
@@ -403,6 +428,7 @@ def write_func(folder, levels, step=5e-12, length_ns=80.0, ready=True, enable=Tr
     glitch = ramp(5.0) - ramp(6.0)
     columns = [
         ("en", ramp(ENABLE_NS) if enable else 0 * time),
+        ("casc", ramp(CASC_NS) if cascode else 0 * time),
         ("ready", glitch + (ramp(READY_NS) if ready else 0)),
         ("vs", SOURCE * np.cos(omega * time)),
         ("vout", envelope * (np.cos(omega * time + 1.0) + 0.1 * np.cos(2 * omega * time))),
@@ -422,6 +448,7 @@ def test_func_wake(tmp_path, levels):
     assert figures["en_ns"] == pytest.approx(ENABLE_NS, abs=1e-4)
     assert figures["ready_ns"] == pytest.approx(READY_NS - ENABLE_NS, abs=1e-4)
     assert figures["wake_ns"] == pytest.approx(wake_ns, abs=1e-4)
+    assert figures["settle_ns"] == pytest.approx(boundary(45) * 1e9 - CASC_NS, abs=1e-4)
     assert figures["ready_margin_ns"] == pytest.approx(READY_NS - ENABLE_NS - wake_ns, abs=1e-4)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2 * FINAL / SOURCE), abs=1e-4)
     assert figures["final_vout_v"] == pytest.approx(FINAL, rel=1e-4)
@@ -443,6 +470,13 @@ def test_func_bad_edges(tmp_path):
     expect_failure("func_post.py", tmp_path, "ready never rises", "--vctl", 1.2)
     write_func(tmp_path, [(ENABLE_NS, 1.0)], enable=False)
     expect_failure("func_post.py", tmp_path, "en never rises", "--vctl", 1.2)
+    write_func(tmp_path, [(ENABLE_NS, 1.0)], cascode=False)
+    expect_failure("func_post.py", tmp_path, "casc_en never rises", "--vctl", 1.2)
+
+
+def test_func_settles_before_cascode(tmp_path):
+    write_func(tmp_path, [(ENABLE_NS, 0.5), (30, 1.0)])
+    expect_failure("func_post.py", tmp_path, "before casc_en rises", "--vctl", 1.2)
 
 
 # Library details
