@@ -13,7 +13,7 @@ include mk/crossings.mk
 include mk/model.mk
 include mk/datasheet.mk
 
-.PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db swing idle pdown powerup func pa_stage clean
+.PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db swing idle pdown powerup func model model_fit pa_stage clean
 
 all: build
 
@@ -74,7 +74,7 @@ plots:
 	$(PYTHON) scripts/plot_curves.py $(RUNS)/curves/spec/curves doc/device_curves.png
 
 # One bench at one corner, for example make p1db CORNER=ss_hot
-curves sparam p1db swing idle pdown powerup func: build
+curves sparam p1db swing idle pdown powerup func model model_fit: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(RUNS)/$@-$(CORNER)
 
 # The power stage alone, on its extracted layout

@@ -105,9 +105,23 @@ When en falls, ready and casc_en drop at the next clock edge and bias_en one cyc
 
 The level shifters come up clamped whatever the supply order, because each has a weak pull-down on its enabling node. That pull-down cannot overturn an enabled latch, so if vdd_ctl collapses while the chain is enabled, the chain stays enabled until vdd_pa is removed or vdd_ctl returns with en low. Take en low before removing vdd_ctl.
 
+## Model
+
+`model/` holds a real-number SystemVerilog model of the chain for system simulation. The signal is the complex envelope of the 5.25 GHz carrier. match_in, tank_mid and xfmr_out are linear gains, and each stage is a memoryless AM-AM and AM-PM table. The output stays at zero while bias_en or casc_en is low, and settles from the casc_en edge in the time that the `func` bench measured at ss_hot, the slowest corner (22.1 ns to within 0.5 dB). Icarus Verilog runs the model, with `-g2012`.
+
+| Parameter or port | Use |
+|---|---|
+| TABLES | folder of one corner's tables, `model/tables/tt` by default |
+| SETTLE_NS | settling time from the casc_en edge, in ns |
+| bias_en, casc_en | the sequencer's enables |
+| in_re, in_im | source EMF, differential, in V peak |
+| out_re, out_im | differential output voltage across 100 ohm, in V peak |
+
+The tables come from transistor sweeps of each stage with its real neighbours: the driver with match_in and tank_mid, loaded by the power stage, and the power stage with xfmr_out and 100 ohm. `make model-tables` runs those sweeps at tt and ss_hot and keeps the tables in `model/tables/`, where each file's first line names the sweep that made it. In sign-off the `model` bench fits the tables at each corner and compares the model's P1dB with the chain's on transistors, and `model_fit` runs the sweeps and the model alone. `make im3` and `make ofdm` run the model on the kept tables and write `doc/im3.md` and `doc/ofdm.md`.
+
 ## Using it
 
-You need the tools of the machine image: ngspice, Yosys, Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The project's sign-off is `signoff`. Its verdict is the last line that it prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of unmet figures, `signoff/pending`.
+You need the tools of the machine image: ngspice, Yosys, Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. The plots (`make plots`, `make datasheet`) also need matplotlib. The project's sign-off is `signoff`. Its verdict is the last line that it prints, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of unmet figures, `signoff/pending`.
 
 Run the whole IP, with the sequencer co-simulated, at the typical corner:
 
@@ -121,7 +135,7 @@ Pass the tests and sign off every configuration in `signoff/`, as CI does:
 make test
 ```
 
-One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORNER=ss_hot`. The benches are `curves`, `sparam`, `p1db`, `swing`, `idle`, `pdown`, `powerup` and `func` on the chain, and `pa_stage` on the power stage alone. `make build` runs `make synth`, which maps the sequencer onto the kit's cells and writes `build/seq_wake.sp`, `make cosim`, which compiles it for ngspice's d_cosim, `make layout`, which draws pa_core, and `make extract`, which extracts it and merges its fingers. `make layout-png` remakes the layout picture.
+One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORNER=ss_hot`. The benches are `curves`, `sparam`, `p1db`, `swing`, `idle`, `pdown`, `powerup` and `func` on the chain, `model` and `model_fit` on the stages and the model, and `pa_stage` on the power stage alone. `make build` runs `make synth`, which maps the sequencer onto the kit's cells and writes `build/seq_wake.sp`, `make cosim`, which compiles it for ngspice's d_cosim, `make layout`, which draws pa_core, and `make extract`, which extracts it and merges its fingers. `make layout-png` remakes the layout picture. After `make signoff`, `make datasheet` writes the electrical characteristics and the curves of `doc/datasheet.md` from that run, and `make summary` writes the results table above.
 
 The crossings of the specification's ranges that the locked corners do not hold run outside CI with `make -j3 crossings`, and `make crossings-table` writes their figures into `doc/crossings.md`. `make settling` repeats `swing` with a 300 ns hold, to show that the 100 ns hold has settled.
 
@@ -153,10 +167,11 @@ The CPU figures are the mean time of one run in `make signoff` at commit 78a961b
 |---|---|
 | circuit | one block a file, hand-written SPICE, and the top netlist |
 | rtl | the sequencer |
+| model | the chain model and its tables at tt and ss_hot |
 | benches | ngspice testbenches |
 | layout | the layout script of pa_core, its picture script and its extraction configuration |
-| mk | make fragments for the logic and the crossing runs |
+| mk | make fragments for the logic, the crossing runs, the model and the datasheet |
 | scripts | synthesis, netlisting, finger merging and measurement scripts |
 | signoff | sign-off configuration, locked limits, unmet figures |
 | tests | tests of the measurement code, planted faults |
-| doc | design review, design failures, plots |
+| doc | datasheet, design review, design failures, crossings, the model's IM3 and OFDM records, plots |

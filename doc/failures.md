@@ -110,3 +110,7 @@ Any cascode gate low enough for ss_cold at 2.7 V costs more P1dB at ss_hot and 2
 ## Model's driver sweep without the power stage's load
 
 The first stage sweep for the chain model loaded the driver with the power stage's input alone, its drains tied to vdd_pa. Without the drain swing, the power stage's input impedance differed from the chain's. The driver's small-signal gain then read 0.7 dB low, and its expansion read as much too high. The model's P1dB came out 10.21 dBm against the transistors' 9.79 dBm at tt, 0.43 dB off against the 0.5 dB that the model_p1db row allows (`signoff sim` of the model_fit bench at tt, in a trial configuration). The driver sweep now runs the power stage into xfmr_out and 100 ohm, as in the chain, and the model bench at tt read 9.797 dBm against 9.787 dBm, an error of 0.0098 dB (same trial configuration). The power stage's own sweep, driven at its gates by an ideal source, still reads its gain up to 0.2 dB low near 0 dBm in, which this error includes.
+
+## Two-tone record 6 dB low
+
+The first two-tone record gave each tone half the source EMF of its stated available power, because it took the two-tone envelope's amplitude as shared between the tones. Each tone is its own amplitude there, so every row was driven 6 dB under its label, and the chain's gain read 11 dB instead of 17 dB at tt. The record now takes each tone's EMF from its available power with `modelmeas.source_emf`, and a test plays linear tables through the model in Icarus and requires each tone's output power to equal its available power plus the table's gain. The IM3 record in `doc/im3.md` (`make im3`) is from the corrected code.
