@@ -113,4 +113,4 @@ The first stage sweep for the chain model loaded the driver with the power stage
 
 ## Two-tone record 6 dB low
 
-The first two-tone record gave each tone half the source EMF of its stated available power, because it took the two-tone envelope's amplitude as shared between the tones. Each tone is its own amplitude there, so every row was driven 6 dB under its label, and the chain's gain read 11 dB instead of 17 dB at tt. The record now takes each tone's EMF from its available power with `modelmeas.source_emf`, and a test plays linear tables through the model in Icarus and requires each tone's output power to equal its available power plus the table's gain. The IM3 record in `doc/im3.md` (`make im3`) is from the corrected code.
+The first two-tone record gave each tone half the source EMF of its stated available power, because it took the two-tone envelope's amplitude as shared between the tones. Each tone is its own amplitude there, so every row was driven 6 dB under its label, and the chain's gain read 11 dB instead of 17 dB at tt. The record now takes each tone's EMF from its available power with `modelmeas.source_emf`, and a test plays linear tables that deliver the source's available power to the load through the model in Icarus, and requires each tone's output power to equal its available power. The IM3 record in `doc/im3.md` (`make im3`) is from the corrected code.
