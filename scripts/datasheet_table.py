@@ -97,7 +97,15 @@ def split_row(line):
 
 def typical(lines):
     """The figure at the typical corner, one for each supply it ran at."""
-    nominal = [line for line in lines if line["where"].split()[0] == "tt" and "sample" not in line["where"]]
+    at_tt = [line for line in lines if line["where"].split()[0] == "tt"]
+    nominal = [line for line in at_tt if "sample" not in line["where"]]
+    samples = [float(line["value"]) for line in at_tt if "sample" in line["where"]]
+
+    # Take the mean of the samples where the row runs only samples at tt
+    if not nominal and samples:
+        return f"{sum(samples) / len(samples):.4g} (mean of {len(samples)} samples)"
+    if not nominal:
+        return "not run at tt"
     if len(nominal) == 1:
         return f"{float(nominal[0]['value']):.4g}"
     return ", ".join(f"{float(line['value']):.4g} ({' '.join(line['where'].split()[1:])})"
@@ -139,7 +147,7 @@ def main():
         if text.count(BEGIN) != 1 or text.count(END) != 1:
             raise TableError(f"{path} lacks its characteristics markers")
         body = (f"{BEGIN}\nFrom `{options.run}`. Least, typical and worst span every corner, supply end and "
-                f"mismatch sample that the row runs at; typical is the tt corner.\n\n{table}\n{END}")
+                f"mismatch sample that the row runs at; typical is the tt corner, or the mean of its mismatch samples for a row that runs only samples there.\n\n{table}\n{END}")
         path.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda match: body, text, flags=re.S))
     except (OSError, TableError) as error:
         sys.exit(f"{NAME}: failed: {error}")

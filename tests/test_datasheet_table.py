@@ -83,6 +83,15 @@ def test_typical_is_the_tt_corner(tmp_path, order):
     assert "From `make signoff`" in sheet.read_text()
 
 
+def test_typical_from_samples_or_missing():
+    lines = [{"where": "tt sample 1", "value": "60"}, {"where": "tt sample 2", "value": "64"},
+             {"where": "ss_hot", "value": "70"}]
+    assert datasheet_table.typical(lines) == "62 (mean of 2 samples)"
+    assert datasheet_table.typical(lines[::-1]) == "62 (mean of 2 samples)"
+    assert datasheet_table.typical(lines[2:]) == "not run at tt"
+    assert datasheet_table.typical(lines + [{"where": "tt", "value": "61.5"}]) == "61.5"
+
+
 @pytest.mark.parametrize("values, table, message", [
     (VALUES + ["gain,tt"], TABLE, "cannot read the line"),
     (VALUES + ["gain,tt,high,dB,schematic"], TABLE, "no number"),
