@@ -35,7 +35,7 @@ POWER_STAGE_TOP = 1.15
 # Decks
 
 def source_amplitude(level_dbm):
-    return np.sqrt(8 * RS * 1e-3 * 10 ** (np.asarray(level_dbm, dtype=float) / 10))
+    return modelmeas.source_emf(level_dbm, RS)
 
 
 def pwl(amplitudes):
