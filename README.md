@@ -90,7 +90,7 @@ Two pairs of cross-coupled capacitors sit in the power stage. 54 fF from each lv
 |---|---|---|---|
 | rfin_p, rfin_n | in | RF | differential input, 100 ohm source |
 | rfout_p, rfout_n | out | RF | differential output, 100 ohm load |
-| iref_drv, iref_pa | in | vdd_pa | 50 uA each, sourced into the pin, blocked in power-down. Both pins sit at 1.41 to 1.47 V with the chain enabled at tt, ss_cold and ff_hot, so at 2.3 V the source has about 0.8 V of headroom |
+| iref_drv, iref_pa | in | vdd_pa | 50 uA each, sourced into the pin, blocked in power-down. With the chain enabled the pins sit at 1.41 to 1.53 V over the four corners, highest at ss_hot (make signoff at commit e18a22f), so at 2.3 V the source has about 0.77 V of headroom |
 | en | in | vdd_ctl | 1 to transmit, asynchronous to clk |
 | clk | in | vdd_ctl | 80 MHz sequencer clock |
 | rst_n | in | vdd_ctl | asynchronous reset, active low |

@@ -125,13 +125,13 @@ While en is low every flip-flop is held in reset behind a gated clock, so clk ca
 
 ## Integration notes
 
-**Reference currents.** Source 50 uA into each of iref_drv and iref_pa from a source that stays in compliance up to about 1.5 V. Both pins sit at 1.41 to 1.47 V with the chain enabled at tt, ss_cold and ff_hot, so at 2.3 V the source has about 0.8 V of headroom. The IP opens each reference path in power-down, so the source must tolerate an open load.
+**Reference currents.** Source 50 uA into each of iref_drv and iref_pa from a source that stays in compliance up to about 1.55 V. With the chain enabled, iref_drv sits at 1.41 to 1.48 V and iref_pa at 1.44 to 1.53 V over the four corners at their own supplies, highest at ss_hot (operating point of the model_fit bench's driver sweep in `make signoff at commit e18a22f`). At 2.3 V the source then has about 0.77 V of headroom. The IP opens each reference path in power-down, so the source must tolerate an open load.
 
 **Supply order.** The supplies can come up in either order, and vdd_pa can come up alone. The level shifters come up clamped in every case, because each has a weak pull-down on its enabling node.
 
 **Removing vdd_ctl.** Take en low before you remove vdd_ctl. The pull-down that clamps the level shifters at power-up cannot overturn an enabled latch, so if vdd_ctl collapses while the chain is enabled, the chain stays enabled until vdd_pa is removed or vdd_ctl returns with en low.
 
-**Clock.** clk may run or stop in power-down. en is asynchronous to clk.
+**Clock.** en is asynchronous to clk. clk must run from the rise of en until ready is asserted, and from the fall of en until bias_en falls. The power-down current is measured with clk running at 80 MHz.
 
 ## Device stress
 
