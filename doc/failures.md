@@ -114,3 +114,7 @@ The first stage sweep for the chain model loaded the driver with the power stage
 ## Two-tone record 6 dB low
 
 The first two-tone record gave each tone half the source EMF of its stated available power, because it took the two-tone envelope's amplitude as shared between the tones. Each tone is its own amplitude there, so every row was driven 6 dB under its label, and the chain's gain read 11 dB instead of 17 dB at tt. The record now takes each tone's EMF from its available power with `modelmeas.source_emf`, and a test plays linear tables that deliver the source's available power to the load through the model in Icarus, and requires each tone's output power to equal its available power. The IM3 record in `doc/im3.md` (`make im3`) is from the corrected code.
+
+## Mismatch at the second corner of each compression row, still open
+
+The mismatch rows now run at two corners each. At ss_hot and 2.3 V, P1dB falls to 7.894 dBm in one sample of 8 (sample 5), where the nominal chain keeps only 0.12 dB over the limit. At ss_cold and 2.7 V every sample of the lv drain misses, 1.268 to 1.3085 V, because the nominal chain already reads 1.288 V there (`make signoff at commit e18a22f`). Both come from the same cascode gate as the open lv drain row above: raising it for P1dB at ss_hot raises the lv drain at ss_cold. No attempt was made on them in this change, and the circuit is unchanged. The fix still to make is a cascode gate that falls as the temperature falls and as the supply rises.
