@@ -162,7 +162,7 @@ The crossings of the specification's ranges that the locked corners do not hold 
 | seq_reset | command: the reset test of the synthesised sequencer and of its RTL, in Icarus | 0.3 s |
 | seq_flow | command: the kit's OpenROAD flow on the sequencer, timed at slow and fast corners | 49 s |
 
-The CPU figures are the mean time of one run in `make signoff` at commit e18a22f, read from the file times of each run folder. Each run is one ngspice or Icarus process on one thread, and 8 ran at once on 8 cores, so the figures are upper bounds; `curves` is not run by the sign-off and was timed alone earlier. The lock and the project rows run p1db 25 times, swing 25, powerup 12, model and model_fit 4 each, func 4 and pa_stage 8, and the planted faults rerun powerup and model_fit at 4 corners and seq_tb once. That whole `make signoff` took 14.7 minutes of wall time and 100 CPU minutes (`time make signoff`).
+The CPU figures are the mean time of one run in `make signoff` at commit e18a22f, read from the file times of each run folder. Each run is one ngspice or Icarus process on one thread, and 8 ran at once on 8 cores, so the figures are upper bounds; `curves` is not run by the sign-off and was timed alone earlier. The lock and the project rows run p1db 25 times, swing 25, powerup 12, model and model_fit 4 each, func 4 and pa_stage 8, and the planted faults rerun powerup and model_fit at 4 corners and seq_tb once. That whole `make signoff` took 14.7 minutes of wall time and 100 CPU minutes (`time make signoff`). A whole `.ci/run` in a fresh clone at commit 1b61aa2, beside the shared folder and with an empty HOME, took 15.0 minutes of wall time and 100 CPU minutes on 8 cores, under the 30-minute aim, and its sign-off figures were the same as those in the table above.
 
 `p1db`, `swing` and `pa_stage` integrate with the trapezoidal rule at a relative tolerance of 1e-3, `func` with Gear at 1e-3 and `powerup` with Gear at 1e-4. Gear damps a sampled sine and read the chain's gain about 0.3 dB low at 1e-4; the study that chose these settings is in Design failures, section "Gear integration understated the gain".
 
