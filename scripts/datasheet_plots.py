@@ -2,7 +2,6 @@
 """Datasheet plots."""
 
 import argparse
-import csv
 import io
 import re
 import sys
@@ -13,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rfmeas  # noqa: E402
+import sparam_post  # noqa: E402
 from rfmeas import MeasError  # noqa: E402
 
 NAME = "datasheet_plots"
@@ -107,36 +107,13 @@ def find_runs(runs, bench):
 
 def read_curve(path):
     """Columns of p1db_curve.csv as arrays, checked for numbers and a rising input power."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise MeasError(f"cannot read {path}: {error.strerror}") from None
-    rows = [row for row in rows if row]
-    if not rows:
-        raise MeasError(f"{path} is empty")
-
-    # Check the header
-    header = [name.strip() for name in rows[0]]
-    missing = [name for name in CURVE_COLUMNS if name not in header]
+    table = rfmeas.read_table(path, "step", delimiter=",")
+    missing = [name for name in CURVE_COLUMNS if name not in table.names]
     if missing:
         raise MeasError(f"{path} has no column {', '.join(missing)}")
-    if len(rows) < 3:
+    if len(table.scale) < 2:
         raise MeasError(f"{path} holds fewer than 2 steps")
-
-    # Parse the steps
-    values = []
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(header):
-            raise MeasError(f"{path} line {number}: {len(row)} fields, the header names {len(header)}")
-        try:
-            values.append([float(field) for field in row])
-        except ValueError:
-            raise MeasError(f"{path} line {number}: not a number in '{','.join(row)}'") from None
-    data = np.array(values)
-    if not np.all(np.isfinite(data)):
-        raise MeasError(f"{path} holds a value that is not finite")
-    curve = {name: data[:, header.index(name)] for name in CURVE_COLUMNS}
+    curve = {name: table.real(name) for name in CURVE_COLUMNS}
     if np.any(np.diff(curve["pin_dbm"]) <= 0):
         raise MeasError(f"{path}: pin_dbm does not rise from step to step")
     return curve
@@ -144,13 +121,7 @@ def read_curve(path):
 
 def read_sparam(path):
     """Frequency and differential S21 and S11 in dB, from the fwd.txt and rev.txt of one run."""
-    forward = rfmeas.read_table(path / "fwd.txt", "frequency")
-    reverse = rfmeas.read_table(path / "rev.txt", "frequency")
-    frequency = forward.scale
-    if len(reverse.scale) != len(frequency) or not np.allclose(reverse.scale, frequency, rtol=1e-9, atol=0):
-        raise MeasError(f"fwd.txt and rev.txt in {path} do not hold the same frequency points")
-    s11, s21, _, _ = rfmeas.two_port((forward.complex("v1"), forward.complex("v2")),
-                                     (reverse.complex("v1"), reverse.complex("v2")))
+    frequency, _, (s11, s21, _, _) = sparam_post.read_runs(path)
     return frequency, rfmeas.db(np.abs(s21)), rfmeas.db(np.abs(s11))
 
 

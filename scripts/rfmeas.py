@@ -45,13 +45,14 @@ class Table:
         return self.data[:, columns[0]] + 1j * self.data[:, columns[1]]
 
 
-def read_table(path, scale):
+def read_table(path, scale, delimiter=None):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise MeasError(f"cannot read {path}: {error.strerror}") from None
-    lines = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    lines = [(number, [field.strip() for field in line.split(delimiter)])
+             for number, line in enumerate(lines, 1) if line.strip()]
     if not lines:
         raise MeasError(f"{path} is empty")
 

@@ -12,19 +12,24 @@ from rfmeas import MeasError  # noqa: E402
 NAME = "sparam_post"
 
 
+def read_runs(folder):
+    """Frequency, the forward run and the differential S11, S21, S12, S22 of fwd.txt and rev.txt."""
+    forward = rfmeas.read_table(Path(folder) / "fwd.txt", "frequency")
+    reverse = rfmeas.read_table(Path(folder) / "rev.txt", "frequency")
+    frequency = forward.scale
+    if len(reverse.scale) != len(frequency) or not np.allclose(reverse.scale, frequency, rtol=1e-9, atol=0):
+        raise MeasError(f"fwd.txt and rev.txt do not hold the same frequency points in {folder}")
+    return frequency, forward, rfmeas.two_port((forward.complex("v1"), forward.complex("v2")),
+                                               (reverse.complex("v1"), reverse.complex("v2")))
+
+
 def measure(arguments):
     folder = rfmeas.folder(arguments.dir)
 
     # Read both runs
-    forward = rfmeas.read_table(folder / "fwd.txt", "frequency")
-    reverse = rfmeas.read_table(folder / "rev.txt", "frequency")
-    frequency = forward.scale
-    if len(reverse.scale) != len(frequency) or not np.allclose(reverse.scale, frequency, rtol=1e-9, atol=0):
-        raise MeasError("fwd.txt and rev.txt do not hold the same frequency points")
+    frequency, forward, (s11, s21, s12, s22) = read_runs(folder)
     rfmeas.progress(NAME, f"read {len(frequency)} points, {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
 
-    s11, s21, s12, s22 = rfmeas.two_port((forward.complex("v1"), forward.complex("v2")),
-                                         (reverse.complex("v1"), reverse.complex("v2")))
     top = forward.complex("vop")
     bottom = forward.complex("von")
 

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet_plots  # noqa: E402
 from rfmeas import MeasError  # noqa: E402
+from test_rfmeas import write_table  # noqa: E402
 
 F0 = 5.25e9
 CURVE_HEADER = ["step", "pin_dbm", "pout_dbm", "gain_db", "drv_gain_db", "pa_gain_db", "pdc_mw", "hv_vds_v",
@@ -21,19 +22,12 @@ CURVE_HEADER = ["step", "pin_dbm", "pout_dbm", "gain_db", "drv_gain_db", "pa_gai
 
 # Run folders in the sign-off layout
 
-def write_columns(path, names, columns):
-    lines = ["".join(f" {name:<15}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in np.column_stack(columns)]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def write_sparam(folder, s11=0.2, s21=5.0):
     frequency = np.linspace(0.1e9, 20e9, 200)
-    ones = np.ones_like(frequency)
-    forward = [(s11 + 1) / 2 * ones, 0.1 * ones, s21 / 2 * ones, 0.2 * ones]
-    reverse = [0.01 * ones, 0 * ones, 0.6 * ones, 0 * ones]
-    write_columns(folder / "fwd.txt", ["frequency", "v1", "v1", "v2", "v2"], [frequency] + forward)
-    write_columns(folder / "rev.txt", ["frequency", "v1", "v1", "v2", "v2"], [frequency] + reverse)
+    ones = np.ones_like(frequency, dtype=complex)
+    write_table(folder / "fwd.txt", ("frequency", frequency),
+                [("v1", ((s11 + 1) / 2 + 0.1j) * ones), ("v2", (s21 / 2 + 0.2j) * ones)])
+    write_table(folder / "rev.txt", ("frequency", frequency), [("v1", 0.01 * ones), ("v2", 0.6 * ones)])
 
 
 def write_curve(folder, steps=5):
@@ -50,9 +44,9 @@ def write_func(folder, length_ns=4.0, step=5e-12):
     time = step * np.arange(round(length_ns * 1e-9 / step) + 1)
     omega = 2 * np.pi * F0
     amplitude = np.where(time < np.ceil(2e-9 * F0) / F0, 0.01, 0.1)
-    columns = [time, 1.2 * (time > 1e-9), 1.2 * (time > 1.5e-9), 1.2 * (time > 3e-9), 0.2 * np.sin(omega * time),
-               amplitude * np.cos(omega * time + 0.3)]
-    write_columns(folder / "func.txt", ["time", "en", "casc", "ready", "vs", "vout"], columns)
+    write_table(folder / "func.txt", ("time", time),
+                [("en", 1.2 * (time > 1e-9)), ("casc", 1.2 * (time > 1.5e-9)), ("ready", 1.2 * (time > 3e-9)),
+                 ("vs", 0.2 * np.sin(omega * time)), ("vout", amplitude * np.cos(omega * time + 0.3))])
 
 
 def make_run(runs, bench, name, vdd=2.5):
@@ -179,7 +173,7 @@ def test_curve_columns(tmp_path):
     (lambda text: "", "is empty"),
     (lambda text: text.replace("phase_deg", "phase"), "no column phase_deg"),
     (lambda text: "\n".join(text.splitlines()[:2]) + "\n", "fewer than 2 steps"),
-    (lambda text: text.replace("-17.0,", "-17.0;", 1), "line 5: 8 fields"),
+    (lambda text: text.replace("-17.0,", "-17.0;", 1), "line 5: 8 numbers"),
     (lambda text: text.replace("-18.0,", "x,", 1), "line 4: not a number"),
     (lambda text: text.replace("-18.0,", "nan,", 1), "not finite"),
     (lambda text: text.replace("-18.0,", "-21.0,", 1), "does not rise"),
