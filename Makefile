@@ -12,6 +12,7 @@ include mk/logic.mk
 include mk/crossings.mk
 include mk/model.mk
 include mk/datasheet.mk
+include mk/stability.mk
 
 .PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db swing idle pdown powerup func model model_fit pa_stage clean
 
@@ -27,7 +28,7 @@ layout:
 # Extract pa_core and merge its fingers, which the benches simulate 8 times faster
 extract: layout
 	signoff extract layout/extract.toml pa_core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core_merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core_merged.spice
 
 # Picture of the drawn pa_core for the documents
 layout-png: layout

@@ -11,8 +11,10 @@ RCASC_EN casc_src casc_en 50
 
 * search sweep, -22 dBm available, then 2 dB steps of 20 cycles from 0 to +8 dBm;
 * levels under 0 dBm are left out, because the hold is never below 0 dBm
-.param search = 1
-.param drive = 0.89443
+* The sweep stays in the netlist during the hold as well, because its corners
+* are breakpoints that set the hold's time points.
+.param search = 0
+.param drive = 0.894427
 VSWEEP sweep 0 pwl(
 + 0.0000n 0.07105 5.7143n 0.07105 5.7343n 0.89443 9.5238n 0.89443
 + 9.5438n 1.12601 13.3333n 1.12601 13.3533n 1.41754 17.1429n 1.41754
@@ -38,10 +40,24 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* find the drive that compresses the gain by 5 dB
-save src_p src_n rfout_p rfout_n
-tran 5p 24.7619n 0 5p
-linearize
+* end of the hold, as in its tran lines, and first check of its early end
+* Shell variables reach every plot, where a vector lives in one plot only.
+set hold_stop = 105.7143e-9
+set hold_check = 35.7143e-9
+
+* hold at 0 dBm, paused where the search reads its 0 dBm step
+* Up to 9.52 ns the hold at 0 dBm is the search itself, so the search only
+* runs on where 0 dBm does not yet compress the gain by 5 dB.
+save src_p src_n rfout_p rfout_n xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n
++ xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n
++ xdut.xdrv.casc_gate xdut.xpa.casc_gate
+stop when time > 9.5238n
+tran 2p 105.7143n 0 2p
+set holdplot = $curplot
+delete all
+
+* read the gain of the -22 and 0 dBm steps
+linearize src_p src_n rfout_p rfout_n
 let vs = v(src_p)-v(src_n)
 let vout = v(rfout_p)-v(rfout_n)
 let omega = 2*pi*5.25e9
@@ -49,9 +65,9 @@ compose levels values (-22) 0 2 4 6 8
 compose ends values 5.7143e-9 9.5238e-9 13.3333e-9 17.1429e-9 20.9524e-9 24.7619e-9
 let gains = levels*0
 let step = 0
-while step < 6
-  let last = floor(ends[step]/5e-12) - 1
-  let first = last - 380
+while step < 2
+  let last = floor(ends[step]/2e-12) - 1
+  let first = last - 952
   let tw = time[$&first,$&last]
   let vsw = vs[$&first,$&last]
   let vow = vout[$&first,$&last]
@@ -61,47 +77,135 @@ while step < 6
   let step = step + 1
 end
 let compression = gains[0] - gains
-let full_dbm = -99
-* at 0 dBm already 5 dB down: the 5 dB point lies below the search, and the hold is 0 dBm
+set checkplot = $curplot
+
+* at 0 dBm already 5 dB down: the hold runs on at 0 dBm
 if compression[1] >= 5
   echo "swing: the gain is 5 dB down at 0 dBm already"
-  let full_dbm = 0
-end
-let step = 2
-while step < 6
-  if full_dbm < -90
-    if compression[step] >= 5
-      let before = step - 1
-      let full_dbm = levels[before] + (5 - compression[before])*(levels[step] - levels[before])/(compression[step] - compression[before])
-    end
+  echo "swing_drive_dbm = 0"
+  setplot $holdplot
+  destroy $checkplot
+  stop when time > $hold_check
+  resume
+else
+  * search the steps above 0 dBm, then hold the full 100 ns at that drive
+  * This hold runs without pauses. The checks move the time points, which
+  * shifted the hv peak at ff_hot and -40 C by 4 mV.
+  setplot $holdplot
+  destroy $checkplot
+  alterparam search = 1
+  reset
+  save src_p src_n rfout_p rfout_n
+  tran 2p 24.7619n 0 2p
+  linearize
+  let vs = v(src_p)-v(src_n)
+  let vout = v(rfout_p)-v(rfout_n)
+  let omega = 2*pi*5.25e9
+  compose levels values (-22) 0 2 4 6 8
+  compose ends values 5.7143e-9 9.5238e-9 13.3333e-9 17.1429e-9 20.9524e-9 24.7619e-9
+  let gains = levels*0
+  let step = 0
+  while step < 6
+    let last = floor(ends[step]/2e-12) - 1
+    let first = last - 952
+    let tw = time[$&first,$&last]
+    let vsw = vs[$&first,$&last]
+    let vow = vout[$&first,$&last]
+    let a_in = sqrt(mean(vsw*cos(omega*tw))^2 + mean(vsw*sin(omega*tw))^2)
+    let a_out = sqrt(mean(vow*cos(omega*tw))^2 + mean(vow*sin(omega*tw))^2)
+    let gains[step] = 20*log10(a_out/a_in)
+    let step = step + 1
   end
-  let step = step + 1
+  let compression = gains[0] - gains
+  let full_dbm = -99
+  if compression[1] >= 5
+    let full_dbm = 0
+  end
+  let step = 2
+  while step < 6
+    if full_dbm < -90
+      if compression[step] >= 5
+        let before = step - 1
+        let full_dbm = levels[before] + (5 - compression[before])*(levels[step] - levels[before])/(compression[step] - compression[before])
+      end
+    end
+    let step = step + 1
+  end
+  if full_dbm < -90
+    echo "swing: the gain never compresses by 5 dB up to +8 dBm available"
+    quit 1
+  end
+  if compression[1] < 5
+    echo "swing_5db_dbm = $&full_dbm"
+  end
+  let hold_dbm = full_dbm
+  if hold_dbm < 0
+    let hold_dbm = 0
+  end
+  let amplitude = 0.894427*10^(hold_dbm/20)
+  echo "swing_drive_dbm = $&hold_dbm"
+  alterparam search = 0
+  alterparam drive = $&amplitude
+  reset
+  save src_p src_n rfout_p rfout_n xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n xdut.xdrv.casc_gate xdut.xpa.casc_gate
+  tran 2p 105.7143n 0 2p
 end
-if full_dbm < -90
-  echo "swing: the gain never compresses by 5 dB up to +8 dBm available"
-  quit 1
-end
-if compression[1] < 5
-  echo "swing_5db_dbm = $&full_dbm"
-end
-let hold_dbm = full_dbm
-if hold_dbm < 0
-  let hold_dbm = 0
-end
-let amplitude = 0.894427*10^(hold_dbm/20)
-echo "swing_drive_dbm = $&hold_dbm"
 
-* hold the tone at full swing
-alterparam search = 0
-alterparam drive = $&amplitude
-reset
-save src_p src_n rfout_p rfout_n xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n
-+ xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n
-+ xdut.xdrv.casc_gate xdut.xpa.casc_gate
-tran 5p 105.7143n 0 5p
+* end the hold once the peaks repeat
+* From 30 ns into the hold, every 5 ns, the lv and hv peaks of the last 15 ns
+* are set against those of the 15 ns before, on the post script's 2 ps grid.
+* The hold ends when both agree within 0.05 mV at two checks in a row, and runs
+* its full 100 ns otherwise.
+set holdplot = $curplot
+let check = $hold_check
+let streak = 0
+let round = 0
+while round < 20
+  let tnow = time[length(time)-1]
+  if tnow > $hold_stop - 1e-12
+    break
+  end
+  set tnowv = $&tnow
+  linearize xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n
+  set peakplot = $curplot
+  let lv_drv = (v(xdut.xdrv.src_p)+v(xdut.xdrv.src_n)+mag(v(xdut.xdrv.src_p)-v(xdut.xdrv.src_n)))/2
+  let lv_pa = (v(xdut.xpa.src_p)+v(xdut.xpa.src_n)+mag(v(xdut.xpa.src_p)-v(xdut.xpa.src_n)))/2
+  let lv = (lv_drv+lv_pa+mag(lv_drv-lv_pa))/2
+  let hv_drv = (v(xdut.drv_d_p)-v(xdut.xdrv.src_p)+v(xdut.drv_d_n)-v(xdut.xdrv.src_n)+mag(v(xdut.drv_d_p)-v(xdut.xdrv.src_p)-v(xdut.drv_d_n)+v(xdut.xdrv.src_n)))/2
+  let hv_pa = (v(xdut.pa_d_p)-v(xdut.xpa.src_p)+v(xdut.pa_d_n)-v(xdut.xpa.src_n)+mag(v(xdut.pa_d_p)-v(xdut.xpa.src_p)-v(xdut.pa_d_n)+v(xdut.xpa.src_n)))/2
+  let hv = (hv_drv+hv_pa+mag(hv_drv-hv_pa))/2
+  let late = (time gt ($tnowv - 15e-9))*(time le $tnowv)
+  let before = (time gt ($tnowv - 30e-9))*(time le ($tnowv - 15e-9))
+  let lv_change = mag(vecmax(lv*late-9*(1-late)) - vecmax(lv*before-9*(1-before)))
+  let hv_change = mag(vecmax(hv*late-9*(1-late)) - vecmax(hv*before-9*(1-before)))
+  let settled = (lv_change le 5e-5)*(hv_change le 5e-5)
+  set settled = $&settled
+  setplot $holdplot
+  destroy $peakplot
+  if $settled > 0
+    let streak = streak + 1
+  else
+    let streak = 0
+  end
+  if streak > 1
+    break
+  end
+  let check = check + 5e-9
+  delete all
+  stop when time > $&check
+  resume
+  let round = round + 1
+end
+let tend = time[length(time)-1]
+let full = tend gt ($hold_stop - 1e-12)
+let hold_ns = (tend - 5.7142857e-9)*1e9
+set tendv = $&tend
+set full = $&full
+set holdns = $&hold_ns
+delete all
 
 * uniform samples for the post script
-linearize
+linearize src_p src_n rfout_p rfout_n xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n xdut.xdrv.casc_gate xdut.xpa.casc_gate
 let vs = v(src_p)-v(src_n)
 let vout = v(rfout_p)-v(rfout_n)
 let lv_drv_p = v(xdut.xdrv.src_p)
@@ -114,8 +218,30 @@ let hv_pa_p = v(xdut.pa_d_p)-v(xdut.xpa.src_p)
 let hv_pa_n = v(xdut.pa_d_n)-v(xdut.xpa.src_n)
 let casc_drv = v(xdut.xdrv.casc_gate)
 let casc_pa = v(xdut.xpa.casc_gate)
+
+* cut the grid at the last simulated point of an early end
+* linearize fills its grid up to the tran stop time, past the data of a
+* paused run, so those samples are dropped.
+if $full = 0
+  let keep = floor($tendv/2e-12)
+  let time = time[0,$&keep]
+  let vs = vs[0,$&keep]
+  let vout = vout[0,$&keep]
+  let lv_drv_p = lv_drv_p[0,$&keep]
+  let lv_drv_n = lv_drv_n[0,$&keep]
+  let lv_pa_p = lv_pa_p[0,$&keep]
+  let lv_pa_n = lv_pa_n[0,$&keep]
+  let hv_drv_p = hv_drv_p[0,$&keep]
+  let hv_drv_n = hv_drv_n[0,$&keep]
+  let hv_pa_p = hv_pa_p[0,$&keep]
+  let hv_pa_n = hv_pa_n[0,$&keep]
+  let casc_drv = casc_drv[0,$&keep]
+  let casc_pa = casc_pa[0,$&keep]
+  setscale time
+end
 wrdata swing.txt vs vout lv_drv_p lv_drv_n lv_pa_p lv_pa_n hv_drv_p hv_drv_n hv_pa_p hv_pa_n casc_drv casc_pa
 let points = length(vout)
 echo "swing_points = $&points"
+echo "swing_hold_ns = $holdns"
 .endc
 .end

@@ -61,8 +61,8 @@ XCCASC casc_gate vss cap_cmim w=26u l=26u
 * cross-coupled neutralisation
 * Each cancels the gate-drain capacitance of an lv device, whose feedback into
 * the interstage tank gives a negative output resistance just below the band.
-XCNEU_P src_p g_n cap_cmim w=6u l=6u    $ 54 fF, with the drawn lv drain wiring
-XCNEU_N src_n g_p cap_cmim w=6u l=6u
+XCNEU_P src_p g_n cap_cmim w=7.1u l=7.1u    $ 76 fF with the drawn wiring, the lv gate-drain capacitance of the drawn pair
+XCNEU_N src_n g_p cap_cmim w=7.1u l=7.1u
 
 * cross-coupled drain-source neutralisation
 * When an lv device turns off, its drain floats on little capacitance and the

@@ -1,22 +1,36 @@
 * output transformer
 
-.subckt xfmr_out d_p d_n out_p out_n vdd vss
+.subckt xfmr_out d_p d_n out_p out_n vdd vss k_ct=0.45
 
 * primary, centre tap at vdd, Q 10 at 5.25 GHz
-LPRI_P d_p pri_p 2.6n
-RPRI_P pri_p vdd 8.58
-LPRI_N d_n pri_n 2.6n
-RPRI_N pri_n vdd 8.58
+* As in tank_mid, each half keeps its inductance in the differential mode
+* (2.2 nH) and its halves couple by k, from 0.3 to 0.6.
+LPRI_P d_p pri_p {2.2n/(1+k_ct)}
+RPRI_P pri_p vdd 7.26
+LPRI_N d_n pri_n {2.2n/(1+k_ct)}
+RPRI_N pri_n vdd 7.26
+KPRI LPRI_P LPRI_N {-k_ct}
 
-* secondary, centre tap at vss, Q 10 at 5.25 GHz
-LSEC_P out_p sec_p 0.75n
-RSEC_P sec_p vss 2.47
-LSEC_N out_n sec_n 0.75n
-RSEC_N sec_n vss 2.47
+* secondary, Q 10 at 5.25 GHz
+LSEC_P out_p sec_p {0.75n/(1+k_ct)}
+RSEC_P sec_p sec_tap 2.47
+LSEC_N out_n sec_n {0.75n/(1+k_ct)}
+RSEC_N sec_n sec_tap 2.47
+KSEC LSEC_P LSEC_N {-k_ct}
+
+* common-mode damping in the secondary's centre tap
+* The tap is a virtual ground for the differential mode and carries no DC,
+* so 50 ohm damps only the common mode. It holds the common-mode K above 5
+* even with uncoupled halves, where a direct tap leaves it at -7 (ss_cold).
+XRSEC_TAP sec_tap vss vss rsil w=2u l=13u
 
 * coupling 0.75, turns ratio about 1.86
+* Each primary half also couples to the far secondary half by 0.75 k, so the
+* winding pair couples by 0.75 in both modes and the matrix stays positive.
 KXP LPRI_P LSEC_P 0.75
 KXN LPRI_N LSEC_N 0.75
+KXPN LPRI_P LSEC_N {-0.75*k_ct}
+KXNP LPRI_N LSEC_P {-0.75*k_ct}
 
 * secondary tuning, 0.4 pF across the output
 XCSEC out_p out_n cap_cmim w=16.3u l=16.3u

@@ -175,3 +175,85 @@ and each is closed by the fix and the run named beside it.
      - ``tests/test_swing.py``, ``tests/test_modelmeas.py``,
        ``tests/test_flow_reports.py`` and ``tests/test_rfmeas.py``, run by
        ``make pytest`` in CI
+
+Review of the drawn chain
+-------------------------
+
+The landed chain with the drawn pa_core was then rerun with benches the
+project did not have: a common-mode two-port, a common-mode kick with pad
+capacitance, and Magic's per-finger netlist in place of the merged one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 37 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With 0.3 pF from each output pin to ground, a 2 mA common-mode kick grew
+       to 3.5 to 4 V peak-to-peak on the drains near 4 GHz, and the
+       common-mode two-port had K of -3 to -11. The cross-coupled capacitors
+       cancel feedback for the differential mode and add to it for the common
+       mode.
+     - high
+     - The coils' halves are coupled (next row). 50 ohm of rsil in the
+       transformer secondary's centre tap, which carries no DC and is a virtual
+       ground for the differential mode, damps the common mode. K stays above 5
+       even with uncoupled halves at ss_cold.
+     - bench ``sparam_cm``, rows ``cm_k_factor``, ``cm_delta`` and their
+       ``_ff_cold`` rows; ``make kick`` (outside CI, recorded in
+       ``doc/failures.md``)
+   * - The drawn chain's gain depended on the view of the pair by 5 dB, because
+       the merged netlist used ``pre_layout = 0``, which drops overlap that
+       Magic never adds back.
+     - high
+     - The merge writes the drawn device with ``pre_layout = 1``, the view shown
+       faithful in ``doc/views.md``. The input match, interstage, transformer
+       primary and neutralisation were retuned to it.
+     - ``sparam`` and ``p1db`` on the merged netlist at every corner;
+       ``signoff/views.toml`` with Magic's per-finger netlist at tt
+   * - Lowering the cascode gate moves drain-source stress onto the hv device,
+       whose full-swing peak reached 4.57 V against a least off-state
+       breakdown of 5.3 V.
+     - high
+     - The hv peak at full swing is a row at 4.77 V (90% of 5.3 V) at both
+       supply ends of every corner.
+     - row ``hv_stress``
+   * - The timing exception named ``_23_``, a cell number that synthesis gave.
+     - medium
+     - The gate that makes awake is the kit cell instance ``awake_gate`` in the
+       RTL, synthesis fails if it is lost, and the SDC names it. The timing
+       script fails if the SDC disables no arc.
+     - ``seq_flow`` bench, ``scripts/synth.tcl`` check
+   * - The finger merge's tests could not tell fingers from devices.
+     - medium
+     - A test case holds devices of several fingers, and a test compares the
+       gate capacitance that ngspice gives for the merged and per-finger
+       netlists.
+     - ``tests/test_merge_fingers.py``
+   * - Each half of the centre-tapped coils was its own inductor, so the common
+       mode saw the differential inductance.
+     - high
+     - The halves are coupled with k from 0.3 to 0.6 (a parameter of tank_mid
+       and xfmr_out), and each half is sized for its differential inductance.
+     - ``sparam_cm`` sweeps k over the range at every corner
+   * - Damping in a centre tap or in the cascode-gate line meets the stage's DC
+       current and its even harmonics.
+     - medium
+     - The damping sits where no DC flows, in the secondary's tap. A series R-C
+       on the power stage's cascode gate was tried and made the common mode
+       less stable.
+     - lv drain, hv peak and P1dB with and without the damping, recorded in
+       ``doc/failures.md``
+   * - Tuning the interstage to the middle of two views would leave it about
+       33 fF a gate away from the faithful one.
+     - high
+     - The interstage is tuned to the faithful view, and S21 holds with the
+       view's fringe uncertainty of 54 fF on each power-stage gate.
+     - ``doc/views.md`` runs, ``signoff/views.toml``
+   * - The hv-stress row missed its own worst corner, fast at -40 C and 2.7 V.
+     - medium
+     - A second row runs there, on the run that also holds
+       ``lv_drain_ff_cold``.
+     - row ``hv_stress_ff_cold``

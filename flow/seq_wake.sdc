@@ -14,15 +14,16 @@ create_generated_clock -name clk_gated -combinational \
     -source [get_pins clock_gate/A] -master_clock clk [get_pins clock_gate/X]
 
 # Loop through the gate
-# state[0] reaches its own clock pin through awake and the gate. The timer
-# cuts that loop at the arc from state[0] into the awake gate (_23_ in the
-# netlist of this flow), and the arc is named here so that the cut is
-# explicit. Only state[0]'s paths into awake are lost. They check nothing
-# real, because awake is already high whenever state[0] rises, and its fall is
-# the power-down reset, which cuts the gated pulse short on purpose. The reset
-# loop that Yosys reports stays open without an exception, because by default
-# the timer never times through the registers' reset-to-Q arcs.
-set_disable_timing -from A1 -to Y [get_cells _23_]
+# state[0] reaches its own clock pin through awake and the gate. The loop is
+# cut at the arc from state[0] into the awake gate (pin A1 of the kit cell
+# awake_gate in the RTL), so that the cut is explicit and does not depend on
+# a name from synthesis. Only state[0]'s paths into awake are lost. They check
+# nothing real, because awake is already high whenever state[0] rises, and its
+# fall is the power-down reset, which cuts the gated pulse short on purpose.
+# The reset loop from awake through the registers back to state[0] stays open
+# without an exception, because by default the timer never times through the
+# registers' reset-to-Q arcs.
+set_disable_timing -from A1 -to Y [get_cells awake_gate]
 
 # Drivers and loads
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

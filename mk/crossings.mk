@@ -42,10 +42,15 @@ SETTLE_TEMP   ?= 85
 
 .PHONY: settling
 
+# The long hold runs to 305.7 ns and checks its early end only there.
 build/settling/swing_long.sp: benches/swing.sp
 	@mkdir -p $(@D)
-	sed 's/^tran 5p 105.7143n 0 5p$$/tran 5p 305.7143n 0 5p/' $< > $@
-	grep -q '^tran 5p 305.7143n 0 5p$$' $@
+	sed -e 's/^\( *\)tran 2p 105.7143n 0 2p$$/\1tran 2p 305.7143n 0 2p/' \
+	  -e 's/^set hold_stop = 105.7143e-9$$/set hold_stop = 305.7143e-9/' \
+	  -e 's/^set hold_check = 35.7143e-9$$/set hold_check = 305.7143e-9/' $< > $@
+	test $$(grep -c '^ *tran 2p 305.7143n 0 2p$$' $@) -eq 2
+	grep -q '^set hold_stop = 305.7143e-9$$' $@
+	grep -q '^set hold_check = 305.7143e-9$$' $@
 
 settling: build/settling/swing_long.sp
 	signoff sim benches/settling.toml swing swing_long --corner $(SETTLE_CORNER) --at vdd=$(SETTLE_VDD) \

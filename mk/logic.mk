@@ -24,10 +24,10 @@ build/seq_wake.sp: build/seq_wake.json scripts/seq_netlist.py
 		build/seq_wake.json $(SEQ_KIT_SPICE) $@
 
 # Compile the RTL for d_cosim
-# The kit's Verilog is read as a library, so only the clock-gate cell is
-# elaborated. Icarus cannot parse the ifnone edge paths in the kit's specify
-# blocks. Those lines are dropped from the output because specify blocks are
-# not simulated here.
+# The kit's Verilog is read as a library, so only the kit cells that the RTL
+# instantiates (the clock gate and the awake gate) are elaborated. Icarus
+# cannot parse the ifnone edge paths in the kit's specify blocks. Those lines
+# are dropped from the output because specify blocks are not simulated here.
 build/seq_wake.vvp: $(SEQ_RTL) mk/logic.mk
 	@mkdir -p build
 	@echo "cosim: iverilog on $(SEQ_RTL), log in build/seq_wake.iverilog.log"

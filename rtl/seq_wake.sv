@@ -30,12 +30,26 @@ module seq_wake (
     state_t                state, state_next;
     logic [HOLD_BITS-1:0]  hold, hold_next;
     logic                  en_meta, en_hold, en_sync;
-    logic                  awake, clk_gated;
+    logic                  awake, awake_n, clk_gated;
 
     // Open the clock and release the reset
     // Bit 0 is set in every state but OFF. awake follows that one flip-flop
-    // and cannot glitch when the state changes.
-    assign awake = rst_n & (en | state[0]);
+    // and cannot glitch when the state changes. The gate that forms
+    // rst_n & (en | state[0]) is a named kit cell because the SDC cuts the
+    // loop at its A1 pin, and a name from synthesis could move to another cell.
+    (* keep *)
+    sg13g2_o21ai_1 awake_gate (
+        .Y(awake_n),
+        .A1(state[0]),
+        .A2(en),
+        .B1(rst_n)
+    );
+
+    (* keep *)
+    sg13g2_inv_1 awake_driver (
+        .Y(awake),
+        .A(awake_n)
+    );
 
     // Gate the clock with a kit cell
     // A latch-based gate would draw current from the clock in power-down.

@@ -108,3 +108,20 @@ def test_swing_power_stage_only(tmp_path):
     assert figures["hv_vds_max_v"] == pytest.approx(hv_peak, abs=2e-5)
     assert "casc_drv_shift_mv" not in figures
     assert figures["casc_pa_shift_mv"] == pytest.approx(20.0, abs=1e-3)
+
+
+
+def test_swing_early_end(tmp_path):
+    # The bench ends a settled hold about 45 ns in, off the 5 ps grid's round numbers
+    time, columns = write_swing(tmp_path, tau_ns=5.0, length_ns=50.71)
+    held = time >= HOLD_NS * 1e-9
+    lv_peak = max(columns[name][held].max() for name in LV_NAMES)
+    hv_peak = max(columns[name][held].max() for name in HV_NAMES)
+
+    code, figures, errors = run_command("swing_post.py", tmp_path, *swing_options("--settle-ns", 15))
+    assert code == 0, errors
+    assert figures["lv_drain_max_v"] == pytest.approx(lv_peak, abs=2e-5)
+    assert figures["hv_vds_max_v"] == pytest.approx(hv_peak, abs=2e-5)
+    assert figures["pin_dbm"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["casc_pa_shift_mv"] == pytest.approx(20.0, abs=1e-3)
+    expect_failure("swing_post.py", tmp_path, "shorter than twice", *swing_options())

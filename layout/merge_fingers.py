@@ -44,7 +44,9 @@ def parse_device(fields, where):
     if source < drain:
         drain, source = source, drain
         values = {SWAPPED.get(name, name): value for name, value in values.items()}
-    key = (model, drain, gate, source, bulk, parameters["l"])
+    kept = tuple(sorted((name, value) for name, value in parameters.items()
+                        if name not in SUMMED + ("l", "ng", "pre_layout")))
+    key = (model, drain, gate, source, bulk, parameters["l"], kept)
     return key, values, fingers
 
 
@@ -61,12 +63,15 @@ def merge(lines):
             inside = True
         elif fields and fields[0].lower() == ".ends":
             inside = False
+            # Write each device with pre_layout=1. Magic adds none of the gate overlap
+            # that pre_layout=0 takes out of the kit's model, so the model must keep it.
             for key in order:
-                model, drain, gate, source, bulk, length = key
+                model, drain, gate, source, bulk, length, kept = key
                 values, fingers, name = merged[key]
                 sizes = " ".join(f"{name_}={values[name_]:.6g}" for name_ in SUMMED)
+                extra = "".join(f" {name_}={value}" for name_, value in kept)
                 others.append(f"{name} {drain} {gate} {source} {bulk} {model} l={length} ng={fingers} "
-                              f"{sizes} pre_layout=0")
+                              f"{sizes}{extra} pre_layout=1")
             merged, order = {}, []
         elif inside and fields and fields[0][0] in "Xx" and len(fields) > 5 and MOS.match(fields[5]):
             key, values, fingers = parse_device(fields, where)
@@ -105,7 +110,7 @@ def main():
     if after == 0:
         print(f"merge_fingers: {options.netlist} holds no device", file=sys.stderr)
         sys.exit(1)
-    options.output.write_text("* merged by scripts/merge_fingers.py from " + options.netlist.name + "\n"
+    options.output.write_text("* merged by layout/merge_fingers.py from " + options.netlist.name + "\n"
                               + "\n".join(result) + "\n")
     print(f"merge_fingers: {before} devices into {after}, written to {options.output}", file=sys.stderr)
 

@@ -1,0 +1,87 @@
+# Views of the drawn devices
+
+The benches simulate the power stage `pa_core` from its drawn layout. Magic extracts one device per finger, and the merge script (`layout/merge_fingers.py`) joins the parallel fingers of each transistor into one device with the summed width, areas, perimeters and finger count. The kit's MOS model has a `pre_layout` switch that changes the gate capacitance, and the merge must choose its value. This guide gives the model's terms, what Magic extracts inside a bare array, the gate capacitance of each view and the view that the benches now simulate.
+
+## The model's terms
+
+The kit's PSP model (the parameter files of the lv and hv MOS libraries) takes part of the extrinsic gate capacitance out when `pre_layout = 0`, so that an extractor can put it back as wiring. The outer fringe `cfrw` is given per um of finger width on each side and is divided by `ng`. Because the model treats a device as `ng` fingers in parallel, the whole device carries the fringe of one finger, whatever its finger count.
+
+| Term | sg13_lv_nmos | sg13_hv_nmos | Gate capacitance per finger |
+|---|---|---|---|
+| `lov` (overlap length) | 29.4 nm, less 9 nm at pre_layout = 0 | 63.9 nm, less 10 nm at pre_layout = 0 | lv 0.20 fF, hv 0.46 fF lost at pre_layout = 0 (both sides, full overlap) |
+| `dlq` (CV length) | -13.7 nm, less 20 nm at pre_layout = 0 | 52.2 nm, no pre_layout term | lv up to 0.23 fF lost at pre_layout = 0 (in strong inversion) |
+| `cfrw` (outer fringe) | 2e-16 / ng | pre_layout * 1.2e-16 / ng | lv 0.28 fF / ng, hv 1.21 fF / ng at pre_layout = 1 and none at 0 |
+| `rshg`, `rgo` (gate resistance) | 0 unless rfmode | 20 and 35 ohm, `rgo` taken ng times | none at low frequency |
+| `rbulko`, `rwello` (body network) | 0 unless rfmode | 0.002 * ng / w | none at low frequency |
+
+The overlap and fringe figures are the model's own formulas for a 0.72 um lv finger and a 5 um hv finger (oxide capacitance of the overlap oxide times the width for CV times the length term). Together, `lov` and `dlq` take 0.265 fF from each lv finger at the pair's bias and 0.197 fF when it is off (runs `lv192_c_merged_pre0_on.cir` against `lv192_d_merged_pre1_on.cir`, and the same for off, in the table below).
+
+With `rfmode = 1` the RF model is used instead. For the lv device it widens the CV width by 0.48 um per finger (`dwq`), shortens `dlq` by 15.4 nm (and lengthens it by 40 nm when ng < 3), replaces `cfrw` with (1e-18 + pre_layout * 3.85e-17) / ng, and turns on the gate resistance (3 ohm per square, 40 ohm per finger), the body network and the non-quasi-static charge (`swnqs` 5). The hv RF model does the same with 71 nm on `dwq`, -20 nm on `dlq` and (pre_layout * 4.12e-16) / ng for `cfrw`. `signoff extract` writes `rfmode=1` only on fingers whose gate is a radio net of the schematic, and `pa_core` has none today.
+
+Note that the hv model scales its gate resistance (`rgo` is taken `ng` times) and its body resistance with `ng` even without `rfmode`. A merged hv device and Magic's 80 separate fingers hold the same charge at 10 MHz, but they differ at 1 GHz, as the table shows.
+
+## What Magic extracts inside a bare array
+
+Bare arrays of the kit's PCells were drawn, extracted and simulated in `build/views_study` (not committed), with every command run from that folder. Each array has its gate bar contacted at one end on Metal1 (`g`), its sources taken down on Metal2 (`s`), its drains on Metal3 (`d`) and a ptap1 strip (`vss`).
+
+```
+export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+klayout -zz -rd cell=lv4 -rd kind=nmos -rd wf=0.72 -rd l=0.13 -rd ng=4 -rd out=lv4.gds -r draw_array.py
+klayout -zz -rd cell=lv192 -rd kind=nmos -rd wf=0.72 -rd l=0.13 -rd ng=192 -rd out=lv192.gds -r draw_array.py
+klayout -zz -rd cell=hv80 -rd kind=nmosHV -rd wf=5 -rd l=0.45 -rd ng=80 -rd out=hv80.gds -r draw_array.py
+signoff extract extract.toml lv4 -j 1 --to extracted
+signoff extract extract.toml lv192 -j 1 --to extracted
+signoff extract extract.toml hv80 -j 1 --to extracted
+```
+
+`extract.toml` follows the project's extraction config (kind analog, kit ihp-sg13g2) and `arrays.sp` holds the schematic of each array. Every array matched its schematic. Magic writes one device per finger with `w`, `l`, `ad`, `as`, `pd` and `ps`, and the extraction adds `pre_layout=0` to each. The kit's Magic rules hold no capacitance between a gate and its own diffusion. The only gate capacitors inside the device come from the sidewalls of the metal strips over source and drain onto the gate poly, and the gate bar adds its capacitance to the substrate.
+
+| Array (`extracted/CELL.spice`) | Gate to drain | Gate to source | Gate to vss | Gate to drain and source, per finger |
+|---|---|---|---|---|
+| lv4, 4 fingers of 0.72 um, l = 0.13 um | 0.045 fF | 0.049 fF | 0.538 fF | 0.024 fF |
+| lv192, 192 fingers of 0.72 um, l = 0.13 um | 2.29 fF | 2.36 fF | 16.6 fF | 0.024 fF |
+| hv80, 80 fingers of 5 um, l = 0.45 um | 8.86 fF | 9.05 fF | 26.0 fF | 0.224 fF |
+
+Magic therefore puts back none of the 0.265 fF per lv finger, nor the 0.45 fF of overlap per hv finger, that `pre_layout = 0` removes.
+
+## Gate capacitance of each view
+
+`python3 gatecap.py` builds the views from each extracted array, writes one ngspice deck per view and bias in `views/` (named ARRAY_VIEW_BIAS.cir), runs them two at a time with `set num_threads=1` and writes `gatecap.txt`. Each deck includes `cornerMOSlv.lib` and `cornerMOShv.lib` at `mos_tt`, with the kit's OSDI models loaded by a `.spiceinit` beside the decks. The gate capacitance is the imaginary part of the gate admittance over omega at 1 GHz, with drain and source held by DC sources. The lv arrays are biased as the pair (gate 0.55 V, drain 0.6 V, source 0 V) and off (gate 0 V). The hv array is biased with gate 1.5 V, drain 1.5 V, source 0.6 V and off with gate and source at 0 V.
+
+The views are (a) Magic's netlist as extracted, (b) the same with `pre_layout=1` on every finger, (c) one merged device with the summed fingers and `pre_layout=0`, (d) the merged device with `pre_layout=1`, and (e) the schematic line. The figures below are the devices alone, in fF per finger; "with wiring" adds Magic's capacitors of the same netlist.
+
+| View | lv4 on | lv4 off | lv192 on | lv192 off | hv80 on | hv80 off |
+|---|---|---|---|---|---|---|
+| (a) Magic's fingers, pre_layout = 0 | 0.853 | 0.721 | 0.853 | 0.721 | 7.50 | 4.53 |
+| (a) with wiring | 1.011 | 0.879 | 0.964 | 0.832 | 8.05 | 5.08 |
+| (b) Magic's fingers, pre_layout = 1 | 1.118 | 0.918 | 1.118 | 0.918 | 9.15 | 6.13 |
+| (c) merged, pre_layout = 0 | 0.640 | 0.508 | 0.571 | 0.439 | 7.23 (7.50) | 3.24 (4.53) |
+| (d) merged, pre_layout = 1 | 0.905 | 0.705 | 0.835 | 0.636 | 7.65 (7.95) | 3.63 (4.94) |
+| (d) with wiring | 1.063 | 0.863 | 0.946 | 0.746 | 8.20 | 4.18 |
+| (e) schematic | 0.905 | 0.705 | 0.835 | 0.636 | 7.65 | 3.63 |
+
+Figures in parentheses are the same decks at 10 MHz, where the hv views differ only by their charge. Every figure comes from the deck `views/ARRAY_VIEW_BIAS.cir` of that run, for example `views/lv192_d_merged_pre1_on.cir` for 0.835 fF.
+
+Magic's netlist lands close to the schematic only by chance. Its fingers lose 0.265 fF of overlap and channel length to `pre_layout = 0` and gain 0.282 fF of outer fringe, because each one-finger device carries the fringe that the model gives a whole device. The earlier merge, view (c), kept the loss and dropped the fringe, so it was 0.26 fF per finger short of the drawn device.
+
+## Faithful view
+
+Magic adds none of the overlap that `pre_layout = 0` removes, so the faithful device is the merged one with the overlap kept. That is `pre_layout = 1` with `ng` as drawn, plus Magic's wiring capacitors. View (d) equals the schematic line, because `ad`, `as`, `pd` and `ps` do not enter the gate capacitance.
+
+| Figure | On | Off |
+|---|---|---|
+| sg13_lv_nmos, per finger (device) | 0.835 fF, +0.28 / -0 fF | 0.636 fF, +0.28 / -0 fF |
+| Power-stage gate g_p, 192 fingers and wiring | 218 fF, +54 / -0 fF | 180 fF, +54 / -0 fF |
+| sg13_hv_nmos cascode, per finger (device, 1 GHz) | 7.65 fF, +1.2 / -0 fF | 3.63 fF, +1.2 / -0 fF |
+
+The power-stage gate figure is 192 fingers of view (d) (160.3 fF on, 122.1 fF off) plus the 58.0 fF of Magic's capacitors on g_p in `build/extracted/pa_core_merged.spice` after `make extract` (58.2 fF on g_n). Magic's gate-to-drain and gate-to-source sidewall capacitance (0.024 fF per finger) is part of that wiring.
+
+The uncertainty is set by the outer fringe. The kit gives a multi-finger device the fringe of one finger, and the faithful view takes that value. If every inner finger carried the full one-finger fringe on both sides, the gate would gain 0.28 fF per lv finger (0.282 fF, view (a) against view (d) of lv192) and 1.2 fF per hv finger, which bounds the error from above. Magic's sidewall capacitance of the strips covers about a tenth of that for the lv device.
+
+## What the benches simulate
+
+`make extract` redraws `pa_core`, extracts it with `signoff extract layout/extract.toml pa_core` and runs `layout/merge_fingers.py` on `build/extracted/pa_core.spice`. The merge writes `build/extracted/pa_core_merged.spice` with one device per transistor, `ng` set to the summed fingers of the merged lines (a line that already carries `ng` counts with all its fingers) and `pre_layout=1` on every MOS device. Parameters other than the sizes, such as `rfmode` and `m`, must match for fingers to merge and are kept. The power-stage configuration and the chain's configuration read this netlist as their extracted `pa_core`.
+
+`python3 -m pytest tests/test_merge_fingers.py -v` checks the merge, including a case of lines with `ng` above 1 and an ngspice run in which the merge of Magic's 4-finger array must give the gate capacitance of the schematic device plus Magic's wiring within 1% at 1 GHz.
+
+The chain's benches were not rerun with this view. The lv drain-to-gate transcapacitance rises from 0.255 to 0.372 fF per finger (`views/lv192_c_merged_pre0_on.cir` against `views/lv192_d_merged_pre1_on.cir`, column `cdg_fF_per_finger`), about 22 fF on each device of the pair, so the interstage coil and the neutralisation capacitors, which were tuned on the earlier merge, must be checked again.
