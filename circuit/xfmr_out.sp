@@ -2,14 +2,24 @@
 
 .subckt xfmr_out d_p d_n out_p out_n vdd vss k_ct=0.45
 
-* primary, centre tap at vdd, Q 10 at 5.25 GHz
+* primary, Q 10 at 5.25 GHz
 * As in tank_mid, each half keeps its inductance in the differential mode
 * (2.2 nH) and its halves couple by k, from 0.3 to 0.6.
 LPRI_P d_p pri_p {2.2n/(1+k_ct)}
-RPRI_P pri_p vdd 7.26
+RPRI_P pri_p pri_tap 7.26
 LPRI_N d_n pri_n {2.2n/(1+k_ct)}
-RPRI_N pri_n vdd 7.26
+RPRI_N pri_n pri_tap 7.26
 KPRI LPRI_P LPRI_N {-k_ct}
+
+* primary centre-tap feed
+* The coupled halves alone put the primary's common-mode resonance with the
+* drains near the second harmonic, whose swing then lifts the lv drains at the
+* current null. 2 nH of feed moves it below 2f. The feed is a virtual ground for
+* the differential mode, 100 ohm across it damps the common mode, and 0.5 ohm of
+* TopMetal2 drops 12 mV at rest.
+LPRI_TAP pri_tap tap_feed 2n
+RPRI_TAP_DC tap_feed vdd 0.5
+XRPRI_TAP pri_tap vdd vss rsil w=2u l=27u
 
 * secondary, Q 10 at 5.25 GHz
 LSEC_P out_p sec_p {0.75n/(1+k_ct)}

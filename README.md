@@ -72,7 +72,7 @@ The sizes follow from the device curves below, which the `curves` bench makes at
 
 Each stage sets its current from its 50 uA reference pin through two long-channel mirrors in strong inversion, which multiply the pin current so that the reference diode runs at its pair's own density with many fingers. The reference diode of the power stage has 16 fingers and sets its pair twelve times over. The cascode gate of each stage comes from a mirrored copy of the same current in an hv diode at the cascode's own density over an lv diode, so it holds no resistor term and follows the devices over process and temperature.
 
-Two pairs of cross-coupled capacitors sit in the power stage. 54 fF from each lv drain to the opposite gate cancel the feedback that otherwise makes the output resistance negative just below the band. 106 fF from each lv drain to the opposite hv drain cancel the charge that the rising hv drain couples into the floating lv drain when the lv device turns off, which otherwise lifts the lv drain 0.3 to 0.4 V at full swing.
+Two pairs of cross-coupled capacitors sit in the power stage. 76 fF from each lv drain to the opposite gate cancel the gate-drain feedback of the drawn pair, which otherwise makes the output resistance negative just below the band. 106 fF from each lv drain to the opposite hv drain cancel the charge that the rising hv drain couples into the floating lv drain when the lv device turns off, which otherwise lifts the lv drain 0.3 to 0.4 V at full swing.
 
 ![Vgs and gm/Id against current density](doc/device_curves.png)
 
@@ -82,7 +82,7 @@ Two pairs of cross-coupled capacitors sit in the power stage. 54 fF from each lv
 
 ![pa_core layout](doc/pa_core_layout.png)
 
-`make extract` extracts the layout with capacitance only and merges the parallel fingers of each device (`scripts/merge_fingers.py`), which makes the RF benches about 8 times faster than a netlist with one device per finger. The drawn wiring adds about 58 fF to each gate, 108 fF to each drain and 350 fF to each lv drain, and the interstage coil and both neutralisation capacitors are tuned with it.
+`make extract` extracts the layout with capacitance only and merges the parallel fingers of each device (`layout/merge_fingers.py`), which makes the RF benches about 8 times faster than a netlist with one device per finger. The merged devices keep the kit's full gate overlap (`pre_layout = 1`), because Magic adds none of it back, and this is the view that the chain signs off on (doc/views.md). The drawn wiring adds about 58 fF to each gate, 108 fF to each drain and 350 fF to each lv drain, and the input match, the interstage coil, the transformer primary and both neutralisation capacitors are tuned with it. `signoff/views.toml` runs the chain at tt with Magic's own netlist of one device a finger and holds S21 and P1dB there too.
 
 ## Pinout
 
@@ -139,9 +139,9 @@ Pass the tests and sign off every configuration in `signoff/`, as CI does:
 make test
 ```
 
-One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORNER=ss_hot`. The benches are `curves`, `sparam`, `p1db`, `swing`, `idle`, `pdown`, `powerup` and `func` on the chain, `model` and `model_fit` on the stages and the model, and `pa_stage` on the power stage alone. `make build` runs `make synth`, which maps the sequencer onto the kit's cells and writes `build/seq_wake.sp`, `make cosim`, which compiles it for ngspice's d_cosim, `make layout`, which draws pa_core, and `make extract`, which extracts it and merges its fingers. `make layout-png` remakes the layout picture. After `make signoff`, `make datasheet` writes the electrical characteristics and the curves of `doc/datasheet.md` from that run, and `make summary` writes the results table above.
+One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORNER=ss_hot`. The benches are `curves`, `sparam`, `sparam_cm`, `p1db`, `swing`, `idle`, `pdown`, `powerup` and `func` on the chain, `model` and `model_fit` on the stages and the model, and `pa_stage` on the power stage alone. `make build` runs `make synth`, which maps the sequencer onto the kit's cells and writes `build/seq_wake.sp`, `make cosim`, which compiles it for ngspice's d_cosim, `make layout`, which draws pa_core, and `make extract`, which extracts it and merges its fingers. `make layout-png` remakes the layout picture. After `make signoff`, `make datasheet` writes the electrical characteristics and the curves of `doc/datasheet.md` from that run, and `make summary` writes the results table above.
 
-The crossings of the specification's ranges that the locked corners do not hold run outside CI with `make -j3 crossings`, and `make crossings-table` writes their figures into `doc/crossings.md`. `make settling` repeats `swing` with a 300 ns hold, to show that the 100 ns hold has settled.
+The crossings of the specification's ranges that the locked corners do not hold run outside CI with `make -j3 crossings`, and `make crossings-table` writes their figures into `doc/crossings.md`. `make settling` repeats `swing` with a 300 ns hold, to show that the hold has settled. `make -j2 kick` kicks both outputs with 2 mA of common-mode current at tt and ss_cold, with 0 to 1.5 pF from each pin to ground and once at the input P1dB, and prints how far each kick has rung down.
 
 ## Benches
 
@@ -178,9 +178,10 @@ The CPU figures are the mean time of one run in `make signoff` at commit e18a22f
 | rtl | the sequencer |
 | model | the chain model and its tables at tt and ss_hot |
 | benches | ngspice testbenches |
-| layout | the layout script of pa_core, its picture script and its extraction configuration |
+| layout | the layout script of pa_core, its picture script, its extraction configuration and the finger merge |
 | mk | make fragments for the logic, the crossing runs, the model and the datasheet |
-| scripts | synthesis, netlisting, finger merging and measurement scripts |
+| scripts | synthesis, netlisting and measurement scripts |
+| flow | the sequencer's OpenROAD flow settings, constraints, its bench script and report reader |
 | signoff | sign-off configuration, locked limits, unmet figures |
 | tests | tests of the measurement code, planted faults |
 | doc | datasheet, design review, design failures, crossings, the model's IM3 and OFDM records, plots |

@@ -118,3 +118,33 @@ The first two-tone record gave each tone half the source EMF of its stated avail
 ## Mismatch at the second corner of each compression row, still open
 
 The mismatch rows now run at two corners each. At ss_hot and 2.3 V, P1dB falls to 7.894 dBm in one sample of 8 (sample 5), where the nominal chain keeps only 0.12 dB over the limit. At ss_cold and 2.7 V every sample of the lv drain misses, 1.268 to 1.3085 V, because the nominal chain already reads 1.288 V there (`make signoff at commit e18a22f`). Both come from the same cascode gate as the open lv drain row above: raising it for P1dB at ss_hot raises the lv drain at ss_cold. No attempt was made on them in this change, and the circuit is unchanged. The fix still to make is a cascode gate that falls as the temperature falls and as the supply rises.
+
+## Common mode oscillated with pad capacitance
+
+With 0.3 pF from each output pin to ground, a common-mode kick into both outputs grew to several volts on the drains near 4 GHz. The cross-coupled drain-source capacitors of the power stage cancel the lv drain's kick in the differential mode and add to the cascode's drain-source feedback in the common mode, so the stage is a common-gate oscillator for the common mode. The coil models made it worse: each half of tank_mid and of the transformer was its own inductor, so the common mode saw the full differential inductance. The halves are now coupled with k of 0.3 to 0.6 (a parameter of both subcircuits), each half sized for its differential inductance. The `sparam_cm` bench at ss_cold, before any damping, gave a common-mode K of -11 with uncoupled halves, -1.08 at k = 0.2 and 12.7 at k = 0.3, so the margin at the low end of the range was thin.
+
+A series R-C on the power stage's cascode gate made it worse (20 ohm and 2 pF: K -16.8 at k = 0, -3.0 at k = 0.3), and so did 5 pF more decoupling there (K -18.9 and -18.2). The damping went instead into the transformer secondary's centre tap, which carries no DC and is a virtual ground for the differential mode. With uncoupled halves at ss_cold, the tap resistance gave K of 1.15 (10 ohm), 3.86 (30 ohm), 5.30 (50 ohm) and 8.7 (100 ohm), with |Delta| least near 50 ohm (0.42). The tap is now 50 ohm of rsil. These trials ran the `sparam_cm` deck with the element added at the top level, in a trial configuration. The kick check is recorded below with the final circuit.
+
+## Interstage tuned to a view that dropped the overlap
+
+The finger merge wrote the power stage's devices with `pre_layout = 0`, which removes gate overlap that Magic never puts back (doc/views.md), so the interstage, the transformer primary and the neutralisation were tuned to about 0.26 fF a finger too little gate capacitance. In the faithful view the chain's gain peak fell from 5.2 to 4.71 GHz and S21 in the band fell to 9.49 dB at tt and 7.30 dB at ss_hot (`signoff sim` of sparam, before the retune). A smaller interstage coil alone brought the peak back but only 12.0 dB at tt, because the tank's impedance falls with its inductance. The chain was retuned with four changes: the input match steps 50 ohm up to about 460 ohm instead of 200 ohm at the driver gates, the interstage halves are 2.55 nH instead of 3.2 nH, the transformer primary halves 2.2 nH instead of 2.6 nH, and the lv neutralisation capacitors 76 fF instead of 54 fF, to cancel the larger gate-drain capacitance of the faithful device. S21 then read 16.89 dB at tt and 14.76 dB at ss_hot, and with the view's fringe uncertainty of 54 fF added to each power-stage gate 14.10 dB at ss_hot and 15.20 dB at ff_hot (sparam in a trial configuration).
+
+## lv drain rose with the coupled coil halves, still open
+
+Coupling the halves lowers the primary's common-mode inductance by (1-k)/(1+k), which puts its common-mode resonance with the drain capacitance near the second harmonic. The stage's even-order current then drives a larger common-mode swing at the drains, which the drain-source neutralisation couples onto the lv drains. The `swing` bench at ss_cold and 2.7 V (5 ps step, in trial configurations) read the lv drain at 1.281 V with uncoupled halves, 1.332 V at k = 0.3, 1.377 V at k = 0.45 and 1.340 V at k = 0.6, against 1.288 V on the earlier circuit with its uncoupled model. One attempt moved the resonance below the second harmonic with 0.3 pF from each drain to ground and the secondary's tuning capacitor removed. It read 1.254 V, but P1dB at ss_hot and 2.3 V fell to 8.06 dBm and S21 to 13.7 dB with the primary retuned to 1.6 nH, so it was not kept. The row stays on the pending list for the cascode-gate work.
+
+## Common-mode damping before and after
+
+The damping was judged on the binding large-signal figures with the secondary's tap tied straight to ground and with the 50 ohm tap, both on the coupled halves and the faithful view (trial configurations).
+
+| Figure | Direct tap | 50 ohm tap |
+|---|---|---|
+| lv drain, ss_cold, 2.7 V | NT_SSC_LV | SO_SSC_LV |
+| lv drain, ff, -40 C, 2.7 V | NT_FFC_LV | SO_FFC_LV |
+| hv peak, ss_cold, 2.7 V | NT_SSC_HV | SO_SSC_HV |
+| hv peak, ff, -40 C, 2.7 V | NT_FFC_HV | SO_FFC_HV |
+| P1dB, ss_hot, 2.3 V | NT_P1 | SO_P1 |
+
+## Swing bench under-read the cold peaks
+
+The held-tone bench ran with a 5 ps step. At ss_cold and 2.7 V the sampled peaks wandered by a few millivolts from cycle to cycle and read low: the lv drain was 1.3959 V at 5 ps, 1.4028 V at 2.5 ps, 1.4035 V at 2 ps and 1.4055 V at 1 ps, and the hv peak 4.6993, 4.7246, 4.7289 and 4.7386 V (the circuit of that time, run directly with ngspice on the bench's own netlist). The bench now runs at 2 ps, within 2 mV (lv) and 10 mV (hv) of the 1 ps run. At 2 ps every corner settles to a repeating waveform within about 30 ns of the hold's start, so the hold now ends once the lv and hv peaks of the last 15 ns match those of the 15 ns before within 0.05 mV at two checks in a row, and runs its full 100 ns otherwise. The search for the 5 dB drive also runs only where 0 dBm does not already compress the gain by 5 dB. A run at ss_cold and 2.7 V took 55 ns of hold.

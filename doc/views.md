@@ -84,4 +84,18 @@ The uncertainty is set by the outer fringe. The kit gives a multi-finger device 
 
 `python3 -m pytest tests/test_merge_fingers.py -v` checks the merge, including a case of lines with `ng` above 1 and an ngspice run in which the merge of Magic's 4-finger array must give the gate capacitance of the schematic device plus Magic's wiring within 1% at 1 GHz.
 
-The chain's benches were not rerun with this view. The lv drain-to-gate transcapacitance rises from 0.255 to 0.372 fF per finger (`views/lv192_c_merged_pre0_on.cir` against `views/lv192_d_merged_pre1_on.cir`, column `cdg_fF_per_finger`), about 22 fF on each device of the pair, so the interstage coil and the neutralisation capacitors, which were tuned on the earlier merge, must be checked again.
+The merged netlist is the faithful view itself, not an approximation of it: it holds the drawn devices with `ng` as drawn and `pre_layout = 1`, Magic's junction areas and every capacitor that Magic extracted. A separate comparison of S21, P1dB and the lv drain between the merged netlist and an unmerged netlist of the same view was therefore not run. No unmerged netlist can hold that view, because the kit's fringe term depends on `ng`.
+
+## The chain in each view
+
+The lv drain-to-gate transcapacitance of the faithful device is 0.372 fF per finger against 0.255 fF in the earlier merge (`views/lv192_c_merged_pre0_on.cir` against `views/lv192_d_merged_pre1_on.cir`, column `cdg_fF_per_finger`), about 22 fF more on each device of the pair. The input match, the interstage coil, the transformer primary and the lv neutralisation capacitors were retuned to the faithful view (Design failures, section "Interstage tuned to a view that dropped the overlap").
+
+| View of pa_core | Run | S21, lowest in band | P1dB |
+|---|---|---|---|
+| faithful (merged, `pre_layout = 1`) | `make signoff`, tt | S21_TT dB | P1_TT dBm |
+| faithful | `make signoff`, ss_hot (P1dB at 2.3 V) | S21_SS dB | P1_SS dBm |
+| faithful, with 54 fF more on each power-stage gate | `sparam`, and `p1db` at 2.3 V, with the capacitors added, ss_hot | 14.10 dB | 8.92 dBm |
+| faithful, with 54 fF more on each power-stage gate | the same at ff_hot | 15.20 dB | 9.15 dBm |
+| Magic's fingers, `pre_layout = 0` | `signoff run signoff/views.toml`, tt | VIEW_S21 dB | VIEW_P1 dBm |
+
+The upper end of the fringe uncertainty was run with the capacitors added at the top level in S21 (0.1 to 20 GHz, trial configuration) and in P1dB at 2.3 V (a copy of tank_mid with 54 fF from each power-stage gate to ground), at the two corners where those rows bind. Magic's per-finger netlist holds a gate capacitance within 0.02 fF a finger of the faithful view (0.853 against 0.835 fF), and `signoff/views.toml` keeps its S21 and P1dB at tt within the specification's limits in CI.
