@@ -67,7 +67,7 @@ pending:
 summary:
 	@test -s $(SIGNOFF_COMMIT) || { echo "summary: $(SIGNOFF_COMMIT) is missing; run make signoff first"; exit 1; }
 	$(PYTHON) scripts/readme_results.py README.md build/signoff/trillium_drive/spec/table.md \
-	  build/signoff/pa_core/spec/table.md --run "make signoff at commit $$(cat $(SIGNOFF_COMMIT))"
+	  build/signoff/pa_core/spec/table.md build/signoff/views/spec/table.md --run "make signoff at commit $$(cat $(SIGNOFF_COMMIT))"
 
 # Plot the device curves at three corners into doc/
 plots:

@@ -14,9 +14,9 @@ END = "<!-- end characteristics -->"
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
 # Where each bench's figures come from
-CHAIN = "transistors, pa_core extracted"
+CHAIN = "transistors, pa_core extracted, merged view"
 SOURCES = {
-    "sparam": CHAIN, "p1db": CHAIN, "swing": CHAIN, "idle": CHAIN, "pdown": CHAIN, "powerup": CHAIN,
+    "sparam": CHAIN, "sparam_cm": CHAIN, "p1db": CHAIN, "swing": CHAIN, "idle": CHAIN, "pdown": CHAIN, "powerup": CHAIN,
     "func": CHAIN + ", sequencer RTL",
     "model": "model against transistors",
     "model_fit": "model",

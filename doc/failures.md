@@ -115,9 +115,9 @@ The first stage sweep for the chain model loaded the driver with the power stage
 
 The first two-tone record gave each tone half the source EMF of its stated available power, because it took the two-tone envelope's amplitude as shared between the tones. Each tone is its own amplitude there, so every row was driven 6 dB under its label, and the chain's gain read 11 dB instead of 17 dB at tt. The record now takes each tone's EMF from its available power with `modelmeas.source_emf`, and a test plays linear tables that deliver the source's available power to the load through the model in Icarus, and requires each tone's output power to equal its available power. The IM3 record in `doc/im3.md` (`make im3`) is from the corrected code.
 
-## Mismatch at the second corner of each compression row, still open
+## Mismatch at the second corner of each compression row, lv drain still open
 
-The mismatch rows now run at two corners each. At ss_hot and 2.3 V, P1dB falls to 7.894 dBm in one sample of 8 (sample 5), where the nominal chain keeps only 0.12 dB over the limit. At ss_cold and 2.7 V every sample of the lv drain misses, 1.268 to 1.3085 V, because the nominal chain already reads 1.288 V there (`make signoff at commit e18a22f`). Both come from the same cascode gate as the open lv drain row above: raising it for P1dB at ss_hot raises the lv drain at ss_cold. No attempt was made on them in this change, and the circuit is unchanged. The fix still to make is a cascode gate that falls as the temperature falls and as the supply rises.
+The mismatch rows now run at two corners each. At ss_hot and 2.3 V, P1dB falls to 7.894 dBm in one sample of 8 (sample 5), where the nominal chain keeps only 0.12 dB over the limit. At ss_cold and 2.7 V every sample of the lv drain misses, 1.268 to 1.3085 V, because the nominal chain already reads 1.288 V there (`make signoff at commit e18a22f`). Both come from the same cascode gate as the open lv drain row above: raising it for P1dB at ss_hot raises the lv drain at ss_cold. No attempt was made on them in this change, and the circuit is unchanged. The fix still to make is a cascode gate that falls as the temperature falls and as the supply rises. After the retune to the faithful view, P1dB at ss_hot and 2.3 V holds in every sample (9.07 to 9.24 dBm, make signoff at commit 2925aae), and that row left the pending list. The lv drain samples still miss at both corners.
 
 ## Common mode oscillated with pad capacitance
 
@@ -129,21 +129,51 @@ A series R-C on the power stage's cascode gate made it worse (20 ohm and 2 pF: K
 
 The finger merge wrote the power stage's devices with `pre_layout = 0`, which removes gate overlap that Magic never puts back (doc/views.md), so the interstage, the transformer primary and the neutralisation were tuned to about 0.26 fF a finger too little gate capacitance. In the faithful view the chain's gain peak fell from 5.2 to 4.71 GHz and S21 in the band fell to 9.49 dB at tt and 7.30 dB at ss_hot (`signoff sim` of sparam, before the retune). A smaller interstage coil alone brought the peak back but only 12.0 dB at tt, because the tank's impedance falls with its inductance. The chain was retuned with four changes: the input match steps 50 ohm up to about 460 ohm instead of 200 ohm at the driver gates, the interstage halves are 2.55 nH instead of 3.2 nH, the transformer primary halves 2.2 nH instead of 2.6 nH, and the lv neutralisation capacitors 76 fF instead of 54 fF, to cancel the larger gate-drain capacitance of the faithful device. S21 then read 16.89 dB at tt and 14.76 dB at ss_hot, and with the view's fringe uncertainty of 54 fF added to each power-stage gate 14.10 dB at ss_hot and 15.20 dB at ff_hot (sparam in a trial configuration).
 
-## lv drain rose with the coupled coil halves, still open
+## lv drain rose with the coupled coil halves
 
-Coupling the halves lowers the primary's common-mode inductance by (1-k)/(1+k), which puts its common-mode resonance with the drain capacitance near the second harmonic. The stage's even-order current then drives a larger common-mode swing at the drains, which the drain-source neutralisation couples onto the lv drains. The `swing` bench at ss_cold and 2.7 V (5 ps step, in trial configurations) read the lv drain at 1.281 V with uncoupled halves, 1.332 V at k = 0.3, 1.377 V at k = 0.45 and 1.340 V at k = 0.6, against 1.288 V on the earlier circuit with its uncoupled model. One attempt moved the resonance below the second harmonic with 0.3 pF from each drain to ground and the secondary's tuning capacitor removed. It read 1.254 V, but P1dB at ss_hot and 2.3 V fell to 8.06 dBm and S21 to 13.7 dB with the primary retuned to 1.6 nH, so it was not kept. The row stays on the pending list for the cascode-gate work.
+Coupling the halves lowers the primary's common-mode inductance by (1-k)/(1+k), which put its common-mode resonance with the drain capacitance near the second harmonic. The stage's even-order current then drove a larger common-mode swing at the drains, which the drain-source neutralisation couples onto the lv drains at the current null. The `swing` bench at ss_cold and 2.7 V (5 ps step, trial configurations) read the lv drain at 1.281 V with uncoupled halves, 1.332 V at k = 0.3, 1.377 V at k = 0.45 and 1.340 V at k = 0.6, against 1.288 V on the earlier circuit with its uncoupled model.
 
-## Common-mode damping before and after
+The first attempt moved the resonance below the second harmonic with 0.3 pF from each drain to ground and the secondary's tuning capacitor removed. It read 1.254 V, but P1dB at ss_hot and 2.3 V fell to 8.06 dBm and S21 to 13.7 dB with the primary retuned to 1.6 nH, so it was not kept. The second attempt fed the primary's centre tap from vdd through an inductor, which adds only to the common-mode inductance (2 ps step, ss_cold, 2.7 V).
 
-The damping was judged on the binding large-signal figures with the secondary's tap tied straight to ground and with the 50 ohm tap, both on the coupled halves and the faithful view (trial configurations).
-
-| Figure | Direct tap | 50 ohm tap |
+| Tap feed | lv drain | Common-mode K at ss_cold, least over k |
 |---|---|---|
-| lv drain, ss_cold, 2.7 V | NT_SSC_LV | SO_SSC_LV |
-| lv drain, ff, -40 C, 2.7 V | NT_FFC_LV | SO_FFC_LV |
-| hv peak, ss_cold, 2.7 V | NT_SSC_HV | SO_SSC_HV |
-| hv peak, ff, -40 C, 2.7 V | NT_FFC_HV | SO_FFC_HV |
-| P1dB, ss_hot, 2.3 V | NT_P1 | SO_P1 |
+| none | 1.3778 V | 239 |
+| 0.3 nH | 1.3252 V | not run |
+| 0.6 nH | 1.3055 V | 0.79 at k = 0.3 |
+| 1.0 nH | 1.2951 V | not run |
+| 1.5 nH | 1.2890 V | 42.6 |
+| 1.5 nH, 1 ohm, 50 ohm across | 1.2952 V | 3373 |
+| 2.0 nH, 0.5 ohm, 100 ohm across | 1.2889 V | 6528 |
+
+The feed is now 2 nH with 0.5 ohm of metal and 100 ohm of rsil across it. The resistor keeps the common mode damped where a bare feed of 0.6 nH made it unstable, and the 12 mV of DC drop cost 0.04 dB of P1dB at ss_hot and 2.3 V (9.154 to 9.110 dBm).
+
+## Common-mode damping and retune, before and after
+
+The figures below compare the circuit at commit 3988ba8 (uncoupled coil model, earlier merge) with the final circuit, both on the present 2 ps `swing` bench, in trial configurations. The secondary's 50 ohm tap changed none of these figures on its own (1.3778 V and 4.4199 V at ss_cold with the tap tied straight to ground and with 50 ohm, and 9.1543 dBm both ways), because the held-tone bench gives the output pins no common-mode return.
+
+| Figure | Commit 3988ba8 | Final circuit |
+|---|---|---|
+| lv drain, ss_cold, 2.7 V | 1.2955 V | 1.2894 V |
+| lv drain, ff, -40 C, 2.7 V | 1.2043 V | 1.2112 V |
+| hv peak, ss_cold, 2.7 V | 4.5822 V | 4.2822 V |
+| hv peak, ff, -40 C, 2.7 V | 4.6007 V | 4.2809 V |
+| P1dB, ss_hot, 2.3 V | 8.12 dBm (make signoff at commit e18a22f) | 9.110 dBm |
+
+The lv drain at ff, -40 C and 2.7 V is 7 mV higher than before, so that condition is not met. Neither a 3 nH feed (1.2101 V) nor 0.7 dB less gain from the input match (1.2088 V) moved it by more than 3 mV. It is set by the power stage's cascode gate at the cold corner, and the row stays on the pending list for the cascode-gate work. On the earlier 5 ps bench the same row read 1.1998 V, and the earlier circuit reads 1.2043 V on the present bench, so it was not met then either.
+
+## Common-mode kick with pad capacitance
+
+`make -j2 kick` kicks both outputs with 2 mA for 100 ps at 20 ns into the enabled chain, loaded by 100 ohm differential, and reads the drains' common mode just after the kick and over the last 5 ns of an 80 ns run.
+
+| Pad capacitance | tt, after the kick | tt, last 5 ns | ss_cold, after the kick | ss_cold, last 5 ns |
+|---|---|---|---|---|
+| none | 20.84 mV | 0 mV | 21.16 mV | 0 mV |
+| 0.3 pF | 20.31 mV | 0 mV | 21.39 mV | 0 mV |
+| 0.75 pF | 10.55 mV | 0 mV | 11.86 mV | 0 mV |
+| 1.5 pF | 4.85 mV | 0 mV | 5.62 mV | 0 mV |
+| 0.3 pF, tone at -6 dBm available | 11.54 mV | 0.0015 mV | 11.23 mV | 0 mV |
+
+Every kick rang down (`make -j2 kick` at commit 7b3b4d2). The figures are peak-to-peak. In the driven run the same run without the kick is subtracted, and -6 dBm available lies at the input P1dB of ss_hot and 2.3 V (-5.68 dBm). Before the fix, the review of the drawn chain saw the same kick with 0.3 pF grow to 3.5 to 4 V on the drains.
 
 ## Swing bench under-read the cold peaks
 

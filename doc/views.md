@@ -92,10 +92,10 @@ The lv drain-to-gate transcapacitance of the faithful device is 0.372 fF per fin
 
 | View of pa_core | Run | S21, lowest in band | P1dB |
 |---|---|---|---|
-| faithful (merged, `pre_layout = 1`) | `make signoff`, tt | S21_TT dB | P1_TT dBm |
-| faithful | `make signoff`, ss_hot (P1dB at 2.3 V) | S21_SS dB | P1_SS dBm |
+| faithful (merged, `pre_layout = 1`) | `make signoff` at commit 7b3b4d2, tt (P1dB at 2.3 and 2.7 V) | 16.88 dB | 10.16 and 11.55 dBm |
+| faithful | the same, ss_hot (P1dB at 2.3 V) | 14.75 dB | 9.11 dBm |
 | faithful, with 54 fF more on each power-stage gate | `sparam`, and `p1db` at 2.3 V, with the capacitors added, ss_hot | 14.10 dB | 8.92 dBm |
 | faithful, with 54 fF more on each power-stage gate | the same at ff_hot | 15.20 dB | 9.15 dBm |
-| Magic's fingers, `pre_layout = 0` | `signoff run signoff/views.toml`, tt | VIEW_S21 dB | VIEW_P1 dBm |
+| Magic's fingers, `pre_layout = 0` | `signoff/views.toml` in the same run, tt (P1dB at 2.5 V) | 17.34 dB | 13.73 dBm |
 
 The upper end of the fringe uncertainty was run with the capacitors added at the top level in S21 (0.1 to 20 GHz, trial configuration) and in P1dB at 2.3 V (a copy of tank_mid with 54 fF from each power-stage gate to ground), at the two corners where those rows bind. Magic's per-finger netlist holds a gate capacitance within 0.02 fF a finger of the faithful view (0.853 against 0.835 fF), and `signoff/views.toml` keeps its S21 and P1dB at tt within the specification's limits in CI.
