@@ -61,14 +61,16 @@ XCCASC casc_gate vss cap_cmim w=26u l=26u
 * cross-coupled neutralisation
 * Each cancels the gate-drain capacitance of an lv device, whose feedback into
 * the interstage tank gives a negative output resistance just below the band.
-XCNEU_P src_p g_n cap_cmim w=7.1u l=7.1u    $ 76 fF with the drawn wiring, the lv gate-drain capacitance of the drawn pair
+XCNEU_P src_p g_n cap_cmim w=7.1u l=7.1u    $ 76 fF, near the gate-drain capacitance of the drawn lv device
 XCNEU_N src_n g_p cap_cmim w=7.1u l=7.1u
 
 * cross-coupled drain-source neutralisation
 * When an lv device turns off, its drain floats on little capacitance and the
 * rising hv drain couples it up by 0.3 to 0.4 V at full swing. The same charge
-* from the falling opposite drain cancels the differential part.
-XCDS_P src_p d_n cap_cmim w=8.4u l=8.4u    $ 106 fF, less the 35 fF that the drawn straps add on each side
-XCDS_N src_n d_p cap_cmim w=8.4u l=8.4u
+* from the falling opposite drain cancels the differential part. 20 fF more
+* than the first sizing lowers the lv drain at full swing by 25 mV at the cold
+* corners for 0.2 dB of P1dB at ss_hot.
+XCDS_P src_p d_n cap_cmim w=9.1u l=9.1u    $ 126 fF, and the drawn straps add 35 fF on each side
+XCDS_N src_n d_p cap_cmim w=9.1u l=9.1u
 
 .ends pa_core

@@ -38,8 +38,8 @@ CAP = {
     "XCCASC": (26, 26),
     "XCNEU_P": (7.1, 7.1),
     "XCNEU_N": (7.1, 7.1),
-    "XCDS_P": (8.4, 8.4),
-    "XCDS_N": (8.4, 8.4),
+    "XCDS_P": (9.1, 9.1),
+    "XCDS_N": (9.1, 9.1),
 }
 
 # array split
