@@ -117,7 +117,7 @@ The first two-tone record gave each tone half the source EMF of its stated avail
 
 ## Mismatch at the second corner of each compression row, lv drain still open
 
-The mismatch rows now run at two corners each. At ss_hot and 2.3 V, P1dB falls to 7.894 dBm in one sample of 8 (sample 5), where the nominal chain keeps only 0.12 dB over the limit. At ss_cold and 2.7 V every sample of the lv drain misses, 1.268 to 1.3085 V, because the nominal chain already reads 1.288 V there (`make signoff at commit e18a22f`). Both come from the same cascode gate as the open lv drain row above: raising it for P1dB at ss_hot raises the lv drain at ss_cold. No attempt was made on them in this change, and the circuit is unchanged. The fix still to make is a cascode gate that falls as the temperature falls and as the supply rises. After the retune to the faithful view, P1dB at ss_hot and 2.3 V holds in every sample (9.07 to 9.24 dBm, make signoff at commit 2925aae), and that row left the pending list. The lv drain samples still miss at both corners.
+The mismatch rows now run at two corners each. At ss_hot and 2.3 V, P1dB falls to 7.894 dBm in one sample of 8 (sample 5), where the nominal chain keeps only 0.12 dB over the limit. At ss_cold and 2.7 V every sample of the lv drain misses, 1.268 to 1.3085 V, because the nominal chain already reads 1.288 V there (`make signoff at commit e18a22f`). Both come from the same cascode gate as the open lv drain row above: raising it for P1dB at ss_hot raises the lv drain at ss_cold. No attempt was made on them in this change, and the circuit is unchanged. The fix still to make is a cascode gate that falls as the temperature falls and as the supply rises. After the retune to the faithful view, P1dB at ss_hot and 2.3 V holds in every sample (8.800 to 8.961 dBm, .ci/run at commit b353785), and that row left the pending list. The lv drain samples now hold at ss_hot and still miss at ss_cold (1.2464 to 1.2762 V).
 
 ## Common mode oscillated with pad capacitance
 
@@ -147,19 +147,30 @@ The first attempt moved the resonance below the second harmonic with 0.3 pF from
 
 The feed is now 2 nH with 0.5 ohm of metal and 100 ohm of rsil across it. The resistor keeps the common mode damped where a bare feed of 0.6 nH made it unstable, and the 12 mV of DC drop cost 0.04 dB of P1dB at ss_hot and 2.3 V (9.154 to 9.110 dBm).
 
+That left the lv drain at ff, -40 C and 2.7 V at 1.2112 V, 7 mV above the earlier circuit on the same bench. The third attempt changed the drain-source neutralisation, with capacitors added at the top level beside the drawn 106 fF (2 ps step, trial configurations).
+
+| Change | lv drain, ss_cold, 2.7 V | lv drain, ff, -40 C, 2.7 V | P1dB, ss_hot, 2.3 V | S21, ss_hot |
+|---|---|---|---|---|
+| 20 fF less | not run | 1.2511 V | not run | not run |
+| as drawn, 106 fF | 1.2894 V | 1.2112 V | 9.110 dBm | 14.75 dB |
+| 20 fF more | 1.2626 V | 1.1840 V | 8.886 dBm | 14.17 dB |
+| 35 fF more | 1.2427 V | 1.1642 V | 8.727 dBm | not run |
+
+The capacitors are now 126 fF (9.1 um), which keeps 0.9 dB of P1dB margin at ss_hot and 2.3 V for the mismatch samples and the fringe uncertainty.
+
 ## Common-mode damping and retune, before and after
 
-The figures below compare the circuit at commit 3988ba8 (uncoupled coil model, earlier merge) with the final circuit, both on the present 2 ps `swing` bench, in trial configurations. The secondary's 50 ohm tap changed none of these figures on its own (1.3778 V and 4.4199 V at ss_cold with the tap tied straight to ground and with 50 ohm, and 9.1543 dBm both ways), because the held-tone bench gives the output pins no common-mode return.
+The figures below compare the circuit at commit 3988ba8 (uncoupled coil model, earlier merge) with the final circuit, both on the present 2 ps `swing` bench. The earlier circuit ran in trial configurations, and the final one is `.ci/run at commit b353785`. The secondary's 50 ohm tap changed none of these figures on its own (1.3778 V and 4.4199 V at ss_cold with the tap tied straight to ground and with 50 ohm, and 9.1543 dBm both ways), because the held-tone bench gives the output pins no common-mode return.
 
 | Figure | Commit 3988ba8 | Final circuit |
 |---|---|---|
-| lv drain, ss_cold, 2.7 V | 1.2955 V | 1.2894 V |
-| lv drain, ff, -40 C, 2.7 V | 1.2043 V | 1.2112 V |
-| hv peak, ss_cold, 2.7 V | 4.5822 V | 4.2822 V |
-| hv peak, ff, -40 C, 2.7 V | 4.6007 V | 4.2809 V |
-| P1dB, ss_hot, 2.3 V | 8.12 dBm (make signoff at commit e18a22f) | 9.110 dBm |
+| lv drain, ss_cold, 2.7 V | 1.2955 V | 1.2616 V |
+| lv drain, ff, -40 C, 2.7 V | 1.2043 V | 1.1879 V |
+| hv peak, ss_cold, 2.7 V | 4.5822 V | 4.2404 V |
+| hv peak, ff, -40 C, 2.7 V | 4.6007 V | 4.2669 V |
+| P1dB, ss_hot, 2.3 V | 8.12 dBm (make signoff at commit e18a22f) | 8.877 dBm |
 
-The lv drain at ff, -40 C and 2.7 V is 7 mV higher than before, so that condition is not met. Neither a 3 nH feed (1.2101 V) nor 0.7 dB less gain from the input match (1.2088 V) moved it by more than 3 mV. It is set by the power stage's cascode gate at the cold corner, and the row stays on the pending list for the cascode-gate work. On the earlier 5 ps bench the same row read 1.1998 V, and the earlier circuit reads 1.2043 V on the present bench, so it was not met then either.
+Every figure is now no worse than before. The centre-tap feed alone had left the lv drain at ff, -40 C and 2.7 V 7 mV higher (1.2112 V), which the larger drain-source neutralisation mended. The lv drain at ss_cold and 2.7 V still misses and stays on the pending list for the cascode-gate work.
 
 ## Common-mode kick with pad capacitance
 

@@ -92,10 +92,10 @@ The lv drain-to-gate transcapacitance of the faithful device is 0.372 fF per fin
 
 | View of pa_core | Run | S21, lowest in band | P1dB |
 |---|---|---|---|
-| faithful (merged, `pre_layout = 1`) | `make signoff` at commit 7b3b4d2, tt (P1dB at 2.3 and 2.7 V) | 16.88 dB | 10.16 and 11.55 dBm |
-| faithful | the same, ss_hot (P1dB at 2.3 V) | 14.75 dB | 9.11 dBm |
-| faithful, with 54 fF more on each power-stage gate | `sparam`, and `p1db` at 2.3 V, with the capacitors added, ss_hot | 14.10 dB | 8.92 dBm |
-| faithful, with 54 fF more on each power-stage gate | the same at ff_hot | 15.20 dB | 9.15 dBm |
-| Magic's fingers, `pre_layout = 0` | `signoff/views.toml` in the same run, tt (P1dB at 2.5 V) | 17.34 dB | 13.73 dBm |
+| faithful (merged, `pre_layout = 1`) | `.ci/run` at commit b353785, tt (P1dB at 2.3 and 2.7 V) | 16.26 dB | 9.995 and 11.357 dBm |
+| faithful | the same, ss_hot (P1dB at 2.3 V) | 14.15 dB | 8.877 dBm |
+| faithful, with 54 fF more on each power-stage gate | `sparam`, and `p1db` at 2.3 V, with the capacitors added, ss_hot | 13.32 dB | 8.761 dBm |
+| faithful, with 54 fF more on each power-stage gate | the same at ff_hot | 14.55 dB | 8.877 dBm |
+| Magic's fingers, `pre_layout = 0` | `signoff/views.toml` in the same `.ci/run`, tt (P1dB at 2.5 V) | 16.62 dB | 13.45 dBm |
 
-The upper end of the fringe uncertainty was run with the capacitors added at the top level in S21 (0.1 to 20 GHz, trial configuration) and in P1dB at 2.3 V (a copy of tank_mid with 54 fF from each power-stage gate to ground), at the two corners where those rows bind. Magic's per-finger netlist holds a gate capacitance within 0.02 fF a finger of the faithful view (0.853 against 0.835 fF), and `signoff/views.toml` keeps its S21 and P1dB at tt within the specification's limits in CI.
+The upper end of the fringe uncertainty was run with the capacitors added at the top level in S21 (0.1 to 20 GHz, trial configuration) and in P1dB at 2.3 V (a copy of tank_mid with 54 fF from each power-stage gate to ground), at the two corners where those rows bind, on the circuit of commit b353785. Magic's per-finger netlist holds a gate capacitance within 0.02 fF a finger of the faithful view (0.853 against 0.835 fF), and `signoff/views.toml` keeps its S21 and P1dB at tt within the specification's limits in CI.
