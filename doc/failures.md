@@ -178,13 +178,13 @@ Every figure is now no worse than before. The centre-tap feed alone had left the
 
 | Pad capacitance | tt, after the kick | tt, last 5 ns | ss_cold, after the kick | ss_cold, last 5 ns |
 |---|---|---|---|---|
-| none | 20.84 mV | 0 mV | 21.16 mV | 0 mV |
-| 0.3 pF | 20.31 mV | 0 mV | 21.39 mV | 0 mV |
-| 0.75 pF | 10.55 mV | 0 mV | 11.86 mV | 0 mV |
-| 1.5 pF | 4.85 mV | 0 mV | 5.62 mV | 0 mV |
-| 0.3 pF, tone at -6 dBm available | 11.54 mV | 0.0015 mV | 11.23 mV | 0 mV |
+| none | 21.65 mV | 0 mV | 22.01 mV | 0 mV |
+| 0.3 pF | 20.73 mV | 0 mV | 21.86 mV | 0 mV |
+| 0.75 pF | 10.83 mV | 0 mV | 12.19 mV | 0 mV |
+| 1.5 pF | 5.01 mV | 0 mV | 5.81 mV | 0 mV |
+| 0.3 pF, tone at -6 dBm available | 11.77 mV | 0.0015 mV | 11.25 mV | 0.38 mV |
 
-Every kick rang down (`make -j2 kick` at commit 7b3b4d2). The figures are peak-to-peak. In the driven run the same run without the kick is subtracted, and -6 dBm available lies at the input P1dB of ss_hot and 2.3 V (-5.68 dBm). Before the fix, the review of the drawn chain saw the same kick with 0.3 pF grow to 3.5 to 4 V on the drains.
+Every kick rang down (`make -j2 kick` on the circuit of commit b353785). The figures are peak-to-peak. In the driven run the same run without the kick is subtracted. At ss_cold 3.3% of the kick is left at the end of the driven run. The runs with and without the kick choose their own time steps, and how much of that remainder is their difference was not separated. -6 dBm available lies near the input P1dB of ss_hot and 2.3 V (-5.27 dBm). Before the fix, the review of the drawn chain saw the same kick with 0.3 pF grow to 3.5 to 4 V on the drains.
 
 ## Swing bench under-read the cold peaks
 
