@@ -36,13 +36,20 @@ set wr_singlescale
 set wr_vecnames
 save xdut.pa_d_p xdut.pa_d_n rfout_p rfout_n
 
-* kick with each pad capacitance, no tone
-compose pads values 0 0.3p 0.75p 1.5p
+* kick with each pad capacitance, then at the P1dB drive with 0.3 pF, and the
+* same drive without the kick, which the post script takes from the kicked run
+compose pads values 0 0.3p 0.75p 1.5p 0.3p 0.3p
+compose drives values 0 0 0 0 0.44828 0.44828
+compose kicks values 2m 2m 2m 2m 2m 0
 let run = 0
-while run < 4
+while run < 6
   let pad = pads[run]
+  let level = drives[run]
+  let amount = kicks[run]
   set tag = "$&run"
   alterparam cpad = $&pad
+  alterparam drive = $&level
+  alterparam kick = $&amount
   reset
   tran 2p 80n 0 2p
   linearize
@@ -52,22 +59,5 @@ while run < 4
   echo "pad_$&run = $&pad"
   let run = run + 1
 end
-
-* kick at the P1dB drive with 0.3 pF, and the same drive without the kick
-alterparam cpad = 0.3p
-alterparam drive = 0.44828
-reset
-tran 2p 80n 0 2p
-linearize
-let drains = (v(xdut.pa_d_p)+v(xdut.pa_d_n))/2
-let pins = (v(rfout_p)+v(rfout_n))/2
-wrdata kick_drive.txt drains pins
-alterparam kick = 0
-reset
-tran 2p 80n 0 2p
-linearize
-let drains = (v(xdut.pa_d_p)+v(xdut.pa_d_n))/2
-let pins = (v(rfout_p)+v(rfout_n))/2
-wrdata still_drive.txt drains pins
 .endc
 .end

@@ -56,56 +56,24 @@ tran 2p 105.7143n 0 2p
 set holdplot = $curplot
 delete all
 
-* read the gain of the -22 and 0 dBm steps
-linearize src_p src_n rfout_p rfout_n
-let vs = v(src_p)-v(src_n)
-let vout = v(rfout_p)-v(rfout_n)
-let omega = 2*pi*5.25e9
-compose levels values (-22) 0 2 4 6 8
-compose ends values 5.7143e-9 9.5238e-9 13.3333e-9 17.1429e-9 20.9524e-9 24.7619e-9
-let gains = levels*0
-let step = 0
-while step < 2
-  let last = floor(ends[step]/2e-12) - 1
-  let first = last - 952
-  let tw = time[$&first,$&last]
-  let vsw = vs[$&first,$&last]
-  let vow = vout[$&first,$&last]
-  let a_in = sqrt(mean(vsw*cos(omega*tw))^2 + mean(vsw*sin(omega*tw))^2)
-  let a_out = sqrt(mean(vow*cos(omega*tw))^2 + mean(vow*sin(omega*tw))^2)
-  let gains[step] = 20*log10(a_out/a_in)
-  let step = step + 1
-end
-let compression = gains[0] - gains
-set checkplot = $curplot
-
-* at 0 dBm already 5 dB down: the hold runs on at 0 dBm
-if compression[1] >= 5
-  echo "swing: the gain is 5 dB down at 0 dBm already"
-  echo "swing_drive_dbm = 0"
-  setplot $holdplot
-  destroy $checkplot
-  stop when time > $hold_check
-  resume
-else
-  * search the steps above 0 dBm, then hold the full 100 ns at that drive
-  * This hold runs without pauses. The checks move the time points, which
-  * shifted the hv peak at ff_hot and -40 C by 4 mV.
-  setplot $holdplot
-  destroy $checkplot
-  alterparam search = 1
-  reset
-  save src_p src_n rfout_p rfout_n
-  tran 2p 24.7619n 0 2p
-  linearize
-  let vs = v(src_p)-v(src_n)
-  let vout = v(rfout_p)-v(rfout_n)
-  let omega = 2*pi*5.25e9
+* read the gain of each step
+* The first pass reads the -22 and 0 dBm steps of the paused hold. Where 0 dBm
+* does not yet compress the gain by 5 dB, the search runs and the second pass
+* reads all of its steps. Each pass works in a plot of its own, so its counts
+* are shell variables.
+set steps = 2
+set pass = 0
+repeat 2
+  linearize src_p src_n rfout_p rfout_n
+  set checkplot = $curplot
   compose levels values (-22) 0 2 4 6 8
   compose ends values 5.7143e-9 9.5238e-9 13.3333e-9 17.1429e-9 20.9524e-9 24.7619e-9
+  let omega = 2*pi*5.25e9
+  let vs = v(src_p)-v(src_n)
+  let vout = v(rfout_p)-v(rfout_n)
   let gains = levels*0
   let step = 0
-  while step < 6
+  while step < $steps
     let last = floor(ends[step]/2e-12) - 1
     let first = last - 952
     let tw = time[$&first,$&last]
@@ -117,6 +85,38 @@ else
     let step = step + 1
   end
   let compression = gains[0] - gains
+  let down = compression[1] ge 5
+  set down = $&down
+  if $down > 0
+    break
+  end
+  if $pass = 1
+    break
+  end
+
+  * search the steps above 0 dBm
+  setplot $holdplot
+  destroy $checkplot
+  alterparam search = 1
+  reset
+  save src_p src_n rfout_p rfout_n
+  tran 2p 24.7619n 0 2p
+  set steps = 6
+  set pass = 1
+end
+
+* at 0 dBm already 5 dB down: the hold runs on at 0 dBm
+if $pass = 0
+  echo "swing: the gain is 5 dB down at 0 dBm already"
+  echo "swing_drive_dbm = 0"
+  setplot $holdplot
+  destroy $checkplot
+  stop when time > $hold_check
+  resume
+else
+  * hold the full 100 ns at the 5 dB drive
+  * This hold runs without pauses. The checks move the time points, which
+  * shifted the hv peak at ff_hot and -40 C by 4 mV.
   let full_dbm = -99
   if compression[1] >= 5
     let full_dbm = 0

@@ -41,10 +41,10 @@ def measure(options):
         figures[f"ring_ratio_{run}"] = last / first
 
     # Take the kick out of the driven run by the same run without it
-    kicked = rfmeas.read_table(folder / "kick_drive.txt", "time")
-    still = rfmeas.read_table(folder / "still_drive.txt", "time")
+    names = (f"kick_{options.runs}.txt", f"kick_{options.runs + 1}.txt")
+    kicked, still = (rfmeas.read_table(folder / name, "time") for name in names)
     if len(kicked.scale) != len(still.scale) or not np.allclose(kicked.scale, still.scale):
-        raise MeasError("kick_drive.txt and still_drive.txt do not share their time points")
+        raise MeasError(f"{names[0]} and {names[1]} do not share their time points")
     time = rfmeas.uniform_time(kicked.scale)
     first, last = ring(time, kicked.real("drains") - still.real("drains"), options)
     rfmeas.progress(NAME, f"driven: {first * 1e3:.4g} mV after the kick, {last * 1e3:.4g} mV at the end")
@@ -56,7 +56,8 @@ def measure(options):
 
 def main():
     arguments = rfmeas.parser("Ring-down of the drains' common mode after a kick into both outputs.")
-    arguments.add_argument("--runs", type=int, default=4, help="undriven runs, kick_N.txt")
+    arguments.add_argument("--runs", type=int, default=4,
+                           help="undriven runs, kick_N.txt; the next two are the driven run and the same without the kick")
     arguments.add_argument("--kick-ns", type=float, default=20.0, help="time of the kick in ns")
     arguments.add_argument("--window-ns", type=float, default=5.0, help="length of each window in ns")
     options = arguments.parse_args()

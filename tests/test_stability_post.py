@@ -54,8 +54,8 @@ def test_kick_ring_down(tmp_path, decays):
     for run, decay in enumerate(decays):
         write_kick(tmp_path / f"kick_{run}.txt", time, ringing(time, 20, decay))
     still = ringing(time, 0, 1) + 0.1 * np.sin(2 * np.pi * 5.25e9 * time)
-    write_kick(tmp_path / "still_drive.txt", time, still)
-    write_kick(tmp_path / "kick_drive.txt", time, still + ringing(time, 10, 3) - 1.2)
+    write_kick(tmp_path / "kick_3.txt", time, still)
+    write_kick(tmp_path / "kick_2.txt", time, still + ringing(time, 10, 3) - 1.2)
     code, figures, errors = run_command("kick_post.py", tmp_path, "--runs", 2)
     assert code == 0, errors
 
@@ -77,9 +77,8 @@ def test_kick_that_moves_nothing(tmp_path):
     print("stability_post: a kick that moves nothing")
     time = np.arange(40001) * 2e-12
     flat = np.full_like(time, 1.2)
-    write_kick(tmp_path / "kick_0.txt", time, flat)
-    write_kick(tmp_path / "still_drive.txt", time, flat)
-    write_kick(tmp_path / "kick_drive.txt", time, flat)
+    for run in range(3):
+        write_kick(tmp_path / f"kick_{run}.txt", time, flat)
     expect_failure("kick_post.py", tmp_path, "moved nothing", "--runs", 1)
 
 
