@@ -184,7 +184,7 @@ Every figure is now no worse than before. The centre-tap feed alone had left the
 | 1.5 pF | 5.01 mV | 0 mV | 5.81 mV | 0 mV |
 | 0.3 pF, tone at -6 dBm available | 11.77 mV | 0.0015 mV | 11.25 mV | 0.38 mV |
 
-Every kick rang down (`make -j2 kick` on the circuit of commit b353785). The figures are peak-to-peak. In the driven run the same run without the kick is subtracted. At ss_cold 3.3% of the kick is left at the end of the driven run. The runs with and without the kick choose their own time steps, and how much of that remainder is their difference was not separated. -6 dBm available lies near the input P1dB of ss_hot and 2.3 V (-5.27 dBm). Before the fix, the review of the drawn chain saw the same kick with 0.3 pF grow to 3.5 to 4 V on the drains.
+Every kick rang down (`make -j2 kick` on the circuit of commit b353785, and again with the same figures on the bench of commit a791340, which runs the six cases in one loop). The figures are peak-to-peak. In the driven run the same run without the kick is subtracted. At ss_cold 3.3% of the kick is left at the end of the driven run. The runs with and without the kick choose their own time steps, and how much of that remainder is their difference was not separated. -6 dBm available lies near the input P1dB of ss_hot and 2.3 V (-5.27 dBm). Before the fix, the review of the drawn chain saw the same kick with 0.3 pF grow to 3.5 to 4 V on the drains.
 
 ## Swing bench under-read the cold peaks
 
