@@ -42,12 +42,20 @@ XMLEG_N1 gate_bias bias_on leg_a vss sg13_hv_nmos w=10u l=0.45u
 XMLEG_N2 leg_a casc_off leg_b vss sg13_hv_nmos w=10u l=0.45u
 XMLEG leg_b gate_bias vss vss sg13_lv_nmos w=7.2u l=0.13u ng=10
 
-* cascode replica stack
-* The hv diode runs at the cascode's own density, so the lv drains rest at the
-* lv diode's gate voltage whatever the hv threshold does.
-XMPSTK casc_bias pmir vdd vdd sg13_hv_pmos w=75u l=1u ng=15    $ 0.75 mA
-XMSTACK_HV casc_bias casc_bias stack_mid vss sg13_hv_nmos w=25u l=0.45u ng=5    $ 30 uA/um, as the cascode
-XMSTACK_LV stack_mid stack_mid vss vss sg13_lv_nmos w=18.72u l=0.13u ng=26    $ 29 uA a finger, so the lv drains rest just below the gate bias
+* cascode-gate generator
+* The window of cascode-gate voltages that hold P1dB at 2.3 V and the lv drain
+* at 2.7 V follows the hv threshold and rises with temperature, by about
+* 0.1 V from -40 to 85 C (Cascode-gate window). An hv device under an rsil
+* divider, a Vgs multiplier, gives casc_bias = Vgs(XMCG) * (1 + R_top/R_bot):
+* the hv threshold, its positive temperature coefficient at this density, and
+* a ratio of rsil to rsil. The lv diode of the old replica stack rose at cold.
+XMMUL2 cg_mir ref_in vss vss sg13_hv_nmos w=8u l=2u ng=2    $ twice the input, 0.1 mA
+XMPD2 cg_mir cg_mir vdd vdd sg13_hv_pmos w=88u l=1u ng=8    $ low density: the source below keeps out of triode with 0.25 V across it at ss, 85 C, 2.3 V
+XMPOFF2 cg_mir bias_on vdd vdd sg13_hv_pmos w=2u l=0.45u    $ holds the source off in power-down
+XMPSTK casc_bias cg_mir vdd vdd sg13_hv_pmos w=660u l=1u ng=60    $ 7.5 times, 0.75 mA
+XMCG casc_bias cg_mid vss vss sg13_hv_nmos w=25u l=0.45u ng=5    $ about 24 uA/um, where Vgs rises 0.1 V from -40 to 85 C with the ratio
+XRCG_TOP casc_bias cg_mid vss rsil w=1u l=800u    $ ratio 0.8 sets the level between the P1dB and lv-drain edges; 100 um units with the one below
+XRCG_BOT cg_mid vss vss rsil w=1u l=1000u    $ 7.7 kohm: 0.14 mA, so rsil's corner moves the diode's current by 4% and the output by 8 mV
 XCSTACK casc_bias vss cap_cmim w=26u l=26u
 
 * cascode-gate switch

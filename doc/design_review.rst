@@ -121,9 +121,10 @@ and each is closed by the fix and the run named beside it.
        the resistor corner. With typical transistors P1dB fell to 7.83 dBm with
        bcs passives, and the lv drain rose to 1.247 V with wcs passives.
      - medium
-     - The stack is an hv diode at the cascode's own density over an lv diode,
-       both fed from the reference, with no resistor.
-     - crossing runs with typical transistors and each passive corner
+     - The generator's only resistor term is a ratio of rsil to rsil, a divider
+       over an hv device fed from the reference. Its string current is the one
+       absolute rsil term and moves the output by about 8 mV over rsil's corner.
+     - ``signoff/crossings.toml``
    * - The driver's cascode bias was a resistor from vdd_pa into a diode stack,
        so it followed the supply and the resistor corner.
      - medium
@@ -153,9 +154,11 @@ and each is closed by the fix and the run named beside it.
    * - A passive-corner crossing cannot be kept as a row, because ``at`` sets
        supply, temperature and parameters only.
      - low
-     - Passive crossings are run once and recorded with their commands. A miss
-       there is mended, or listed in ``signoff/pending``.
-     - ``doc/crossings.md``
+     - A small configuration of kind models holds the two crossings that bind,
+       ss with bcs passives and ff with wcs passives, as corners of its own.
+       The other crossings are run with ``make crossings`` and recorded with
+       their commands.
+     - ``signoff/crossings.toml``, ``doc/crossings.md``
    * - The model's planted fault would sit on the ``model`` bench, which also
        runs the chain's stepped tone on transistors, so rerunning the fault at
        four corners would cost four of the longest runs.
@@ -257,3 +260,28 @@ capacitance, and Magic's per-finger netlist in place of the merged one.
      - A second row runs there, on the run that also holds
        ``lv_drain_ff_cold``.
      - row ``hv_stress_ff_cold``
+   * - P1dB failed in mismatch samples at the slow corner: 16 samples of
+       another seed gave 7.71 to 8.26 dBm at ss_hot and 2.3 V, while the
+       mismatch row ran at ff_hot only.
+     - high
+     - The mismatch rows run at two corners each, P1dB at ss_hot and ff_hot
+       and the lv drain at ss_cold and ss_hot, and the cascode gate is set for
+       0.5 dB of P1dB margin and 30 mV of lv-drain margin in the worst sample.
+     - rows ``p1db_mismatch`` and ``lv_drain_mismatch``
+   * - The cascode gate had the wrong temperature and supply coefficients: the
+       replica's lv diode rose at cold, where the lv drain binds, and the PMOS
+       source left saturation at 2.3 V, so one fixed offset traded the lv drain
+       at ss_cold and 2.7 V against P1dB at ss_hot and 2.3 V.
+     - high
+     - The window of cascode-gate voltages was mapped with an ideal source at
+       every corner, supply end and passive corner. An hv device under an rsil
+       divider now sets the gate, rising with temperature as the window does,
+       and its source runs saturated at 2.3 V.
+     - ``make casc-window`` (outside CI, in ``doc/cascode_window.md``), rows
+       ``lv_drain``, ``p1db`` and their mismatch rows
+   * - An rsil drop made by the fixed reference current carries rsil's whole
+       corner, and the passive crossings ran once, before the redraw.
+     - medium
+     - Resistor terms are ratios of rsil to rsil. The crossings that bind hold
+       rows in CI, and the crossing runs are repeated on the final circuit.
+     - ``signoff/crossings.toml``, ``make crossings``

@@ -13,6 +13,7 @@ MOS = {
     "XMREF_SW": ("pmosHV", 10, 0.45, 2),
     "XMIN": ("nmosHV", 4, 2, 1),
     "XMMUL": ("nmosHV", 16, 2, 4),
+    "XMMUL2": ("nmosHV", 8, 2, 2),
     "XMPD": ("pmosHV", 20, 1, 4),
     "XMPOFF": ("pmosHV", 2, 0.45, 1),
     "XMPREF": ("pmosHV", 100, 1, 20),
@@ -22,15 +23,17 @@ MOS = {
     "XMLEG_N1": ("nmosHV", 10, 0.45, 1),
     "XMLEG_N2": ("nmosHV", 10, 0.45, 1),
     "XMLEG": ("nmos", 7.2, 0.13, 10),
-    "XMPSTK": ("pmosHV", 75, 1, 15),
-    "XMSTACK_HV": ("nmosHV", 25, 0.45, 5),
-    "XMSTACK_LV": ("nmos", 18.72, 0.13, 26),
+    "XMPD2": ("pmosHV", 88, 1, 8),
+    "XMPOFF2": ("pmosHV", 2, 0.45, 1),
+    "XMPSTK": ("pmosHV", 660, 1, 60),
+    "XMCG": ("nmosHV", 25, 0.45, 5),
     "XMPASS": ("pmosHV", 40, 0.45, 4),
     "XMPASS_N": ("nmosHV", 20, 0.45, 4),
     "XMCASC_CLAMP": ("nmosHV", 5, 0.45, 1),
 }
 # rsil w, total l and serial segments of the PCell
-RES = {"XRGP": (1, 420, 6), "XRGN": (1, 420, 6), "XRBOOST": (1, 440, 8)}
+RES = {"XRGP": (1, 420, 6), "XRGN": (1, 420, 6), "XRBOOST": (1, 440, 8),
+       "XRCG_TOP": (1, 800, 8), "XRCG_BOT": (1, 1000, 10)}
 # cap_cmim w and l
 CAP = {
     "XCBIAS": (18, 18),
@@ -106,16 +109,20 @@ NECKS = {"src_p": (1.5, 3), "src_n": (1.5, 3), "x_p": (3, 1.5), "x_n": (3, 1.5)}
 
 # bias rows, each device as (name, source, gate, drain)
 BIAS_ROWS = [
-    [("XMSTACK_LV", "vss", "stack_mid", "stack_mid"), ("XMLEG", "vss", "gate_bias", "leg_b")],
-    [("XMIN", "vss", "ref_in", "ref_in"), ("XMMUL", "vss", "ref_in", "pmir"),
+    [("XMLEG", "vss", "gate_bias", "leg_b")],
+    [("XMIN", "vss", "ref_in", "ref_in"), ("XMMUL", "vss", "ref_in", "pmir"), ("XMMUL2", "vss", "ref_in", "cg_mir"),
      ("XMBIAS_CLAMP", "vss", "bias_off", "gate_bias"), ("XMLEG_N1", "leg_a", "bias_on", "gate_bias"),
-     ("XMLEG_N2", "leg_b", "casc_off", "leg_a"), ("XMSTACK_HV", "stack_mid", "casc_bias", "casc_bias"),
+     ("XMLEG_N2", "leg_b", "casc_off", "leg_a"), ("XMCG", "vss", "cg_mid", "casc_bias"),
      ("XMPASS_N", "casc_bias", "casc_on", "casc_gate"), ("XMCASC_CLAMP", "vss", "casc_off", "casc_gate")],
     [("XMREF_SW", "iref", "bias_off", "ref_in"), ("XMPD", "vdd", "pmir", "pmir"),
      ("XMPOFF", "vdd", "bias_on", "pmir"), ("XMPREF", "vdd", "pmir", "gate_bias"),
-     ("XMPSTK", "vdd", "pmir", "casc_bias"), ("XMBOOST_P1", "vdd", "bias_off", "boost_a"),
+     ("XMPOFF2", "vdd", "bias_on", "cg_mir"), ("XMBOOST_P1", "vdd", "bias_off", "boost_a"),
      ("XMBOOST_P2", "boost_a", "casc_on", "boost_b"), ("XMPASS", "casc_bias", "casc_off", "casc_gate")],
+    [("XMPD2", "vdd", "cg_mir", "cg_mir"), ("XMPSTK", "vdd", "cg_mir", "casc_bias")],
 ]
+# Matched devices in common centroid as (devices, fingers a unit, rows), with
+# one unit at each end as a dummy. A device with an odd count takes the centre.
+MATCHED = [(("XMIN", "XMMUL", "XMMUL2"), 1, 1), (("XMPD2", "XMPSTK"), 2, 2)]
 BIAS_CAPS = [("XCBIAS", "gate_bias"), ("XCSTACK", "casc_bias"), ("XCCASC", "casc_gate")]
 BIAS_PORTS = ["vdd", "iref", "bias_on", "bias_off", "casc_on", "casc_off"]
 
@@ -378,6 +385,24 @@ def pattern(units, swap, centre):
     tail = half[::-1] if units % 2 == 0 else [flip[r] for r in half][::-1]
     row = half + centre + tail
     return [flip.get(r, r) for r in row] if swap else row
+
+
+def centroid(counts):
+    """Units spread evenly over a row that mirrors about its centre."""
+    odd = [name for name, count in counts.items() if count % 2]
+    assert len(odd) <= 1
+    half = {name: count // 2 for name, count in counts.items()}
+    slots = sum(half.values())
+    order = [None] * slots
+    names = sorted(half, key=half.get)
+    for name in names[:-1]:
+        for i in range(half[name]):
+            position = int((i + 0.5) * slots / half[name])
+            while order[position] is not None:
+                position = (position + 1) % slots
+            order[position] = name
+    order = [name or names[-1] for name in order]
+    return order + odd + order[::-1]
 
 
 def array_rows():
@@ -669,9 +694,16 @@ for name, bottom_net, top_net, x in [("XCNEU_N", "g_p", "src_n", -14.5), ("XCNEU
     y += max(CAP[name][1], 7.1) + 0.5
 
 
-def resistors(names, x_right_edge, y, nets, space=0.5):
+def drop(net, xt, w, y_res, channel):
+    # Take a resistor's lower end down to its track.
+    rect("Metal1", xt + 0.02, y_res - 0.9, xt + w - 0.02, y_res - 0.07)
+    cuts("Via1", xt + 0.02, y_res - 0.9, xt + w - 0.02, y_res - 0.4)
+    rect("Metal2", xt + 0.1, channel.edge(net, y_res), xt + w - 0.1, y_res - 0.35)
+    channel.hook(net, xt + 0.1, xt + w - 0.1, 2)
+
+
+def resistors(names, x_right_edge, channel):
     """Serial rsil segments standing on a channel; both ends of an even count face down."""
-    channel = Channel(y, nets, True, space=space)
     y_res = channel.end + 1.5
     x = x_right_edge
     for name, (a, b) in names:
@@ -682,18 +714,43 @@ def resistors(names, x_right_edge, y, nets, space=0.5):
         pcell("rsil", {"w": um(w), "l": um(length / segments), "NumberOfSegments": str(segments),
                        "SegmentSpacing": um(pitch)}, x, y_res)
         for net, xt in ((a, x), (b, x + (segments - 1) * pitch)):
-            rect("Metal1", xt + 0.02, y_res - 0.9, xt + w - 0.02, y_res - 0.07)
-            cuts("Via1", xt + 0.02, y_res - 0.9, xt + w - 0.02, y_res - 0.4)
-            rect("Metal2", xt + 0.1, channel.edge(net, y_res), xt + w - 0.1, y_res - 0.35)
-            channel.hook(net, xt + 0.1, xt + w - 0.1, 2)
+            drop(net, xt, w, y_res, channel)
         x -= 4
-    return channel, y_res + max(RES[n][1] / RES[n][2] for n, _ in names) + 1
+    return y_res + max(RES[n][1] / RES[n][2] for n, _ in names) + 1
+
+
+def divider(names, x, channel):
+    """Two rsil resistors of equal segments interleaved in one row, standing on a channel."""
+    w, length, segments = RES[names[0][0]]
+    l = length / segments
+    assert all(RES[name][0] == w and RES[name][1] / RES[name][2] == l for name, _ in names)
+    order = centroid({name: RES[name][2] for name, _ in names})
+    pitch = w + 1
+    y_res = channel.end + 1.5
+    pcell("rsil", {"w": um(w), "l": um(l), "NumberOfSegments": str(len(order)), "SegmentConnection": "None",
+                   "SegmentSpacing": um(pitch)}, x, y_res)
+    # Chain each resistor's segments at alternate ends. The second resistor's
+    # links run on Metal2 a level farther out, over the Metal1 stubs of the first.
+    for level, (name, (a, b)) in enumerate(names):
+        xs = [x + i * pitch for i, segment in enumerate(order) if segment == name]
+        reach = 0.9 + 1.1 * level
+        for i, (x1, x2) in enumerate(zip(xs, xs[1:])):
+            if i % 2 == 0:
+                head, y1, y2 = y_res + l + 0.07, y_res + l + reach - 0.5, y_res + l + reach
+            else:
+                head, y1, y2 = y_res - 0.07, y_res - reach, y_res - reach + 0.5
+            for xt in (x1, x2):
+                rect("Metal1", xt + 0.02, head, xt + w - 0.02, y2 if i % 2 == 0 else y1)
+                cuts("Via1", xt + 0.02, y1, xt + w - 0.02, y2)
+            rect("Metal2", x1 + 0.1, y1 - 0.05, x2 + w - 0.1, y2 + 0.05)
+        drop(a, xs[0], w, y_res, channel)
+        drop(b, xs[-1], w, y_res, channel)
+    return x + len(order) * pitch, y_res + l + 2.5
 
 
 # Stand the gate-feed resistors above the second lane, gate ends nearest the spines
-feed, _ = resistors([("XRGN", ("gate_bias", "g_n")), ("XRGP", ("gate_bias", "g_p"))],
-                    x_left - 16.5, lanes[1].y[LANES[1][1]] + 1.2,
-                    [("g_n", 0.5), ("g_p", 0.5), ("gate_bias", 1)], space=2.0)
+feed = Channel(lanes[1].y[LANES[1][1]] + 1.2, [("g_n", 0.5), ("g_p", 0.5), ("gate_bias", 1)], True, space=2.0)
+resistors([("XRGN", ("gate_bias", "g_n")), ("XRGP", ("gate_bias", "g_p"))], x_left - 16.5, feed)
 for net in ("gate_bias", "g_p", "g_n"):
     left[net].tie(feed)
 for net in ("g_p", "g_n"):
@@ -707,15 +764,53 @@ for channel in channels:
 for up, down in casc_channels:
     r1["casc_gate"].tie(down)
 
-row_nets = []
+
+def centroid_units(group, terminals):
+    """Units of a matched group for one of its rows, as (kind, wf, l, strip nets, gate)."""
+    names, unit, count = group
+    kind, w, l, ng = MOS[names[0]]
+    assert all(MOS[name][0] == kind and MOS[name][1] / MOS[name][3] == w / ng and MOS[name][2] == l
+               for name in names)
+    source, gate = terminals[names[0]][:2]
+    assert all(terminals[name][:2] == (source, gate) for name in names)
+    order = centroid({name: MOS[name][3] // unit // count for name in names})
+    assert all(order.count(name) * unit * count == MOS[name][3] for name in names)
+    supply = "vdd" if kind.startswith("pmos") else "vss"
+    dummy = (kind, w / ng, l, [supply] * (unit + 1), supply)
+    if unit % 2 == 0:
+        # Even units share their source strips, so the row is one instance.
+        nets = [source]
+        for name in order:
+            nets += [terminals[name][2], source] * (unit // 2)
+        return [dummy, (kind, w / ng, l, nets, gate), dummy]
+    units = []
+    for index, name in enumerate(order):
+        nets = [terminals[name][2] if k % 2 else source for k in range(unit + 1)]
+        units.append((kind, w / ng, l, nets[::-1] if index > len(order) // 2 else nets, gate))
+    return [dummy] + units + [dummy]
+
+
+# Split the bias rows into drawn rows of instances
+drawn_rows = []
 for devices in BIAS_ROWS:
-    nets = []
-    for name, *terminals in devices:
-        for net in terminals:
-            if net not in nets:
-                nets.append(net)
-    row_nets.append(nets)
-row_nets.append(["boost_b", "gate_bias"])
+    terminals = {name: (source, gate, drain) for name, source, gate, drain in devices}
+    groups = [group for group in MATCHED if group[0][0] in terminals]
+    for copy in range(max([group[2] for group in groups], default=1)):
+        units = []
+        for name, source, gate, drain in devices:
+            group = next((group for group in MATCHED if name in group[0]), None)
+            if group is None and copy == 0:
+                kind, w, l, ng = MOS[name]
+                units.append((kind, w / ng, l, [drain if k % 2 else source for k in range(ng + 1)], gate))
+            elif group is not None and name == group[0][0]:
+                units += centroid_units(group, terminals)
+        drawn_rows.append(units)
+
+row_nets = [list(dict.fromkeys(net for *_, nets, gate in units for net in [nets[0], gate] + nets[1:]))
+            for units in drawn_rows]
+# The resistors stand right of the rows, on a channel below them.
+res_nets = [("vss", 1), ("cg_mid", 0.8), ("casc_bias", 0.8), ("boost_b", 0.8), ("gate_bias", 0.8)]
+row_nets.append([net for net, _ in res_nets])
 shared = ["vss", "vdd"] + [net for net in dict.fromkeys(sum(row_nets, []))
                           if net not in ("vss", "vdd") and
                           (sum(net in nets for nets in row_nets) > 1 or net in BIAS_PORTS)]
@@ -728,26 +823,25 @@ for net in shared:
 r2["vss"].tie(bottom)
 x_rows = x_r2 + 3
 
-cursor = bottom.end + 0.6
-for devices, nets in zip(BIAS_ROWS, row_nets):
-    models = [MOS[name] for name, *_ in devices]
-    pmos = models[0][0].startswith("pmos")
-    hv = models[0][0].endswith("HV")
-    tall = max(w / ng for _, w, _, ng in models)
+res_channel = Channel(bottom.end + 0.6, res_nets, True)
+cursor = res_channel.end + 0.6
+x_ends = []
+for units, nets in zip(drawn_rows, row_nets):
+    pmos = units[0][0].startswith("pmos")
+    hv = units[0][0].endswith("HV")
+    tall = max(wf for _, wf, *_ in units)
     tap_y = cursor + 0.5 if pmos else cursor
     y0 = tap_y + (2.5 if pmos else 1.77)
     channel = Channel(y0 + tall + 0.52, [(n, 2 if n in ("vss", "vdd") else 0.8) for n in nets], True)
     x = x_rows
-    placed = []
-    for (name, source, gate, drain), (kind, w, l, ng) in zip(devices, models):
-        d = Mos(kind, w / ng, l, ng, x, y0)
+    for kind, wf, l, strips, gate in units:
+        d = Mos(kind, wf, l, len(strips) - 1, x, y0)
         x += d.width + GAP
-        for k in range(ng + 1):
-            net = drain if k % 2 else source
+        for k, net in enumerate(strips):
             channel.hook(net, *d.strip(k, channel.edge(net, y0)), 2)
         channel.hook(gate, *d.gate(1, channel.edge(gate, y0)), 2)
-        placed.append(d)
     x_end = x - GAP
+    x_ends.append(x_end)
     box = tap("ntap1" if pmos else "ptap1", x_rows - 2.2, x_end + 0.5, tap_y)
     riser = (x_rows - 1.8, x_rows - 1.5)
     rect("Metal2", riser[0], box[1], riser[1], channel.edge("vdd" if pmos else "vss", y0))
@@ -763,10 +857,12 @@ for devices, nets in zip(BIAS_ROWS, row_nets):
             r2[net].tie(channel)
     cursor = channel.end + 0.6
 
-boost, y_end = resistors([("XRBOOST", ("boost_b", "gate_bias"))], x_rows + 25, cursor,
-                         [("boost_b", 0.8), ("gate_bias", 0.8)])
-for net in ("boost_b", "gate_bias"):
-    r2[net].tie(boost)
+# Interleave the cascode-gate divider, whose ratio sets casc_bias, beside the rows
+x_divider, _ = divider([("XRCG_BOT", ("cg_mid", "vss")), ("XRCG_TOP", ("cg_mid", "casc_bias"))],
+                       max(x_ends) + 4, res_channel)
+resistors([("XRBOOST", ("boost_b", "gate_bias"))], x_divider + 4 + 2 * RES["XRBOOST"][2], res_channel)
+for net, _ in res_nets:
+    r2[net].tie(res_channel)
 
 # Link the array's bias spines on Metal5, clear of the MIM stack
 links = [("gate_bias", channels[-1].track["gate_bias"]), ("casc_gate", casc_channels[0][1].track["casc_gate"])]

@@ -2,7 +2,7 @@
 
 trillium-drive is a differential power-amplifier driver for the 5.15 to 5.35 GHz band of an IEEE 802.11a transceiver on IHP SG13G2. It drives a 100 ohm differential load from a 2.3 to 2.7 V supply, and wakes from power-down in a defined sequence.
 
-The chain has two differential cascode stages, each an sg13_lv common-source pair under an sg13_hv common-gate pair. The driver is biased near class B (2 uA/um), so its gain rises with drive while the class-AB power stage compresses, and the chain holds its gain to a higher output power than either stage alone. Replica-mirror bias generators, built with rsil and cap_cmim, set each stage's current from its reference pin and set a cascode gate voltage from a replica stack that holds the hv device. Two cross-coupled level shifters switch the bias lines and the cascode gates between their bias and ground. The wake-up sequencer is SystemVerilog and is synthesised onto the kit's standard cells.
+The chain has two differential cascode stages, each an sg13_lv common-source pair under an sg13_hv common-gate pair. The driver is biased near class B (2 uA/um), so its gain rises with drive while the class-AB power stage compresses, and the chain holds its gain to a higher output power than either stage alone. Replica-mirror bias generators, built with rsil and cap_cmim, set each stage's current from its reference pin and set each cascode gate voltage from the same reference current: the driver's from a replica stack that holds the hv device, the power stage's from an hv device under an rsil divider that follows the cascode-gate window over temperature. Two cross-coupled level shifters switch the bias lines and the cascode gates between their bias and ground. The wake-up sequencer is SystemVerilog and is synthesised onto the kit's standard cells.
 
 ```
             match_in        drv_core            tank_mid        pa_core             xfmr_out
@@ -78,7 +78,7 @@ Notes on the table, from the same run:
 
 The sizes follow from the device curves below, which the `curves` bench makes at tt, ss_cold and ff_hot (`make plots`). The power stage runs its sg13_lv pair at 87 uA/um (12 mA a side in 138 um, 192 fingers) under 400 um of sg13_hv cascode. The driver runs at 2 uA/um (0.25 mA a side in 120 um), where its gain expands with drive.
 
-Each stage sets its current from its 50 uA reference pin through two long-channel mirrors in strong inversion, which multiply the pin current so that the reference diode runs at its pair's own density with many fingers. The reference diode of the power stage has 16 fingers and sets its pair twelve times over. The cascode gate of each stage comes from a mirrored copy of the same current in an hv diode at the cascode's own density over an lv diode, so it holds no resistor term and follows the devices over process and temperature.
+Each stage sets its current from its 50 uA reference pin through two long-channel mirrors in strong inversion, which multiply the pin current so that the reference diode runs at its pair's own density with many fingers. The reference diode of the power stage has 16 fingers and sets its pair twelve times over. The driver's cascode gate comes from a mirrored copy of the same current in an hv diode at the cascode's own density over an lv diode, so it holds no resistor term. The power stage's cascode gate is the gate-source voltage of an hv device at about 24 uA/um times 1.8, set by a divider of rsil to rsil, so it rises with temperature as the window of gate voltages that hold P1dB and the lv drain does (Cascode-gate window).
 
 Two pairs of cross-coupled capacitors sit in the power stage. 76 fF from each lv drain to the opposite gate cancel the gate-drain feedback of the drawn pair, which otherwise makes the output resistance negative just below the band. 106 fF from each lv drain to the opposite hv drain cancel the charge that the rising hv drain couples into the floating lv drain when the lv device turns off, which otherwise lifts the lv drain 0.3 to 0.4 V at full swing.
 
@@ -86,7 +86,7 @@ Two pairs of cross-coupled capacitors sit in the power stage. 76 fF from each lv
 
 ## Layout
 
-`layout/pa_core.py` draws pa_core from the kit's PCells, and `make layout` writes `build/layout/pa_core.gds`. The common-source pair and its reference diode are interdigitated in four rows of 8-finger units, each row reading dummy, P and N units in turn, the reference in the middle, and dummy, with P and N swapped from row to row. The cascode pair sits in two mirrored rows above them, and the bias generator stands to the right. The gate tracks run on narrow Metal5 lanes away from vss, and the drain and source metal is sized for 20 mA peak a side at the current densities of the kit's tech LEF. The block is 255 um by 153 um.
+`layout/pa_core.py` draws pa_core from the kit's PCells, and `make layout` writes `build/layout/pa_core.gds`. The common-source pair and its reference diode are interdigitated in four rows of 8-finger units, each row reading dummy, P and N units in turn, the reference in the middle, and dummy, with P and N swapped from row to row. The cascode pair sits in two mirrored rows above them, and the bias generator stands to the right. The gate tracks run on narrow Metal5 lanes away from vss, and the drain and source metal is sized for 20 mA peak a side at the current densities of the kit's tech LEF. In the bias generator the reference's input diode and its two mirrors share one common-centroid row, the cascode-gate generator's PMOS diode and source share two more, each with dummies at the ends, and the two resistors of its divider are interleaved in 100 um segments of one rsil row. The block is 298 um by 154 um.
 
 ![pa_core layout](doc/pa_core_layout.png)
 
