@@ -26,7 +26,7 @@ MOS = {
     "XMPD2": ("pmosHV", 88, 1, 8),
     "XMPOFF2": ("pmosHV", 2, 0.45, 1),
     "XMPSTK": ("pmosHV", 660, 1, 60),
-    "XMCG": ("nmosHV", 25, 0.45, 5),
+    "XMCG": ("nmosHV", 23.5, 0.45, 5),
     "XMPASS": ("pmosHV", 40, 0.45, 4),
     "XMPASS_N": ("nmosHV", 20, 0.45, 4),
     "XMCASC_CLAMP": ("nmosHV", 5, 0.45, 1),

@@ -78,7 +78,7 @@ Notes on the table, from the same run:
 
 The sizes follow from the device curves below, which the `curves` bench makes at tt, ss_cold and ff_hot (`make plots`). The power stage runs its sg13_lv pair at 87 uA/um (12 mA a side in 138 um, 192 fingers) under 400 um of sg13_hv cascode. The driver runs at 2 uA/um (0.25 mA a side in 120 um), where its gain expands with drive.
 
-Each stage sets its current from its 50 uA reference pin through two long-channel mirrors in strong inversion, which multiply the pin current so that the reference diode runs at its pair's own density with many fingers. The reference diode of the power stage has 16 fingers and sets its pair twelve times over. The driver's cascode gate comes from a mirrored copy of the same current in an hv diode at the cascode's own density over an lv diode, so it holds no resistor term. The power stage's cascode gate is the gate-source voltage of an hv device at about 24 uA/um times 1.8, set by a divider of rsil to rsil, so it rises with temperature as the window of gate voltages that hold P1dB and the lv drain does (Cascode-gate window).
+Each stage sets its current from its 50 uA reference pin through two long-channel mirrors in strong inversion, which multiply the pin current so that the reference diode runs at its pair's own density with many fingers. The reference diode of the power stage has 16 fingers and sets its pair twelve times over. The driver's cascode gate comes from a mirrored copy of the same current in an hv diode at the cascode's own density over an lv diode, so it holds no resistor term. The power stage's cascode gate is the gate-source voltage of an hv device at about 26 uA/um times 1.8, set by a divider of rsil to rsil, so it rises with temperature as the window of gate voltages that hold P1dB and the lv drain does (Cascode-gate window).
 
 Two pairs of cross-coupled capacitors sit in the power stage. 76 fF from each lv drain to the opposite gate cancel the gate-drain feedback of the drawn pair, which otherwise makes the output resistance negative just below the band. 106 fF from each lv drain to the opposite hv drain cancel the charge that the rising hv drain couples into the floating lv drain when the lv device turns off, which otherwise lifts the lv drain 0.3 to 0.4 V at full swing.
 
