@@ -1,4 +1,6 @@
 # Cascode-gate window, outside CI: make -j8 casc-window, then make casc-window-table.
+# After a change to the generator alone, make -j8 casc-window-generator reruns
+# only its outputs, on the map already run.
 # Each run holds the power stage's cascode bias at one voltage with the ideal
 # source of benches/casc_window.sp; its name is corner@temp/bench@vdd@vcasc,
 # with temp "nom" for the corner's own temperature.
@@ -39,9 +41,16 @@ WINDOW_MC := ss_hot@nom/p1db_window@2.3@1.85@mc ff_hot@nom/p1db_window@2.3@1.60@
   ss_cold@nom/swing_window@2.7@1.95@mc ss_hot@nom/swing_window@2.7@1.95@mc
 WINDOW_SAMPLES ?= 8
 
-.PHONY: casc-window casc-window-table
+.PHONY: casc-window casc-window-generator casc-window-table
 
 casc-window: $(addprefix $(WINDOW_RUNS)/,$(WINDOW_MC) $(WINDOW_GEN) $(WINDOW_LIST))
+
+# The generator's runs read benches/casc_gen.sp, not the window decks, so the
+# decks are taken as old here
+casc-window-generator:
+	rm -f $(addprefix $(WINDOW_RUNS)/,$(WINDOW_GEN))
+	$(MAKE) -o $(WINDOW_DIR)/swing_window.sp -o $(WINDOW_DIR)/p1db_window.sp \
+	  $(addprefix $(WINDOW_RUNS)/,$(WINDOW_GEN))
 
 $(WINDOW_DIR)/%_window.sp: benches/%.sp benches/casc_window.sp
 	@mkdir -p $(@D)
