@@ -55,7 +55,7 @@ XMPOFF2 cg_mir bias_on vdd vdd sg13_hv_pmos w=2u l=0.45u    $ holds the source o
 XMPSTK casc_bias cg_mir vdd vdd sg13_hv_pmos w=660u l=1u ng=60    $ 7.5 times, 0.75 mA
 XMCG casc_bias cg_mid vss vss sg13_hv_nmos w=23.5u l=0.45u ng=5    $ about 26 uA/um: the output rises 0.1 V from -40 to 85 C, and 22 mV over 25 um's for P1dB at ff with wcs
 XRCG_TOP casc_bias cg_mid vss rsil w=1u l=800u    $ ratio 0.8 sets the level between the P1dB and lv-drain edges; 100 um units with the one below
-XRCG_BOT cg_mid vss vss rsil w=1u l=1000u    $ 7.7 kohm: 0.14 mA, so rsil's corner moves the diode's current by 4% and the output by 8 mV
+XRCG_BOT cg_mid vss vss rsil w=1u l=1000u    $ 7.7 kohm: 0.14 mA, so rsil's corner moves the diode's current by 4% and the output by -14 to +9 mV
 XCSTACK casc_bias vss cap_cmim w=26u l=26u
 
 * cascode-gate switch
