@@ -9,7 +9,7 @@ MODEL_RUNS    := build/model
 # The files are copied unchanged from the model_fit run, whose first line
 # names the sweep that made them.
 model-tables: build
-	@for corner in $(MODEL_CORNERS); do \
+	@mkdir -p $(MODEL_RUNS); for corner in $(MODEL_CORNERS); do \
 	  out=$(MODEL_RUNS)/fit-$$corner; tables=$$out/spec/model_fit/$$corner/tables; \
 	  echo "model-tables: signoff sim $(CONFIG) model_fit --corner $$corner"; \
 	  signoff sim $(CONFIG) model_fit --corner $$corner --samples 0 --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \

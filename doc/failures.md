@@ -78,7 +78,7 @@ The RF benches integrated with the second-order Gear rule at a relative toleranc
 
 The trapezoidal rule does not damp, and its figures move by less than 0.02 dB in P1dB, 1 mV in the lv drain and 18 mV in the hv peak between the two tolerances, so `p1db`, `swing` and `pa_stage` now integrate with it at 1e-3, in less than half the CPU time. `powerup` keeps Gear at 1e-4, and `func` uses Gear at 1e-3. At ss_cold the trapezoidal rule moved the nanoampere supply currents of `powerup` (2.1 to 9.1 nA on vdd_ctl), which is ringing on the latch's stiff nodes, not a change of the circuit. `func` with the trapezoidal rule stopped with a timestep too small at 59.4 ns, while the level shifters switched, at two crossings (ff, 85 C, 2.3 V and ss, -40 C, 2.7 V); its rows are timing rows and a gain limit 3 dB under the figure. With Gear at 1e-3 `func` takes 244 s at ss_hot against 395 s at 1e-4, its wake-up and ready figures agree within 0.01 ns at ss_hot and at both of those crossings, and its gain reads 14.83 dB against 15.15 dB at 1e-4 and 15.23 dB with the trapezoidal rule, an error of 0.4 dB on the safe side of its 12 dB limit, which the `sparam` rows measure in AC analysis. The P1dB figures recorded before this change were up to 0.2 dB high.
 
-## Capacitor corner against the neutralisation, still open
+## Capacitor corner against the neutralisation
 
 With the cascode gate free of rsil, the passive corner now works through the cap_cmim neutralisation. The crossing runs (Crossings, Findings) gave P1dB 7.34 dBm at ff, 85 C, 2.3 V with wcs passives, and lv drains of 1.228 V at ss, 85 C, 2.7 V and 1.213 V at tt, 2.7 V with bcs passives. Splitting the ff case showed the capacitors at wcs cost 0.93 dB and the resistors 0.19 dB, and setting single capacitors back to their typical value placed it in the 54 fF lv-drain-to-gate neutralisation (0.38 dB of the 0.93; the drain-source pair 0.06 dB, the output, input and coupling capacitors 0.03 dB or less). More neutralisation than the lv device's gate-drain capacitance raises the small-signal gain and leaves less of the driver's expansion at P1dB. The runs that traded it, `p1db` at 2.3 V and `swing` at 2.7 V on the extracted chain, with both copies of each capacitor scaled in area (experiment copies of the netlists, not committed):
 
@@ -94,7 +94,9 @@ With the cascode gate free of rsil, the passive corner now works through the cap
 
 Less neutralisation buys P1dB at the low supply and costs gain and lv drain at the high supply; more drain-source capacitance buys lv drain and costs both gain and P1dB. At 0.8 the P1dB crossing is met, but the row `lv_drain_mismatch` keeps only 4 mV, the cold rows still miss (1.303 V at ss_cold and 1.221 V at ff, -40 C, both at 2.7 V), and the bcs crossings were not rerun, because they miss at 54 fF already and the lv drain rises as the neutralisation falls. No setting of the two capacitors meets both crossings, so the circuit keeps 54 fF and 106 fF and the passive crossings stand in `signoff/pending`. The fix is the one that the lv drain at the cold corner needs: a cascode gate that falls as the stage supply rises and as the temperature falls, so that the lv drain at 2.7 V no longer binds the neutralisation.
 
-## lv drain at the cold slow corner, still open
+The neutralisation stays at 54 fF and 106 fF. With the generator of the section Cascode gate against its window, every crossing is met: P1dB 8.173 dBm at ff, 85 C, 2.3 V with wcs passives, and the lv drain 1.172 V at ss, 85 C, 2.7 V with bcs passives (Crossings, Findings).
+
+## lv drain at the cold slow corner
 
 The lv drain row is not met on the extracted chain. The power stage's cascode gate comes from an lv diode whose gate voltage rises as the temperature falls, while the drive that sets the peak changes little, so the lv drain is highest at ss_cold. The attempts, each with the `swing` bench at 2.7 V and the `p1db` bench at 2.3 V, were these.
 
@@ -107,6 +109,8 @@ The lv drain row is not met on the extracted chain. The power stage's cascode ga
 
 Any cascode gate low enough for ss_cold at 2.7 V costs more P1dB at ss_hot and 2.3 V than the row's 0.3 dB of margin there. The next step is a cascode gate that falls as the temperature falls, for example part of the lv diode's voltage replaced by an rsil drop, whose +3100 ppm/K works the other way, sized against the resistor corner at every corner and supply end.
 
+The row is met now, with a generator that rises with temperature instead (section Cascode gate against its window).
+
 ## Model's driver sweep without the power stage's load
 
 The first stage sweep for the chain model loaded the driver with the power stage's input alone, its drains tied to vdd_pa. Without the drain swing, the power stage's input impedance differed from the chain's. The driver's small-signal gain then read 0.7 dB low, and its expansion read as much too high. The model's P1dB came out 10.21 dBm against the transistors' 9.79 dBm at tt, 0.43 dB off against the 0.5 dB that the model_p1db row allows (`signoff sim` of the model_fit bench at tt, in a trial configuration). The driver sweep now runs the power stage into xfmr_out and 100 ohm, as in the chain, and the model bench at tt read 9.797 dBm against 9.787 dBm, an error of 0.0098 dB (same trial configuration). The power stage's own sweep, driven at its gates by an ideal source, still reads its gain up to 0.2 dB low near 0 dBm in, which this error includes.
@@ -115,9 +119,9 @@ The first stage sweep for the chain model loaded the driver with the power stage
 
 The first two-tone record gave each tone half the source EMF of its stated available power, because it took the two-tone envelope's amplitude as shared between the tones. Each tone is its own amplitude there, so every row was driven 6 dB under its label, and the chain's gain read 11 dB instead of 17 dB at tt. The record now takes each tone's EMF from its available power with `modelmeas.source_emf`, and a test plays linear tables that deliver the source's available power to the load through the model in Icarus, and requires each tone's output power to equal its available power. The IM3 record in `doc/im3.md` (`make im3`) is from the corrected code.
 
-## Mismatch at the second corner of each compression row, lv drain still open
+## Mismatch at the second corner of each compression row
 
-The mismatch rows now run at two corners each. At ss_hot and 2.3 V, P1dB falls to 7.894 dBm in one sample of 8 (sample 5), where the nominal chain keeps only 0.12 dB over the limit. At ss_cold and 2.7 V every sample of the lv drain misses, 1.268 to 1.3085 V, because the nominal chain already reads 1.288 V there (`make signoff at commit e18a22f`). Both come from the same cascode gate as the open lv drain row above: raising it for P1dB at ss_hot raises the lv drain at ss_cold. No attempt was made on them in this change, and the circuit is unchanged. The fix still to make is a cascode gate that falls as the temperature falls and as the supply rises. After the retune to the faithful view, P1dB at ss_hot and 2.3 V holds in every sample (8.800 to 8.961 dBm, .ci/run at commit b353785), and that row left the pending list. The lv drain samples now hold at ss_hot and still miss at ss_cold (1.2464 to 1.2762 V).
+The mismatch rows now run at two corners each. At ss_hot and 2.3 V, P1dB falls to 7.894 dBm in one sample of 8 (sample 5), where the nominal chain keeps only 0.12 dB over the limit. At ss_cold and 2.7 V every sample of the lv drain misses, 1.268 to 1.3085 V, because the nominal chain already reads 1.288 V there (`make signoff at commit e18a22f`). Both come from the same cascode gate as the open lv drain row above: raising it for P1dB at ss_hot raises the lv drain at ss_cold. No attempt was made on them in this change, and the circuit is unchanged. The fix still to make is a cascode gate that falls as the temperature falls and as the supply rises. After the retune to the faithful view, P1dB at ss_hot and 2.3 V holds in every sample (8.800 to 8.961 dBm, .ci/run at commit b353785), and that row left the pending list. The lv drain samples now hold at ss_hot and still miss at ss_cold (1.2464 to 1.2762 V). With the generator of the section Cascode gate against its window, every sample holds at both corners.
 
 ## Common mode oscillated with pad capacitance
 
@@ -189,3 +193,32 @@ Every kick rang down (`make -j2 kick` on the circuit of commit b353785, and agai
 ## Swing bench under-read the cold peaks
 
 The held-tone bench ran with a 5 ps step. At ss_cold and 2.7 V the sampled peaks wandered by a few millivolts from cycle to cycle and read low: the lv drain was 1.3959 V at 5 ps, 1.4028 V at 2.5 ps, 1.4035 V at 2 ps and 1.4055 V at 1 ps, and the hv peak 4.6993, 4.7246, 4.7289 and 4.7386 V (the circuit of that time, run directly with ngspice on the bench's own netlist). The bench now runs at 2 ps, within 2 mV (lv) and 10 mV (hv) of the 1 ps run. At 2 ps every corner settles to a repeating waveform within about 30 ns of the hold's start, so the hold now ends once the lv and hv peaks of the last 15 ns match those of the 15 ns before within 0.05 mV at two checks in a row, and runs its full 100 ns otherwise. The search for the 5 dB drive also runs only where 0 dBm does not already compress the gain by 5 dB. A run at ss_cold and 2.7 V took 55 ns of hold.
+
+## Cascode gate against its window
+
+The first cascode-gate generator, an hv diode at the cascode's density over an lv diode, fed by a PMOS mirror of 0.75 mA, sat outside the window of gate voltages that hold P1dB at 2.3 V and the lv drain at 2.7 V. The map of that window with an ideal source (Cascode-gate window) showed why four attempts had only traded the two rows: the window rises by about 0.1 V from -40 C to 85 C, while the generator was flat over temperature, and the generator rose by 53 mV from 2.3 V to 2.7 V at ss, -40 C, because its PMOS source left saturation at the low supply. No fixed offset of that generator fits the window at both ss, -40 C, 2.7 V and ss, 85 C, 2.3 V.
+
+The generator is now an hv device under an rsil divider, whose output is its gate-source voltage times 1.8 (Cascode-gate window, section The generator). Two attempts were made in this change, each judged on the map first and then by the sign-off:
+
+| Attempt | Change | Figures |
+|---|---|---|
+| 1 | hv device 25 um wide, divider 800 um over 1000 um, own PMOS diode at a tenth of the old density | every locked corner inside the window on the map; the crossing configuration read P1dB of 7.989 dBm at ff, 85 C, 2.3 V with wcs passives, under the 8 dBm limit, and the lv drain 1.1508 V at ss, 85 C, 2.7 V with bcs (`signoff run signoff/crossings.toml` at commit 7e350f0) |
+| 2 | hv device 23.5 um wide, 22 mV higher at 85 C and 12 mV at -40 C | P1dB 8.173 dBm at ff with wcs, lv drain 1.1724 V (85 C) and 1.1468 V (-40 C) at ss with bcs (`signoff run signoff/crossings.toml` at commit 33a0b10, circuit of commit e8ecc0c) |
+
+The rows before and after, on the same benches:
+
+| Figure | First generator (.ci/run at commit b353785) | Attempt 2 (make signoff at commit 6b7a890) |
+|---|---|---|
+| lv drain, ss_cold, 2.7 V | 1.2616 V | 1.1283 V |
+| lv drain, ss_hot, 2.7 V | not recorded here | 1.1514 V |
+| lv drain, ff, -40 C, 2.7 V | 1.1879 V | 1.0533 V |
+| lv drain, 8 samples, ss_cold, 2.7 V | 1.2464 to 1.2762 V | 1.1118 to 1.1426 V |
+| lv drain, 8 samples, ss_hot, 2.7 V | 1.1488 to 1.1778 V | 1.1398 to 1.1654 V |
+| P1dB, ss_hot, 2.3 V | 8.877 dBm | 9.218 dBm |
+| P1dB, 8 samples, ss_hot, 2.3 V | 8.800 to 8.961 dBm | 9.080 to 9.297 dBm |
+| P1dB, 8 samples, ff_hot, 2.3 V | not recorded here | 8.879 to 9.126 dBm |
+| hv peak, ss_cold, 2.7 V | 4.2404 V | 4.1323 V |
+| hv peak, ff, -40 C, 2.7 V | 4.2669 V | 4.1307 V |
+
+Both mismatch rows now keep the margins aimed at: 0.88 dB of P1dB and 34.6 mV of lv drain in the worst sample. The generator's own mismatch, about 12 mV sigma at the output (Cascode-gate window, section The generator), is the larger part of the lv drain's spread at ss_hot. The two crossings that bind keep less: 0.17 dB of P1dB at ff with wcs, and 27.6 mV of lv drain at ss, 85 C with bcs, which the crossing configuration holds in CI without samples. The map places them: the capacitor corner moves the P1dB edge by 0.12 to 0.13 V, which no generator of MOS devices and rsil ratios can follow, and the generator's process spread, 0.28 V from ff to ss at 85 C, is wider than the window's 0.21 to 0.24 V.
+
