@@ -172,7 +172,7 @@ The crossings of the specification's ranges that the locked corners do not hold 
 | seq_reset | command: the reset test of the synthesised sequencer and of its RTL, in Icarus | 0.3 s |
 | seq_flow | command: the kit's OpenROAD flow on the sequencer, timed at slow and fast corners | 37 s |
 
-The CPU figures are the mean time of one run in the sign-off of `.ci/run` at commit b353785, read from the file times of each run folder. Each run is one ngspice or Icarus process on one thread, and 8 ran at once on 8 cores, so the figures are upper bounds; `curves` is not run by the sign-off. The lock and the project rows run p1db 25 times, swing 25, powerup 12, sparam 12, sparam_cm 5, model and model_fit 4 each, func 4 and pa_stage 8, `signoff/views.toml` runs sparam and p1db once each with Magic's per-finger netlist (5 s and 304 s), and the planted faults rerun powerup and model_fit at 4 corners and seq_tb once. The swing bench's cost was first cut to 40 to 70 s at its 5 ps step, by folding the search into the hold and ending the hold once it repeats, but at 5 ps the cold corners' peaks read 7 to 10 mV (lv) and up to 40 mV (hv) low, so the bench now runs at 2 ps and costs more than before (Design failures, section "Swing bench under-read the cold peaks"). That whole `.ci/run`, in a fresh clone with an empty HOME, took 22.5 minutes of wall time and 121 CPU minutes (`time .ci/run`, user and system), under the 30-minute aim; trial simulations ran beside its last 3 minutes. The final `.ci/run` at commit dc788b5, also in a fresh clone beside the shared folder with an empty HOME, took 22.7 minutes and 121 CPU minutes, passed with the lock checked, and gave the same sign-off figures. The last `.ci/run`, at commit c5631a3 in a fresh clone under /tmp with an empty HOME (no shared folder beside it, so the lock check was not applicable there; `signoff lock` in the project passes), took 21.1 minutes and 118 CPU minutes and gave the same figures again.
+The CPU figures are the mean time of one run in the sign-off of `.ci/run` at commit b353785, read from the file times of each run folder. Each run is one ngspice or Icarus process on one thread, and 8 ran at once on 8 cores, so the figures are upper bounds; `curves` is not run by the sign-off. The lock and the project rows run p1db 25 times, swing 25, powerup 12, sparam 12, sparam_cm 5, model and model_fit 4 each, func 4 and pa_stage 8, `signoff/views.toml` runs sparam and p1db once each with Magic's per-finger netlist (5 s and 304 s), and the planted faults rerun powerup and model_fit at 4 corners and seq_tb once. The swing bench's cost was first cut to 40 to 70 s at its 5 ps step, by folding the search into the hold and ending the hold once it repeats, but at 5 ps the cold corners' peaks read 7 to 10 mV (lv) and up to 40 mV (hv) low, so the bench now runs at 2 ps and costs more than before (Design failures, section "Swing bench under-read the cold peaks"). That whole `.ci/run`, in a fresh clone with an empty HOME, took 22.5 minutes of wall time and 121 CPU minutes (`time .ci/run`, user and system), under the 30-minute aim; trial simulations ran beside its last 3 minutes. The final `.ci/run` at commit dc788b5, also in a fresh clone beside the shared folder with an empty HOME, took 22.7 minutes and 121 CPU minutes, passed with the lock checked, and gave the same sign-off figures. The last `.ci/run`, at commit c5631a3 in a fresh clone under /tmp with an empty HOME (no shared folder beside it, so the lock check was not applicable there; `signoff lock` in the project passes), took 21.1 minutes and 118 CPU minutes and gave the same figures again. With the passive crossings' configuration `signoff/crossings.toml` added (about 5 minutes of wall time, p1db twice and swing four times), `.ci/run` at commit 3a59feb, in a fresh clone under /tmp with an empty HOME and no shared folder beside it, took 26.8 minutes of wall time and 144 CPU minutes, passed every configuration, and gave the same figures as `make signoff at commit 6b7a890`.
 
 `p1db`, `swing` and `pa_stage` integrate with the trapezoidal rule at a relative tolerance of 1e-3, `func` with Gear at 1e-3 and `powerup` with Gear at 1e-4. Gear damps a sampled sine and read the chain's gain about 0.3 dB low at 1e-4; the study that chose these settings is in Design failures, section "Gear integration understated the gain".
 
