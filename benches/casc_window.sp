@@ -4,6 +4,6 @@
 * benches, after the chain. The source holds casc_bias at vcasc behind the
 * transmission-gate switch and the gate's decoupling, so the drive's pump
 * through the cascode's gate-drain capacitance and the switch's damping stay
-* as drawn. The generator still pushes its 0.75 mA into the node, and the
-* source takes it.
+* as drawn. The generator's PMOS source still pushes its 0.75 mA into the
+* node; the ideal source takes what the divider and XMCG do not.
 VWINDOW xdut.xpa.casc_bias 0 {vcasc}

@@ -73,7 +73,7 @@ Notes on the table, from the same run:
 - The whole-circuit gain rows read about 0.4 dB low, because `func` integrates with Gear at 1e-3 (see Benches).
 - Four planted faults are caught: the level shifter's pull-down on the wrong node (row startup), the driver's reference diode with half its cells (row model_fit_p1db), the sequencer returning from CLAMP straight to CASC (row seq_bench), and a missing via on pa_core's reference gate (LVS, in pa_core's configuration).
 - The crossings of the specification's ranges outside the locked corners are in Crossings, section Figures, run on the circuit of commit a83d630: every row is met at every crossing, and PAE, a stretch row, is missed there as at the locked corners. `signoff/crossings.toml` holds the two passive crossings that bind, ss with bcs passives and ff with wcs passives, in CI: P1dB 8.173 dBm at ff with wcs and 2.3 V, and the lv drain 1.1724 V at ss with bcs, 85 C, 2.7 V (`signoff run signoff/crossings.toml` at commit 33a0b10).
-- PAE at P1dB, a stretch row, reads 10.44% at tt against 15% and stands in `signoff/pending`.
+- PAE at P1dB, a stretch row, reads 10.44% at tt against 15%. The sign-off prints it as missed and it gates nothing, so `signoff/pending`, which holds what fails, is empty. No attempt on PAE was made in this change.
 
 ## Sizing
 

@@ -160,7 +160,7 @@ The sg13_lv drains are held to 1.2 V by the power stage's cascode gate, whose ge
 
 ## Figures not met
 
-Every row of the specification is met in `make signoff at commit 6b7a890`. The one figure not met is the stretch row below, which the sign-off prints and which gates nothing; it stands in the list of unmet figures (`signoff/pending`).
+Every row of the specification is met in `make signoff at commit 6b7a890`. The one figure not met is the stretch row below, which the sign-off prints as missed and which gates nothing.
 
 | Row | Aim | Worst | Where |
 |---|---|---|---|
