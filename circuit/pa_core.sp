@@ -3,14 +3,78 @@
 .subckt pa_core g_p g_n d_p d_n iref bias_on bias_off casc_on casc_off vdd vss
 
 * common-source pair
-* 192 fingers of 0.72 um, twelve times the reference diode, 12 mA at rest
-XM1P src_p g_p vss vss sg13_lv_nmos w=138.24u l=0.13u ng=192
-XM1N src_n g_n vss vss sg13_lv_nmos w=138.24u l=0.13u ng=192
+* 192 fingers of 0.72 um, twelve times the reference diode, 12 mA at rest.
+* One instance a drawn unit of 8 fingers, 24 a side in four rows.
+XM1P_1 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_2 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_3 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_4 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_5 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_6 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_7 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_8 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_9 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_10 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_11 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_12 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_13 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_14 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_15 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_16 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_17 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_18 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_19 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_20 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_21 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_22 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_23 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1P_24 src_p g_p vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_1 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_2 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_3 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_4 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_5 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_6 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_7 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_8 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_9 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_10 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_11 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_12 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_13 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_14 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_15 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_16 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_17 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_18 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_19 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_20 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_21 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_22 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_23 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
+XM1N_24 src_n g_n vss vss sg13_lv_nmos w=5.76u l=0.13u ng=8
 
 * cascode pair
-* 30 uA/um at rest; wider loses gain to the source capacitance at 5 GHz
-XM2P d_p casc_gate src_p vss sg13_hv_nmos w=400u l=0.45u ng=80
-XM2N d_n casc_gate src_n vss sg13_hv_nmos w=400u l=0.45u ng=80
+* 30 uA/um at rest; wider loses gain to the source capacitance at 5 GHz.
+* One instance a drawn unit of 10 fingers, eight a side. The kit's hv model
+* takes its gate-resistance offset once per instance, so a side written as one
+* device would carry one unit's gate resistance, about 36 ohm, for all eight.
+XM2P_1 d_p casc_gate src_p vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2P_2 d_p casc_gate src_p vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2P_3 d_p casc_gate src_p vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2P_4 d_p casc_gate src_p vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2P_5 d_p casc_gate src_p vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2P_6 d_p casc_gate src_p vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2P_7 d_p casc_gate src_p vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2P_8 d_p casc_gate src_p vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2N_1 d_n casc_gate src_n vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2N_2 d_n casc_gate src_n vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2N_3 d_n casc_gate src_n vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2N_4 d_n casc_gate src_n vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2N_5 d_n casc_gate src_n vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2N_6 d_n casc_gate src_n vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2N_7 d_n casc_gate src_n vss sg13_hv_nmos w=50u l=0.45u ng=10
+XM2N_8 d_n casc_gate src_n vss sg13_hv_nmos w=50u l=0.45u ng=10
 
 * gate feed
 * 3 kohm against 1.15 pF of coupling and gate keeps the wake-up RC near 3.5 ns
@@ -22,13 +86,19 @@ XRGN g_n gate_bias vss rsil w=1u l=420u
 * reference diode can run at the pair's density with 16 fingers.
 XMREF_SW ref_in bias_off iref vdd sg13_hv_pmos w=10u l=0.45u ng=2
 XMIN ref_in ref_in vss vss sg13_hv_nmos w=4u l=2u    $ 50 uA at about 0.5 V overdrive
-XMMUL pmir ref_in vss vss sg13_hv_nmos w=16u l=2u ng=4    $ four times the input, 0.2 mA
+XMMUL_1 pmir ref_in vss vss sg13_hv_nmos w=4u l=2u ng=1    $ four times the input, 0.2 mA
+XMMUL_2 pmir ref_in vss vss sg13_hv_nmos w=4u l=2u ng=1
+XMMUL_3 pmir ref_in vss vss sg13_hv_nmos w=4u l=2u ng=1
+XMMUL_4 pmir ref_in vss vss sg13_hv_nmos w=4u l=2u ng=1
 XMPD pmir pmir vdd vdd sg13_hv_pmos w=20u l=1u ng=4
 XMPOFF pmir bias_on vdd vdd sg13_hv_pmos w=2u l=0.45u    $ holds the mirror off in power-down
 
 * reference diode
 XMPREF gate_bias pmir vdd vdd sg13_hv_pmos w=100u l=1u ng=20    $ 1 mA, 62.5 uA a finger below
-XMREF gate_bias gate_bias vss vss sg13_lv_nmos w=11.52u l=0.13u ng=16
+XMREF_1 gate_bias gate_bias vss vss sg13_lv_nmos w=2.88u l=0.13u ng=4
+XMREF_2 gate_bias gate_bias vss vss sg13_lv_nmos w=2.88u l=0.13u ng=4
+XMREF_3 gate_bias gate_bias vss vss sg13_lv_nmos w=2.88u l=0.13u ng=4
+XMREF_4 gate_bias gate_bias vss vss sg13_lv_nmos w=2.88u l=0.13u ng=4
 XCBIAS gate_bias vss cap_cmim w=18u l=18u
 XMBIAS_CLAMP gate_bias bias_off vss vss sg13_hv_nmos w=2u l=0.45u
 
@@ -49,10 +119,13 @@ XMLEG leg_b gate_bias vss vss sg13_lv_nmos w=7.2u l=0.13u ng=10
 * divider, a Vgs multiplier, gives casc_bias = Vgs(XMCG) * (1 + R_top/R_bot):
 * the hv threshold, its positive temperature coefficient at this density, and
 * a ratio of rsil to rsil. The lv diode of the old replica stack rose at cold.
-XMMUL2 cg_mir ref_in vss vss sg13_hv_nmos w=8u l=2u ng=2    $ twice the input, 0.1 mA
-XMPD2 cg_mir cg_mir vdd vdd sg13_hv_pmos w=88u l=1u ng=8    $ low density: the source below keeps out of triode with 0.25 V across it at ss, 85 C, 2.3 V
+XMMUL2_1 cg_mir ref_in vss vss sg13_hv_nmos w=4u l=2u ng=1    $ twice the input, 0.1 mA
+XMMUL2_2 cg_mir ref_in vss vss sg13_hv_nmos w=4u l=2u ng=1
+XMPD2_1 cg_mir cg_mir vdd vdd sg13_hv_pmos w=44u l=1u ng=4    $ low density: the source below keeps out of triode with 0.25 V across it at ss, 85 C, 2.3 V
+XMPD2_2 cg_mir cg_mir vdd vdd sg13_hv_pmos w=44u l=1u ng=4
 XMPOFF2 cg_mir bias_on vdd vdd sg13_hv_pmos w=2u l=0.45u    $ holds the source off in power-down
-XMPSTK casc_bias cg_mir vdd vdd sg13_hv_pmos w=660u l=1u ng=60    $ 7.5 times, 0.75 mA
+XMPSTK_1 casc_bias cg_mir vdd vdd sg13_hv_pmos w=330u l=1u ng=30    $ 7.5 times, 0.75 mA
+XMPSTK_2 casc_bias cg_mir vdd vdd sg13_hv_pmos w=330u l=1u ng=30
 XMCG casc_bias cg_mid vss vss sg13_hv_nmos w=23.5u l=0.45u ng=5    $ about 26 uA/um: the output rises 0.1 V from -40 to 85 C, and 22 mV over 25 um's for P1dB at ff with wcs
 XRCG_TOP casc_bias cg_mid vss rsil w=1u l=800u    $ ratio 0.8 sets the level between the P1dB and lv-drain edges; 100 um units with the one below
 XRCG_BOT cg_mid vss vss rsil w=1u l=1000u    $ 7.7 kohm: 0.14 mA, so rsil's corner moves the diode's current by 4% and the output by -14 to +9 mV
