@@ -29,7 +29,8 @@ layout:
 # Extract pa_core and merge its fingers, which the benches simulate 8 times faster
 extract: layout
 	signoff extract layout/extract.toml pa_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core_merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core_merged.spice \
+	  --schematic circuit/pa_core.sp
 
 # Picture of the drawn pa_core for the documents
 layout-png: layout

@@ -41,8 +41,22 @@ XM1N_15 src_n g_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 * cascode pair
 * 1.8 uA/um at rest, 20 at the class-B peaks
 * A wider cascode puts its source pole below the band and costs 5 dB at ss_hot.
-XM2P d_p casc_gate src_p vss sg13_hv_nmos w=140u l=0.45u ng=28
-XM2N d_n casc_gate src_n vss sg13_hv_nmos w=140u l=0.45u ng=28
+* Seven units of four fingers a side, one instance each, as they will be drawn,
+* because the kit's hv model takes its gate-resistance offset once per instance.
+XM2P_1 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2P_2 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2P_3 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2P_4 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2P_5 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2P_6 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2P_7 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2N_1 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2N_2 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2N_3 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2N_4 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2N_5 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2N_6 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2N_7 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
 
 * gate feed
 * 2 kohm is part of the gate termination and charges the blocking capacitors in 4 ns

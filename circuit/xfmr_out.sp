@@ -15,10 +15,10 @@ KPRI LPRI_P LPRI_N {-k_ct}
 * The coupled halves alone put the primary's common-mode resonance with the
 * drains near the second harmonic, whose swing then lifts the lv drains at the
 * current null. 2 nH of feed moves it below 2f. The feed is a virtual ground for
-* the differential mode, 100 ohm across it damps the common mode, and 0.5 ohm of
-* TopMetal2 drops 12 mV at rest.
+* the differential mode and 100 ohm across it damps the common mode. The feed
+* is a coil like the others, Q 10 at 5.25 GHz, so it drops about 0.16 V at rest.
 LPRI_TAP pri_tap tap_feed 2n
-RPRI_TAP_DC tap_feed vdd 0.5
+RPRI_TAP tap_feed vdd 6.6
 XRPRI_TAP pri_tap vdd vss rsil w=2u l=27u
 
 * secondary, Q 10 at 5.25 GHz

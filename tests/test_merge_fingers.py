@@ -27,10 +27,21 @@ Cw0 a g 1.5e-15
 """
 
 
-def run(tmp_path, text):
-    source, output = tmp_path / "cell.spice", tmp_path / "merged.spice"
+SCHEMATIC = """* cell
+.subckt cell a b g vss
+XM1 a g vss vss sg13_lv_nmos w=1.44u l=0.13u ng=2    $ the two 0.13 um fingers
+XM2 a g vss vss sg13_lv_nmos w=0.72u l=0.26u
+XM3 b g vss vss sg13_lv_nmos w=0.72u l=0.13u
+XR1 a b vss rsil w=1u l=55u
+.ends cell
+"""
+
+
+def run(tmp_path, text, schematic=SCHEMATIC, extra=()):
+    source, output, units = tmp_path / "cell.spice", tmp_path / "merged.spice", tmp_path / "cell.sp"
     source.write_text(text)
-    done = subprocess.run([sys.executable, str(SCRIPT), str(source), str(output)],
+    units.write_text(schematic)
+    done = subprocess.run([sys.executable, str(SCRIPT), str(source), str(output), "--schematic", str(units), *extra],
                           capture_output=True, text=True, timeout=60)
     return done, output
 
@@ -96,16 +107,60 @@ def test_garbled_netlists_fail(tmp_path, damage, message):
     assert not output.exists()
 
 
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("w=1.44u l=0.13u ng=2", "w=0.72u l=0.13u"), "more fingers than"),
+    (lambda text: text.replace("w=1.44u l=0.13u ng=2", "w=2.16u l=0.13u ng=3"), "short of a whole unit"),
+    (lambda text: text.replace("XM3 b g", "XM3 a b"), "no schematic device has the nets b g vss vss"),
+    (lambda text: text.replace(".ends", "XM4 b a vss vss sg13_lv_nmos w=1u l=0.13u\n.ends"), "units with no fingers"),
+    (lambda text: "* nothing\n", "holds no MOS device"),
+])
+def test_schematic_that_does_not_fit_fails(tmp_path, damage, message):
+    done, output = run(tmp_path, NETLIST, damage(SCHEMATIC))
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not output.exists()
+
+
+def test_fingers_stay_in_their_units(tmp_path):
+    # Four fingers of one device drawn as two units of two merge into two devices, never one
+    netlist = NETLIST.replace("X3 b g vss", "X3 a g vss").replace("l=0.26u", "l=0.13u")
+    schematic = SCHEMATIC.replace("XM2 a g vss vss sg13_lv_nmos w=0.72u l=0.26u\n", "").replace(
+        "XM3 b g vss vss sg13_lv_nmos w=0.72u l=0.13u", "XM3 a g vss vss sg13_lv_nmos w=1.44u l=0.13u ng=2")
+    done, output = run(tmp_path, netlist, schematic)
+    assert done.returncode == 0, done.stderr
+    found = devices(output)
+    assert [values["ng"] for _, values in found] == ["2", "2"]
+    assert sum(float(values["w"]) for _, values in found) == pytest.approx(4 * 0.72e-6)
+    assert "6 devices into 3" in done.stderr
+
+    # The same fingers written as one device in the schematic merge into one
+    whole = schematic.replace("XM3 a g vss vss sg13_lv_nmos w=1.44u l=0.13u ng=2\n", "").replace(
+        "w=1.44u l=0.13u ng=2", "w=2.88u l=0.13u ng=4")
+    done, output = run(tmp_path, netlist, whole)
+    assert done.returncode == 0, done.stderr
+    assert [values["ng"] for _, values in devices(output)] == ["4"]
+
+
 def test_missing_netlist(tmp_path):
-    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
-                          capture_output=True, text=True, timeout=60)
+    (tmp_path / "cell.sp").write_text(SCHEMATIC)
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"), str(tmp_path / "out.spice"),
+                           "--schematic", str(tmp_path / "cell.sp")], capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "cannot read" in done.stderr
 
 
+def test_missing_schematic(tmp_path):
+    (tmp_path / "cell.spice").write_text(NETLIST)
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "cell.spice"), str(tmp_path / "out.spice"),
+                           "--schematic", str(tmp_path / "none.sp")], capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "cannot read" in done.stderr and not (tmp_path / "out.spice").exists()
+
+
 def test_fingers_are_summed_not_devices(tmp_path, say):
     say("merging tests/cases/merge_fingers/multi_finger.spice")
-    done, output = run(tmp_path, (CASES / "multi_finger.spice").read_text())
+    done, output = run(tmp_path, (CASES / "multi_finger.spice").read_text(),
+                       (CASES / "multi_finger_schematic.sp").read_text())
     assert done.returncode == 0, done.stderr
     say(done.stderr.strip())
 
@@ -169,6 +224,13 @@ def gate_capacitance(folder, name, body):
     return found
 
 
+DRAWN_LV4 = """* lv4
+.subckt lv4 d g s vss
+XM1 d g s vss sg13_lv_nmos w=2.88u l=0.13u ng=4
+.ends lv4
+"""
+
+
 def lines_of(path):
     return [line for line in path.read_text().splitlines() if line[:1] in "XxCc"]
 
@@ -178,7 +240,7 @@ def test_merge_keeps_the_drawn_gate_capacitance(tmp_path, say):
     # Magic's netlist of a bare 4-finger PCell array, l=0.13u and 0.72 um fingers
     source = CASES / "lv4_extracted.spice"
     say(f"merging {source.relative_to(ROOT)}")
-    done, output = run(tmp_path, source.read_text())
+    done, output = run(tmp_path, source.read_text(), DRAWN_LV4)
     assert done.returncode == 0, done.stderr
     fingers = lines_of(source)
     wires = [line for line in fingers if line[:1] in "Cc"]
@@ -198,3 +260,85 @@ def test_merge_keeps_the_drawn_gate_capacitance(tmp_path, say):
                                                      for line in lines_of(output)])
     say(f"on: merge with pre_layout=0 {without['on'] * 1e15:.3f} fF")
     assert without["on"] < 0.85 * merged["on"]
+
+
+# Gate impedance of a unit array at the band and its second harmonic
+FREQUENCIES = (5.25e9, 10.5e9)
+IMPEDANCE_TOLERANCE = 0.02
+ARRAYS = {
+    # case, library, (gate, drain, source), unit line, units, whole device
+    "hv4x10": ("cornerMOShv.lib", (1.5, 1.5, 0.6), "sg13_hv_nmos w=50u l=0.45u ng=10", 4,
+               "sg13_hv_nmos w=200u l=0.45u ng=40"),
+    "lv4x8": ("cornerMOSlv.lib", (0.55, 0.6, 0.0), "sg13_lv_nmos w=5.76u l=0.13u ng=8", 4,
+              "sg13_lv_nmos w=23.04u l=0.13u ng=32"),
+}
+
+
+def units_schematic(case, line, count):
+    body = [f"XM{index} d g s vss {line}" for index in range(1, count + 1)]
+    return "\n".join([f"* {case}", f".subckt {case} d g s vss", *body, f".ends {case}", ""])
+
+
+def gate_impedance(folder, name, library, bias, body):
+    """Gate impedance (real, imaginary) in ohm at each of FREQUENCIES, drain and source held."""
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (folder / ".spiceinit").write_text(
+        f"setcs sourcepath = ( $sourcepath {models}/models )\n"
+        f"osdi '{models}/osdi/psp103.osdi'\n"
+        f"osdi '{models}/osdi/psp103_nqs.osdi'\n")
+    gate, drain, source = bias
+    deck = folder / f"{name}.cir"
+    deck.write_text("\n".join([
+        f"* gate impedance, {name}",
+        f".lib {library} mos_tt",
+        ".subckt cell d g s vss", *body, ".ends cell",
+        "X1 d g s 0 cell",
+        f"Vd d 0 {drain}",
+        f"Vs s 0 {source}",
+        f"Vg g 0 dc {gate} ac 1",
+        ".control",
+        "set num_threads=1",
+        *[step for frequency in FREQUENCIES for step in (
+            f"ac lin 1 {frequency:g} {frequency:g}", "let z = -1 / i(vg)", "print real(z) imag(z)")],
+        "quit",
+        ".endc",
+        ".end",
+        ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    reals = re.findall(r"^real\(z\)\s*=\s*(\S+)", done.stdout, re.M)
+    imags = re.findall(r"^imag\(z\)\s*=\s*(\S+)", done.stdout, re.M)
+    assert len(reals) == len(imags) == len(FREQUENCIES), \
+        f"{deck.name} gave no impedance:\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}"
+    return [complex(float(real), float(imag)) for real, imag in zip(reals, imags)]
+
+
+def close(found, wanted):
+    return all(abs(a.real - b.real) <= IMPEDANCE_TOLERANCE * abs(b.real) and
+               abs(a.imag - b.imag) <= IMPEDANCE_TOLERANCE * abs(b.imag) for a, b in zip(found, wanted))
+
+
+@pytest.mark.skipif(not shutil.which("ngspice") or "PDK_ROOT" not in os.environ, reason="needs ngspice and the kit")
+@pytest.mark.parametrize("case", sorted(ARRAYS))
+def test_merge_keeps_the_units_gate_impedance(tmp_path, say, case):
+    library, bias, line, count, whole = ARRAYS[case]
+    source = CASES / f"{case}_extracted.spice"
+    say(f"merging {source.relative_to(ROOT)} into {count} units and into one device")
+    done, output = run(tmp_path, source.read_text(), units_schematic(case, line, count))
+    assert done.returncode == 0, done.stderr
+    units = gate_impedance(tmp_path, "units", library, bias, lines_of(output))
+    done, output = run(tmp_path, source.read_text(), units_schematic(case, whole, 1))
+    assert done.returncode == 0, done.stderr
+    merged_whole = gate_impedance(tmp_path, "whole", library, bias, lines_of(output))
+
+    # The kit's model of the drawn units, with the same wiring
+    wires = [item for item in lines_of(source) if item[:1] in "Cc"]
+    drawn = gate_impedance(tmp_path, "drawn", library, bias,
+                           [f"XM{index} d g s vss {line}" for index in range(1, count + 1)] + wires)
+    for frequency, a, b, c in zip(FREQUENCIES, units, drawn, merged_whole):
+        say(f"{frequency / 1e9:g} GHz: units {a.real:.3f}{a.imag:+.2f}j, kit's units {b.real:.3f}{b.imag:+.2f}j, "
+            f"one merged device {c.real:.3f}{c.imag:+.2f}j ohm")
+    assert close(units, drawn)
+    if case.startswith("hv"):
+        # One merged device carries a single unit's gate-resistance offset, about four times too much
+        assert not close(merged_whole, drawn)
+        assert all(c.real > 2 * b.real for b, c in zip(drawn, merged_whole))
