@@ -137,7 +137,11 @@ XCSTACK casc_bias vss cap_cmim w=26u l=26u
 XMPASS casc_gate casc_off casc_bias vdd sg13_hv_pmos w=40u l=0.45u ng=4
 XMPASS_N casc_gate casc_on casc_bias vss sg13_hv_nmos w=20u l=0.45u ng=4
 XMCASC_CLAMP casc_gate casc_off vss vss sg13_hv_nmos w=5u l=0.45u
-XCCASC casc_gate vss cap_cmim w=26u l=26u
+* The decoupling sits over the cascode rows, one cap a row stacked on the
+* middle of its casc_gate track, because the units' gate current would
+* otherwise cross the strap's resistance and inductance to reach it.
+XCCASC_1 vss casc_gate cap_cmim w=26u l=13u
+XCCASC_2 vss casc_gate cap_cmim w=26u l=13u
 
 * cross-coupled neutralisation
 * Each cancels the gate-drain capacitance of an lv device, whose feedback into

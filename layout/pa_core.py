@@ -1,6 +1,11 @@
 # pa_core layout
 
+import json
+import math
 import os
+import re
+import sys
+
 import pya
 
 # MOS sizes as in circuit/pa_core.sp (PCell, total w, l, fingers)
@@ -38,7 +43,8 @@ RES = {"XRGP": (1, 420, 6), "XRGN": (1, 420, 6), "XRBOOST": (1, 440, 8),
 CAP = {
     "XCBIAS": (18, 18),
     "XCSTACK": (26, 26),
-    "XCCASC": (26, 26),
+    "XCCASC_1": (26, 13),
+    "XCCASC_2": (26, 13),
     "XCNEU_P": (7.1, 7.1),
     "XCNEU_N": (7.1, 7.1),
     "XCDS_P": (9.1, 9.1),
@@ -94,7 +100,9 @@ CS_SPACE = 1.0
 LANES = [("g_p", "g_n"), ("g_n", "g_p")]
 LANE, LANE_EDGE, G_TRACK = 5.0, 0.8, 0.3
 CASC_UP = [("d_p", 4), ("d_n", 4)]
-CASC_DOWN = [("src_p", 4), ("src_n", 4), ("casc_gate", 1)]
+# The casc_gate track runs nearest its row, with the source strips passing
+# under it, so the gate risers stay short.
+CASC_DOWN = [("casc_gate", 8), ("src_p", 4), ("src_n", 4)]
 CASC_UP_SPACE, CASC_DOWN_SPACE = 3.0, 1.0
 CASC_COVER = 0.5
 CS_COVER = 0.5
@@ -123,11 +131,18 @@ BIAS_ROWS = [
 # Matched devices in common centroid as (devices, fingers a unit, rows), with
 # one unit at each end as a dummy. A device with an odd count takes the centre.
 MATCHED = [(("XMIN", "XMMUL", "XMMUL2"), 1, 1), (("XMPD2", "XMPSTK"), 2, 2)]
-BIAS_CAPS = [("XCBIAS", "gate_bias"), ("XCSTACK", "casc_bias"), ("XCCASC", "casc_gate")]
+BIAS_CAPS = [("XCBIAS", "gate_bias"), ("XCSTACK", "casc_bias")]
 BIAS_PORTS = ["vdd", "iref", "bias_on", "bias_off", "casc_on", "casc_off"]
 
 GAP = 1.3          # activ to activ between instances, room for a gate riser
+# Every gap of a cascode row holds one gate riser that both neighbours share.
+CASC_GAP = 3.2
+# Metal4 pad of the via stack under each row's decoupling cap
+STACK_W = 8.0
 OUT = "build/layout/pa_core.gds"
+STRAP_OUT = "build/layout/pa_core_strap.json"
+SCHEMATIC = "circuit/pa_core.sp"
+TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 GDS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -157,7 +172,7 @@ def rect(layer, x1, y1, x2, y2):
                                              snap(max(x1, x2)), snap(max(y1, y2))))
 
 
-def cuts(layer, x1, y1, x2, y2, mx=0.05, my=0.05):
+def cuts(layer, x1, y1, x2, y2, mx=0.05, my=0.05, draw=True):
     size, space, wide = CUT[layer]
 
     def count(span, gap):
@@ -169,19 +184,22 @@ def cuts(layer, x1, y1, x2, y2, mx=0.05, my=0.05):
         nx, ny = count(x2 - x1 - 2 * mx, space), count(y2 - y1 - 2 * my, space)
     if nx < 1 or ny < 1:
         raise ValueError(f"no room for {layer} in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
+    if not draw:
+        return nx * ny
     pitch = size + space
     x0 = snap((x1 + x2 - nx * pitch + space) / 2)
     y0 = snap((y1 + y2 - ny * pitch + space) / 2)
     for i in range(nx):
         for j in range(ny):
             rect(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+    return nx * ny
 
 
-def via(n, x1, y1, x2, y2):
+def via(n, x1, y1, x2, y2, draw=True):
     # Centre a single column in a narrow strip and keep the endcap margin.
     mx = (x2 - x1 - 0.19) / 2 if x2 - x1 < 0.6 else 0.05
     my = (y2 - y1 - 0.19) / 2 if y2 - y1 < 0.6 else 0.05
-    cuts(f"Via{n}", x1, y1, x2, y2, mx, my)
+    return cuts(f"Via{n}", x1, y1, x2, y2, mx, my, draw)
 
 
 def pcell(name, params, x, y):
@@ -430,15 +448,18 @@ ROLES = {
     "cs": {"P": ("vss", "g_p", "src_p"), "N": ("vss", "g_n", "src_n"), "R": ("vss", "gate_bias", "gate_bias")},
     "casc": {"P": ("src_p", "casc_gate", "d_p"), "N": ("src_n", "casc_gate", "d_n")},
 }
+DEVICES = {"cs": {"P": "XM1P", "N": "XM1N", "R": "XMREF"}, "casc": {"P": "XM2P", "N": "XM2N"}}
+# fingers of each drawn PCell instance, by schematic device
+DRAWN = {}
 
 
-def row_width(units, l):
-    return sum(ng * (l + 0.38) + 0.30 for _, ng in units) + GAP * (len(units) - 1)
+def row_width(units, l, gap=GAP):
+    return sum(ng * (l + 0.38) + 0.30 for _, ng in units) + gap * (len(units) - 1)
 
 
 # Place the pair, the replica and the cascode in rows
 rows = array_rows()
-array_w = max(row_width(units, l) for _, _, _, l, units in rows)
+array_w = max(row_width(units, l, CASC_GAP if group == "casc" else GAP) for group, _, _, l, units in rows)
 x_left, x_right = 0.0, array_w
 edge_left, edge_right = Spine("vss", x_left - 2.5, EDGE), Spine("vss", x_right + 2.5, EDGE)
 
@@ -470,6 +491,7 @@ class Lane:
 
 
 LANES_DRAWN = []
+STRAP_ROWS = []
 bottom = Channel(0.4, [("vss", 10)], True)
 channels, rails = [], []
 lanes = []
@@ -512,6 +534,7 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
                 on_tap(d.gate(side, y_tap), ptap)
                 continue
             source, gate, drain = ROLES[group][role]
+            DRAWN.setdefault(DEVICES[group][role], []).append(ng)
             for k in range(ng + 1):
                 net = drain if k % 2 else source
                 if net == "vss" and role != "R":
@@ -548,16 +571,22 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
     up = Channel(y0 + wf, up_nets, True, space=CASC_UP_SPACE)
     down = Channel(y0 - 1.77, down_nets, False, space=CASC_DOWN_SPACE)
     ptap = tap("ptap1", x_left - 4.5, x_right + 4.5, y0 - 1.77)
-    x = (array_w - row_width(units, l)) / 2
+    x = (array_w - row_width(units, l, CASC_GAP)) / 2
+    placed = []
     for role, ng in units:
         d = Mos(kind, wf, l, ng, x, y0)
-        x += d.width + GAP
+        placed.append(d)
+        x += d.width + CASC_GAP
+        x1, x2, p1, p2 = d.bar(-1)
+        cuts("Cont", x1, p1, x2, p2, 0.07, 0.09)
         if role == "D":
             for k in range(ng + 1):
                 on_tap(d.strip(k, ptap[1], CASC_COVER), ptap)
-            on_tap(d.gate(-1, ptap[1]), ptap)
+            # Tie the dummy's gate bar straight onto the substrate tie.
+            rect("Metal1", x1, ptap[3] - 0.1, x2, p2 - 0.04)
             continue
         source, gate, drain = ROLES[group][role]
+        DRAWN.setdefault(DEVICES[group][role], []).append(ng)
         far = drain != up_nets[0][0]
         top_y = y0 + wf
         for k in range(ng + 1):
@@ -573,7 +602,46 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
             rect("Metal2", d.strips[1] - 0.14, top_y - 0.1, d.strips[ng - 1] + 0.14, top_y + 0.6)
             rect("Metal2", xc - 0.7, top_y, xc + 0.7, up.edge(drain, y0))
             up.hook(drain, xc - 0.7, xc + 0.7, 2)
-        down.hook(gate, *d.gate(-1, down.edge(gate, y0)), 2)
+
+    # Join the gate bars on Metal1 and drop a riser onto casc_gate in every gap.
+    # Neighbours are P and N, so their opposite gate currents close in the
+    # shared riser and only the common part runs along the track.
+    m1, m2 = y0 - 0.52, y0 - 0.22
+    risers = []
+    for left_unit, right_unit in zip(placed, placed[1:]):
+        x1, x2 = left_unit.x + left_unit.width + 0.25, right_unit.x - 0.25
+        rect("Metal1", x1, m1, x2, top_y)
+        rect("Metal2", x1, down.edge("casc_gate", y0), x2, top_y)
+        risers.append((x1, x2, cuts("Via1", x1, m1, x2, top_y)))
+        down.hook("casc_gate", x1, x2, 2)
+    rect("Metal1", risers[0][0], m1, risers[-1][1], m2)
+
+    # Stack the row's decoupling cap on the track at the middle riser
+    middle = array_w / 2
+    t1, t2 = down.track["casc_gate"]
+    s1, s2 = middle - STACK_W / 2, middle + STACK_W / 2
+    if any(s1 < xc + max(width, VSS_STRAP) / 2 + 0.3 and s2 > xc - max(width, VSS_STRAP) / 2 - 0.3
+           for _, width, xc in straps):
+        raise ValueError(f"the casc_gate via stack at {middle:.2f} meets a Metal4 strap")
+    rect("Metal4", s1, t1, s2, t2)
+    stack = (cuts("Via3", s1, t1, s2, t2), cuts("Via4", s1, t1, s2, t2))
+    name = f"XCCASC_{len(casc_channels) + 1}"
+    cap_w, cap_l = CAP[name]
+    cap_y = (t1 + t2 - cap_l) / 2
+    pcell("cmim", {"w": um(cap_w), "l": um(cap_l)}, middle - cap_w / 2, cap_y)
+
+    # Return the top plate to vss on both edge spines
+    b1, b2 = cap_y + cap_l / 2 - 2, cap_y + cap_l / 2 + 2
+    rect("TopMetal1", edge_left.x1, b1, edge_right.x2, b2)
+    for spine in (edge_left, edge_right):
+        rect("Metal5", spine.x1, b1, spine.x2, b2)
+        cuts("TopVia1", spine.x1, b1, spine.x2, b2, 0.42, 0.42)
+        via(4, spine.x1, b1, spine.x2, b2)
+        spine.reach(b1, b2)
+    outer = max(risers, key=lambda riser: abs((riser[0] + riser[1]) / 2 - middle))
+    STRAP_ROWS.append({"cap": name, "middle": middle, "track": (t1, t2), "riser": outer,
+                       "bar": (m1 + m2) / 2, "stack": stack})
+
     rect("ThickGateOx", x_left - 5.2, ptap[1] - 0.6, x_right + 5.2, y0 + wf + 0.9)
     for spine in (edge_left, edge_right):
         via_stack(spine.x1, ptap[1], spine.x2, ptap[3], 1, 4)
@@ -766,7 +834,7 @@ for up, down in casc_channels:
 
 
 def centroid_units(group, terminals):
-    """Units of a matched group for one of its rows, as (kind, wf, l, strip nets, gate)."""
+    """Units of a matched group for one of its rows, as (kind, wf, l, strip nets, gate, devices)."""
     names, unit, count = group
     kind, w, l, ng = MOS[names[0]]
     assert all(MOS[name][0] == kind and MOS[name][1] / MOS[name][3] == w / ng and MOS[name][2] == l
@@ -776,17 +844,18 @@ def centroid_units(group, terminals):
     order = centroid({name: MOS[name][3] // unit // count for name in names})
     assert all(order.count(name) * unit * count == MOS[name][3] for name in names)
     supply = "vdd" if kind.startswith("pmos") else "vss"
-    dummy = (kind, w / ng, l, [supply] * (unit + 1), supply)
+    dummy = (kind, w / ng, l, [supply] * (unit + 1), supply, [])
     if unit % 2 == 0:
         # Even units share their source strips, so the row is one instance.
         nets = [source]
         for name in order:
             nets += [terminals[name][2], source] * (unit // 2)
-        return [dummy, (kind, w / ng, l, nets, gate), dummy]
+        parts = [(name, order.count(name) * unit) for name in names]
+        return [dummy, (kind, w / ng, l, nets, gate, parts), dummy]
     units = []
     for index, name in enumerate(order):
         nets = [terminals[name][2] if k % 2 else source for k in range(unit + 1)]
-        units.append((kind, w / ng, l, nets[::-1] if index > len(order) // 2 else nets, gate))
+        units.append((kind, w / ng, l, nets[::-1] if index > len(order) // 2 else nets, gate, [(name, unit)]))
     return [dummy] + units + [dummy]
 
 
@@ -801,12 +870,12 @@ for devices in BIAS_ROWS:
             group = next((group for group in MATCHED if name in group[0]), None)
             if group is None and copy == 0:
                 kind, w, l, ng = MOS[name]
-                units.append((kind, w / ng, l, [drain if k % 2 else source for k in range(ng + 1)], gate))
+                units.append((kind, w / ng, l, [drain if k % 2 else source for k in range(ng + 1)], gate, [(name, ng)]))
             elif group is not None and name == group[0][0]:
                 units += centroid_units(group, terminals)
         drawn_rows.append(units)
 
-row_nets = [list(dict.fromkeys(net for *_, nets, gate in units for net in [nets[0], gate] + nets[1:]))
+row_nets = [list(dict.fromkeys(net for *_, nets, gate, _ in units for net in [nets[0], gate] + nets[1:]))
             for units in drawn_rows]
 # The resistors stand right of the rows, on a channel below them.
 res_nets = [("vss", 1), ("cg_mid", 0.8), ("casc_bias", 0.8), ("boost_b", 0.8), ("gate_bias", 0.8)]
@@ -834,8 +903,10 @@ for units, nets in zip(drawn_rows, row_nets):
     y0 = tap_y + (2.5 if pmos else 1.77)
     channel = Channel(y0 + tall + 0.52, [(n, 2 if n in ("vss", "vdd") else 0.8) for n in nets], True)
     x = x_rows
-    for kind, wf, l, strips, gate in units:
+    for kind, wf, l, strips, gate, parts in units:
         d = Mos(kind, wf, l, len(strips) - 1, x, y0)
+        for name, fingers in parts:
+            DRAWN.setdefault(name, []).append(fingers)
         x += d.width + GAP
         for k, net in enumerate(strips):
             channel.hook(net, *d.strip(k, channel.edge(net, y0)), 2)
@@ -865,7 +936,8 @@ for net, _ in res_nets:
     r2[net].tie(res_channel)
 
 # Link the array's bias spines on Metal5, clear of the MIM stack
-links = [("gate_bias", channels[-1].track["gate_bias"]), ("casc_gate", casc_channels[0][1].track["casc_gate"])]
+casc_middle = sum(casc_channels[0][1].track["casc_gate"]) / 2
+links = [("gate_bias", channels[-1].track["gate_bias"]), ("casc_gate", (casc_middle - 0.5, casc_middle + 0.5))]
 for net, (y1, y2) in links:
     rect("Metal5", r1[net].x1, y1, r2[net].x2, y2)
     for spine in (r1[net], r2[net]):
@@ -896,6 +968,126 @@ for lane in LANES_DRAWN:
 for spine in SPINES:
     spine.draw()
 
+
+def fail(message):
+    # KLayout exits 0 on SystemExit with a message, so give the status here.
+    sys.stderr.write(f"layout: {message}\n")
+    sys.exit(1)
+
+
+def listed_units(path):
+    """MOS instances of the schematic by device, as (unit suffix, fingers)."""
+    listed = {}
+    with open(path) as deck:
+        for line in deck:
+            fields = line.split("$")[0].split()
+            if len(fields) < 6 or not fields[0].upper().startswith("X") or not re.fullmatch(r"sg13_(lv|hv)_[np]mos", fields[5]):
+                continue
+            match = re.fullmatch(r"(.+)_(\d+)", fields[0])
+            name, suffix = (match.group(1), match.group(2)) if match else (fields[0], "")
+            fingers = next((int(field[3:]) for field in fields[6:] if field.lower().startswith("ng=")), 1)
+            listed.setdefault(name, []).append((suffix, fingers))
+    return listed
+
+
+# Check that the schematic lists the transistors as drawn
+listed = listed_units(SCHEMATIC)
+mismatches = []
+for name in sorted(set(DRAWN) | set(listed)):
+    drawn = sorted(DRAWN.get(name, []))
+    entries = listed.get(name, [])
+    suffixes = [""] if len(drawn) == 1 else [str(k) for k in range(1, len(drawn) + 1)]
+    if sorted(suffix for suffix, _ in entries) != sorted(suffixes) or sorted(n for _, n in entries) != drawn:
+        shown = ", ".join(f"{name}{'_' + suffix if suffix else ''} ng={n}" for suffix, n in entries) or "nothing"
+        fingers = " or ".join(str(n) for n in sorted(set(drawn))) or "0"
+        mismatches.append(f"  {name}: drawn as {len(drawn)} units of ng={fingers}, listed as {shown}")
+if mismatches:
+    fail(f"{SCHEMATIC} does not list the transistors as drawn\n" + "\n".join(mismatches))
+
+
+def tech_lef():
+    """Sheet and cut resistance and thickness of each layer of the kit's tech LEF."""
+    root = os.environ.get("PDK_ROOT")
+    path = os.path.join(root, TECH_LEF) if root else "$PDK_ROOT/" + TECH_LEF
+    if not os.path.isfile(path):
+        fail(f"cannot read the tech LEF {path}, which the strap estimate needs")
+    layers, name = {}, None
+    with open(path) as lef:
+        for line in lef:
+            words = line.replace(";", " ").split()
+            start = re.fullmatch(r"\s*LAYER\s+(\S+)\s*", line)
+            if start and name is None:
+                name = start.group(1)
+                layers[name] = {}
+            elif name is None or not words:
+                continue
+            elif words == ["END", name]:
+                name = None
+            elif words[:2] == ["RESISTANCE", "RPERSQ"]:
+                layers[name]["RPERSQ"] = float(words[2])
+            elif words[0] in ("RESISTANCE", "THICKNESS"):
+                layers[name][words[0]] = float(words[1])
+    return path, layers
+
+
+LEF_PATH, LEF_LAYERS = tech_lef()
+INDUCTANCE = ("L = 2e-7 * l * (ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)) H, with l, w and t in m and t "
+              "the layer's THICKNESS in the tech LEF; via arrays add resistance only")
+
+
+def figure(layer, key):
+    value = LEF_LAYERS.get(layer, {}).get(key)
+    if value is None:
+        fail(f"the tech LEF {LEF_PATH} gives no {key} for {layer}")
+    return value
+
+
+def bar(layer, length, width):
+    l, wt = length * 1e-6, (width + figure(layer, "THICKNESS")) * 1e-6
+    return {"layer": layer, "length_um": round(length, 3), "width_um": round(width, 3), "cuts": None,
+            "r_ohm": round(figure(layer, "RPERSQ") * length / width, 4),
+            "l_h": float(f"{2e-7 * l * (math.log(2 * l / wt) + 0.5 + wt / (3 * l)):.4g}")}
+
+
+def array(layer, count):
+    return {"layer": layer, "length_um": None, "width_um": None, "cuts": count,
+            "r_ohm": round(figure(layer, "RESISTANCE") / count, 4), "l_h": 0.0}
+
+
+def path(segments):
+    return {"r_ohm": round(sum(segment["r_ohm"] for segment in segments), 4),
+            "l_h": float(f"{sum(segment['l_h'] for segment in segments):.4g}"), "segments": segments}
+
+
+def parallel(paths):
+    lumped = {key: 1 / sum(1 / p[key] for p in paths) if all(p[key] > 0 for p in paths) else 0.0
+              for key in ("r_ohm", "l_h")}
+    return {"r_ohm": round(lumped["r_ohm"], 4), "l_h": float(f"{lumped['l_h']:.4g}")}
+
+
+# Estimate the cascode-gate strap of each row
+strap_rows = []
+for row in STRAP_ROWS:
+    t1, t2 = row["track"]
+    x1, x2, via1 = row["riser"]
+    side = path([bar("Metal3", abs((x1 + x2) / 2 - row["middle"]), t2 - t1),
+                 array("Via2", via(2, x1, t1, x2, t2, draw=False)),
+                 bar("Metal2", row["bar"] - (t1 + t2) / 2, x2 - x1),
+                 array("Via1", via1)])
+    cap = path([array("Via3", row["stack"][0]), array("Via4", row["stack"][1])])
+    strap_rows.append({"capacitor": row["cap"], "meeting_um": [round(row["middle"], 3), round((t1 + t2) / 2, 3)],
+                       "side": side, "cap": cap})
+strap = {"generator": "layout/pa_core.py",
+         "side": parallel([row["side"] for row in strap_rows]),
+         "cap": parallel([row["cap"] for row in strap_rows]),
+         "rows": strap_rows, "lef": LEF_PATH, "formula": INDUCTANCE}
+
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
 print(f"layout: wrote {OUT}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+with open(STRAP_OUT, "w") as out:
+    json.dump(strap, out, indent=2)
+    out.write("\n")
+side, cap = strap["side"], strap["cap"]
+print(f"layout: wrote {STRAP_OUT}, side {side['r_ohm']:.3f} ohm {side['l_h'] * 1e12:.1f} pH, "
+      f"cap {cap['r_ohm']:.3f} ohm {cap['l_h'] * 1e12:.1f} pH, {len(strap_rows)} rows in parallel")
