@@ -30,7 +30,7 @@ layout:
 extract: layout
 	signoff extract layout/extract.toml pa_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core_merged.spice \
-	  --schematic circuit/pa_core.sp
+	  --schematic circuit/pa_core.sp --strap build/layout/pa_core_strap.json
 
 # Picture of the drawn pa_core for the documents
 layout-png: layout
@@ -51,13 +51,32 @@ pytest:
 # The commit it ran at is kept for make summary; a tree with changes is marked so.
 SIGNOFF_COMMIT := build/signoff_commit.txt
 
+# The configurations run side by side in lanes, each lane on its own share of
+# the cores, longest first, so that no long run leaves the other cores idle.
+SIGNOFF_LANES := "trillium_drive:6" "crossings pa_core views:2"
+SIGNOFF_LOGS  := build/signoff_logs
+
 signoff:
-	@mkdir -p build; git describe --always --dirty > $(SIGNOFF_COMMIT) 2>/dev/null || echo "not a git checkout" > $(SIGNOFF_COMMIT)
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build $(SIGNOFF_LOGS); git describe --always --dirty > $(SIGNOFF_COMMIT) 2>/dev/null || echo "not a git checkout" > $(SIGNOFF_COMMIT)
+	@listed=" $$(for lane in $(SIGNOFF_LANES); do echo $${lane%:*}; done | tr '\n' ' ')"; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
-	done; \
+	  name=$$(basename $$config .toml); \
+	  case "$$listed " in *" $$name "*) ;; *) echo "signoff: $$config is in no lane of SIGNOFF_LANES"; exit 1 ;; esac; \
+	done
+	@rm -f $(SIGNOFF_LOGS)/*; \
+	for lane in $(SIGNOFF_LANES); do \
+	  ( for name in $${lane%:*}; do \
+	      start=$$(date +%s); echo "signoff run signoff/$$name.toml -j $${lane##*:}, started"; \
+	      signoff run signoff/$$name.toml -j $${lane##*:} > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	      echo $$? > $(SIGNOFF_LOGS)/$$name.rc; \
+	      echo "signoff run signoff/$$name.toml done in $$(( $$(date +%s) - start )) s"; \
+	    done ) & \
+	done; wait
+	@status=0; for lane in $(SIGNOFF_LANES); do for name in $${lane%:*}; do \
+	  echo; echo "signoff run signoff/$$name.toml"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  test "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 || status=1; \
+	done; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

@@ -180,7 +180,7 @@ def add_strap(lines, net, figures, scale, inductance):
     branches += [(side, meet, f"{net}_{side}", figures["side"]) for side in sorted(set(sides))]
     strap = []
     for name, a, b, (ohms, henries) in branches:
-        if inductance:
+        if inductance and henries > 0:
             strap += [f"Rstrap_{name} {a} strap_{name} {ohms * scale:.6g}",
                       f"Lstrap_{name} strap_{name} {b} {henries * scale:.6g}"]
         else:

@@ -29,11 +29,11 @@ def write(runs, place, name, line):
 
 
 def p1db(v):
-    return 8.5 + 10 * (v - 1.85)
+    return casc_window.P1DB_TARGET + 10 * (v - 1.85)
 
 
 def lv(v):
-    return 1.17 + (v - 1.95)
+    return casc_window.LV_TARGET + (v - 1.95)
 
 
 def hv(v):
@@ -55,9 +55,11 @@ def write_tree(runs, skip=()):
         for vdd in (2.3, 2.7):
             write(runs, place, f"casc_gen@{vdd}", f"casc_gen {corner} vdd={vdd}: casc_pa_v=1.9, casc_drv_v=1.3")
     write(runs, "ss_hot@nom", "p1db_window@2.3@1.80@mc",
-          "p1db_window ss_hot vcasc=1.8 vdd=2.3 mismatch: op1db_dbm=7.9..8.1(sigma 0.03), pae_pct=8..9(sigma 0.1)")
+          f"p1db_window ss_hot vcasc=1.8 vdd=2.3 mismatch: op1db_dbm={p1db(1.8) - 0.1:.4f}..{p1db(1.8) + 0.1:.4f}"
+          "(sigma 0.03), pae_pct=8..9(sigma 0.1)")
     write(runs, "ss_cold@nom", "swing_window@2.7@1.90@mc",
-          "swing_window ss_cold vcasc=1.9 vdd=2.7 mismatch: lv_drain_max_v=1.1..1.14(sigma 0.003), "
+          f"swing_window ss_cold vcasc=1.9 vdd=2.7 mismatch: lv_drain_max_v={lv(1.9) - 0.02:.4f}..{lv(1.9) + 0.02:.4f}"
+          "(sigma 0.003), "
           "hv_vds_max_v=4.09..4.11(sigma 0.006)")
     # a run folder and a log sit beside each marker and are not read
     (runs / "tt@nom" / "p1db_window@2.3@1.70.run").mkdir()
@@ -116,7 +118,7 @@ def test_whole_map(tmp_path):
     # P1dB edge 1.85 V and lv edge 1.95 V, moved by the worst samples' 0.1 dB and 20 mV
     assert cells[1] == "1.850" and cells[2] == "1.860"
     assert cells[3] == "1.950" and cells[4] == "1.930"
-    assert cells[7] == "2.570 x"
+    assert cells[7] == "2.370 x"
     assert "+40 mV above the P1dB edge" in cells[10] and "+30 mV below the upper edge" in cells[10]
 
 
@@ -136,3 +138,26 @@ def test_mismatch_without_nominal_fails(tmp_path):
     done, _, _ = run(tmp_path)
     assert done.returncode != 0
     assert "no nominal run" in done.stderr
+
+
+def test_edge_extrapolates_from_the_nearer_end():
+    # The slopes of the two end segments differ, so the wrong end gives another voltage
+    rising = [(1.7, 4.0), (1.8, 4.2), (1.9, 4.3)]
+    assert casc_window.edge(rising, 4.5, rising=True) == (pytest.approx(2.1), True)
+    assert casc_window.edge(rising, 3.8, rising=True) == (pytest.approx(1.6), True)
+    assert casc_window.edge(rising[::-1], 4.5, rising=True) == (pytest.approx(2.1), True)
+    falling = [(1.7, 1.3), (1.8, 1.2), (1.9, 1.15)]
+    assert casc_window.edge(falling, 1.1, rising=False) == (pytest.approx(2.0), True)
+    assert casc_window.edge(falling, 1.4, rising=False) == (pytest.approx(1.6), True)
+
+
+def test_spread_takes_the_largest_shift():
+    for shifts in ({("lv", "ss_cold"): 0.01, ("lv", "ss_hot"): 0.03, ("p1db", "ff_hot"): 0.05},
+                   {("p1db", "ff_hot"): 0.05, ("lv", "ss_hot"): 0.03, ("lv", "ss_cold"): 0.01}):
+        # A corner without its own run takes the largest of its kind, whatever the order
+        assert casc_window.spread_for(shifts, "lv", "tt") == pytest.approx(0.03)
+        # A corner with its own run takes that, even where another corner's is larger
+        assert casc_window.spread_for(shifts, "lv", "ss_cold") == pytest.approx(0.01)
+        assert casc_window.spread_for(shifts, "p1db", "tt") == pytest.approx(0.05)
+    with pytest.raises(casc_window.WindowError):
+        casc_window.spread_for({("lv", "ss_cold"): 0.01}, "hv", "tt")
