@@ -14,6 +14,7 @@ include mk/model.mk
 include mk/datasheet.mk
 include mk/stability.mk
 include mk/casc_window.mk
+include mk/strap.mk
 
 .PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db swing idle pdown powerup func model model_fit pa_stage clean
 

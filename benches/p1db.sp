@@ -1,4 +1,4 @@
-* stepped-tone compression at 5.25 GHz
+* stepped-tone compression
 
 .include $ROOT/circuit/trillium_drive.sp
 .include $ROOT/benches/common/supplies.inc
@@ -22,8 +22,10 @@ VAMP amp 0 pwl(
 + 80.0200n 0.79716 85.7143n 0.79716 85.7343n 0.89443 91.4286n 0.89443)
 
 * differential source, 100 ohm
-BSRC_P src_p 0 v = 0.5*v(amp)*sin(2*pi*5.25e9*time)
-BSRC_N src_n 0 v = -0.5*v(amp)*sin(2*pi*5.25e9*time)
+* A row's own ftone, at the band edges, replaces the centre frequency.
+.param ftone = 5.25e9
+BSRC_P src_p 0 v = 0.5*v(amp)*sin(2*pi*ftone*time)
+BSRC_N src_n 0 v = -0.5*v(amp)*sin(2*pi*ftone*time)
 RSRC_P src_p rfin_p 50
 RSRC_N src_n rfin_n 50
 

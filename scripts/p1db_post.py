@@ -1,6 +1,7 @@
 """Output 1 dB compression figures."""
 
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -51,6 +52,12 @@ def measure(options):
     folder = rfmeas.folder(options.dir)
     options.vdd = rfmeas.option_from_env(options.vdd, "--vdd", "SIGNOFF_VDD")
     options.vctl = rfmeas.option_from_env(options.vctl, "--vctl", "SIGNOFF_VCTL")
+    if options.f0 is None:
+        tone = os.environ.get("SIGNOFF_FTONE", os.environ.get("SIGNOFF_ftone", "5.25e9"))
+        try:
+            options.f0 = float(tone)
+        except ValueError:
+            raise MeasError(f"the tone frequency '{tone}' is not a number") from None
     if options.steps < 2 or options.measure_cycles < 1:
         raise MeasError("--steps must be at least 2 and --measure-cycles at least 1")
 
@@ -106,7 +113,7 @@ def measure(options):
 
 def main():
     arguments = rfmeas.parser("Compression figures from the stepped-tone transient run p1db.txt.")
-    arguments.add_argument("--f0", type=float, default=5.25e9, help="tone frequency in Hz")
+    arguments.add_argument("--f0", type=float, help="tone frequency in Hz (default: $SIGNOFF_FTONE, else 5.25e9)")
     arguments.add_argument("--step-ns", type=float, required=True, help="length of each amplitude step")
     arguments.add_argument("--start-ns", type=float, default=0.0, help="start of the first step")
     arguments.add_argument("--steps", type=int, required=True, help="number of steps")

@@ -221,7 +221,7 @@ HV_SWING = 1.0
 
 
 def write_p1db(folder, gain_db, driver_db, stage_db, idd, pin0_dbm=-20.0, pin_step_db=1.0, step=5e-12, jitter=0.0,
-               hv_order=(0, 1, 2, 3), phase_deg=None, source_phase_deg=None):
+               hv_order=(0, 1, 2, 3), phase_deg=None, source_phase_deg=None, f0=F0):
     """Write p1db.txt with a known gain, output phase and source phase per step.
 
     The first half of each step carries wrong amplitudes, currents and phases, so only the last cycles may be used.
@@ -230,7 +230,7 @@ def write_p1db(folder, gain_db, driver_db, stage_db, idd, pin0_dbm=-20.0, pin_st
     time = step * np.arange(round(count * STEP_NS * 1e-9 / step) + 1)
     index = np.minimum((time / (STEP_NS * 1e-9)).astype(int), count - 1)
     settling = (time - index * STEP_NS * 1e-9) < STEP_NS * 1e-9 / 2
-    omega = 2 * np.pi * F0
+    omega = 2 * np.pi * f0
 
     pin = 1e-3 * 10 ** ((pin0_dbm + pin_step_db * np.arange(count)) / 10)
     source = np.sqrt(8 * 100 * pin)
@@ -512,3 +512,23 @@ def test_table_header_checks(tmp_path):
     path.write_text(" frequency v1 v2 v1\n 1 2 3 4\n")
     with pytest.raises(MeasError, match="unexpected header"):
         rfmeas.read_table(path, "frequency")
+
+
+def test_p1db_at_a_band_edge(tmp_path):
+    gain_db = [15.0, 15.3, 15.6, 15.2, 14.5, 13.8, 13.0, 12.0]
+    steps = len(gain_db)
+    pin_dbm = write_p1db(tmp_path, gain_db, [8.0] * steps, [9.0] * steps, [0.02] * steps, f0=5.35e9)
+    ip1db = interpolate(gain_db[0] - 1, gain_db[4], gain_db[5], pin_dbm[4], pin_dbm[5])
+
+    # The row's tone frequency comes from the run's parameter
+    code, figures, errors = run_command("p1db_post.py", tmp_path, *p1db_options(steps),
+                                        environment={"SIGNOFF_FTONE": "5.35e9"})
+    assert code == 0, errors
+    assert figures["ip1db_dbm"] == pytest.approx(ip1db, abs=1e-3)
+    assert figures["gain_ss_db"] == pytest.approx(gain_db[0], abs=1e-3)
+
+    # Read at the centre frequency, the same waveform gives other figures
+    code, figures, errors = run_command("p1db_post.py", tmp_path, *p1db_options(steps))
+    assert code != 0 or abs(figures["gain_ss_db"] - gain_db[0]) > 0.01
+    expect_failure("p1db_post.py", tmp_path, "is not a number", *p1db_options(steps),
+                   environment={"SIGNOFF_FTONE": "fast"})
