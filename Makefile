@@ -54,7 +54,9 @@ SIGNOFF_COMMIT := build/signoff_commit.txt
 
 # The configurations run side by side in lanes, each lane on its own share of
 # the cores, longest first, so that no long run leaves the other cores idle.
-SIGNOFF_LANES := "trillium_drive:6" "crossings pa_core views:2"
+# The two lanes take nine cores between them, because the first ends with
+# its planted faults on fewer.
+SIGNOFF_LANES := "trillium_drive:6" "crossings pa_core views:3"
 SIGNOFF_LOGS  := build/signoff_logs
 
 signoff:
