@@ -285,3 +285,46 @@ capacitance, and Magic's per-finger netlist in place of the merged one.
      - Resistor terms are ratios of rsil to rsil. The crossings that bind hold
        rows in CI, and the crossing runs are repeated on the final circuit.
      - ``signoff/crossings.toml``, ``make crossings``
+   * - The signed-off view merged each power-stage cascode into one device of
+       80 fingers, which the kit's hv model gives one unit's gate-resistance
+       offset: 36 ohm in series with each side's gates where the eight drawn
+       units have 5.4 ohm. The lv drain at the cold corner and the cascode-gate
+       window were worked against that artifact.
+     - high
+     - The schematic lists every device as its drawn units, the layout script
+       checks the list, and the merge joins fingers only within a unit. The
+       driver's cascodes are written as the seven units a side they will be
+       drawn as.
+     - ``tests/test_merge_fingers.py`` (gate impedance of the units against
+       the kit's model at 5.25 and 10.5 GHz, and the whole-device merge failing
+       it), every RF row
+   * - The cascode gate's strap, whose resistance and inductance a
+       capacitance-only extraction drops, was in no view, while 5 to 36 ohm in
+       series with the gates moves P1dB by 2.4 dB.
+     - high
+     - The gate is decoupled over each cascode row at the point where the P
+       and N units meet, with wide risers and track. The layout script
+       estimates the strap from the kit's sheet and via resistances and a bar
+       inductance, and the merged view carries its resistance. The sign-off
+       refuses an inductor in a project extraction, so the inductance stands in
+       ``signoff/pending`` with a ``tool:`` reason.
+     - ``make strap-sensitivity`` at zero, one and two times the estimate,
+       recorded in ``doc/views.md``
+   * - The primary's 2 nH centre-tap feed had 0.5 ohm in series, a Q of 132,
+       where every other coil has a Q of 10.
+     - medium
+     - The feed is a coil with a Q of 10 at 5.25 GHz, 6.6 ohm in series.
+     - every compression row
+   * - The passive crossings kept 0.17 dB of P1dB and 27.6 mV of lv drain with
+       no mismatch samples.
+     - high
+     - The crossings' configuration runs both compression rows in 8 samples,
+       and P1dB at the band edges is recorded where it binds.
+     - rows ``p1db_mismatch``, ``lv_drain_mismatch`` and ``p1db_band_edges``
+       of ``signoff/crossings.toml``
+   * - CI ran its configurations one after another, 36.2 minutes on 8 cores,
+       with the shorter ones on one or two cores while the rest idled.
+     - medium
+     - ``make signoff`` runs the configurations side by side in two lanes
+       with the cores split between them, and prints each one's time.
+     - ``.ci/run``, times in the README

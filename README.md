@@ -64,16 +64,17 @@ The figures below come from `make signoff at commit 6b7a890`, the run that `make
 <!-- end results -->
 
 Notes on the table, from the same run:
-- The lv drain is highest at ss_hot and 2.7 V (1.1514 V) and reads 1.1283 V at ss_cold and 2.7 V, where it missed before the power stage's cascode-gate generator was redesigned to follow the window of gate voltages that hold P1dB and the lv drain (Cascode-gate window; Design failures, section "Cascode gate against its window"). The project row at ff, -40 C, 2.7 V is met (1.0533 V).
-- The lv drain holds in every mismatch sample at ss_cold and 2.7 V (1.1118 to 1.1426 V) and at ss_hot and 2.7 V (1.1398 to 1.1654 V), 34.6 mV under the limit in the worst sample. P1dB holds in every sample at ss_hot and 2.3 V (9.080 to 9.297 dBm) and at ff_hot and 2.3 V (8.879 to 9.126 dBm), 0.88 dB over the limit in the worst sample, more than the 0.5 dB aimed for.
-- The common mode is stable at every corner and over the coils' centre-tap coupling of 0.3 to 0.6 (least K 5646, greatest |Delta| 0.510), and a common-mode kick with 0 to 1.5 pF from each output pin rings down (Design failures, section "Common-mode kick with pad capacitance", on the circuit before the new generator).
-- The model's P1dB lies within 0.19 dB of the transistors' at every corner.
-- Quiescent power has a sigma of 1.2% over the 8 samples at tt (mean 60.4 mW).
-- The hv drain-source peak reaches 3.63 V at P1dB (tt, 2.7 V), 4.13 V at full swing (ss_cold and ff at -40 C, 2.7 V) and 4.14 V in the worst mismatch sample (ss_cold, 2.7 V), against the 3.3 V supply rating of sg13_hv and 90% of its minimum off-state breakdown of 5.3 V (SG13G2 Process Specification, section 2.4), which the rows hv_stress and hv_stress_ff_cold hold.
+- The lv drain is highest at ss_hot and 2.7 V (0.9634 V), 0.24 V under the limit. It fell by about 0.19 V when the signed-off view took the drawn cascode units' own gate resistance in place of one merged device's (Design failures, section "Cascode gate resistance in the signed-off view").
+- The lv drain holds in every mismatch sample at ss_cold and 2.7 V (0.9297 to 0.9581 V) and at ss_hot and 2.7 V (0.9503 to 0.9757 V). P1dB holds in every sample at ss_hot and 2.3 V (9.878 to 9.976 dBm) and at ff_hot and 2.3 V (10.139 to 10.256 dBm), 1.88 dB over the limit in the worst sample.
+- The common mode is stable at every corner and over the coils' centre-tap coupling of 0.3 to 0.6 (least K 8557, greatest |Delta| 0.510).
+- The model's P1dB lies within 0.09 dB of the transistors' at every corner.
+- Quiescent power has a sigma of 1.2% over the 8 samples at tt (mean 60.8 mW).
+- The hv drain-source peak reaches 3.65 V at P1dB (ss_cold, 2.7 V), 4.15 V at full swing on the locked corners (ss_cold, 2.7 V) and 4.22 V at ff, -40 C and 2.7 V, against the 3.3 V supply rating of sg13_hv and 90% of its minimum off-state breakdown of 5.3 V (SG13G2 Process Specification, section 2.4), which the rows hv_stress and hv_stress_ff_cold hold.
 - The whole-circuit gain rows read about 0.4 dB low, because `func` integrates with Gear at 1e-3 (see Benches).
 - Four planted faults are caught: the level shifter's pull-down on the wrong node (row startup), the driver's reference diode with half its cells (row model_fit_p1db), the sequencer returning from CLAMP straight to CASC (row seq_bench), and a missing via on pa_core's reference gate (LVS, in pa_core's configuration).
-- The crossings of the specification's ranges outside the locked corners are in Crossings, section Figures, run on the circuit of commit a83d630: every row is met at every crossing, and PAE, a stretch row, is missed there as at the locked corners. `signoff/crossings.toml` holds the two passive crossings that bind, ss with bcs passives and ff with wcs passives, in CI: P1dB 8.173 dBm at ff with wcs and 2.3 V, and the lv drain 1.1724 V at ss with bcs, 85 C, 2.7 V (`signoff run signoff/crossings.toml` at commit 33a0b10).
-- PAE at P1dB, a stretch row, reads 10.44% at tt against 15%. The sign-off prints it as missed and it gates nothing, so `signoff/pending`, which holds what fails, is empty. No attempt on PAE was made in this change.
+- `signoff/crossings.toml` holds the two passive crossings that bind, ss with bcs passives and ff with wcs passives, in the same run: P1dB 9.563 dBm at ff with wcs and 2.3 V (9.464 dBm in the worst of 8 samples), and the lv drain 0.980 V at ss with bcs, 85 C, 2.7 V (0.993 V in the worst of 8 samples). P1dB at 5.15 and 5.35 GHz, recorded with no limit, is 9.88 to 10.17 dBm at ss_hot and 9.54 to 9.76 dBm at ff with wcs, both at 2.3 V. The crossing runs of `make crossings` in Crossings were made on the circuit of commit a83d630, before the present view, and were not repeated.
+- The signed-off view holds the cascode-gate strap's resistance but not its inductance, which the sign-off refuses in a project's extraction. That item stands in `signoff/pending` with a `tool:` reason, and `make strap-sensitivity` runs the chain with it (Views of the drawn devices, section The cascode-gate strap).
+- PAE at P1dB, a stretch row, reads 10.93% at tt against 15%. The sign-off prints it as missed and it gates nothing.
 
 ## Sizing
 
@@ -87,11 +88,11 @@ Two pairs of cross-coupled capacitors sit in the power stage. 76 fF from each lv
 
 ## Layout
 
-`layout/pa_core.py` draws pa_core from the kit's PCells, and `make layout` writes `build/layout/pa_core.gds`. The common-source pair and its reference diode are interdigitated in four rows of 8-finger units, each row reading dummy, P and N units in turn, the reference in the middle, and dummy, with P and N swapped from row to row. The cascode pair sits in two mirrored rows above them, and the bias generator stands to the right. The gate tracks run on narrow Metal5 lanes away from vss, and the drain and source metal is sized for 20 mA peak a side at the current densities of the kit's tech LEF. In the bias generator the reference's input diode and its two mirrors share one common-centroid row, the cascode-gate generator's PMOS diode and source share two more, each with dummies at the ends, and the two resistors of its divider are interleaved in 100 um segments of one rsil row. The block is 298 um by 154 um.
+`layout/pa_core.py` draws pa_core from the kit's PCells, and `make layout` writes `build/layout/pa_core.gds`. The common-source pair and its reference diode are interdigitated in four rows of 8-finger units, each row reading dummy, P and N units in turn, the reference in the middle, and dummy, with P and N swapped from row to row. The cascode pair sits in two mirrored rows above them, P and N units of 10 fingers alternating, and the bias generator stands to the right. The cascode gate is decoupled over each cascode row by a cap_cmim at the row's middle, where the P and N units' gate currents meet, and every pair of neighbouring units shares a wide gate riser to an 8 um Metal3 track. The gate tracks run on narrow Metal5 lanes away from vss, and the drain and source metal is sized for 20 mA peak a side at the current densities of the kit's tech LEF. In the bias generator the reference's input diode and its two mirrors share one common-centroid row, the cascode-gate generator's PMOS diode and source share two more, each with dummies at the ends, and the two resistors of its divider are interleaved in 100 um segments of one rsil row. The block is 315 um by 168 um.
 
 ![pa_core layout](doc/pa_core_layout.png)
 
-`make extract` extracts the layout with capacitance only and merges the parallel fingers of each device (`layout/merge_fingers.py`), which makes the RF benches about 8 times faster than a netlist with one device per finger. The merged devices keep the kit's full gate overlap (`pre_layout = 1`), because Magic adds none of it back, and this is the view that the chain signs off on (doc/views.md). The drawn wiring adds about 58 fF to each gate, 108 fF to each drain and 350 fF to each lv drain, and the input match, the interstage coil, the transformer primary and both neutralisation capacitors are tuned with it. `signoff/views.toml` runs the chain at tt with Magic's own netlist of one device a finger and holds S21 and P1dB there too.
+`make extract` extracts the layout with capacitance only and merges the parallel fingers of each drawn unit (`layout/merge_fingers.py`), as `circuit/pa_core.sp` lists them, which keeps each unit's own gate resistance in the kit's hv model and makes the RF benches several times faster than a netlist with one device per finger. It also puts in the resistance of the cascode gate's strap, which the layout script estimates from the drawn geometry (Views of the drawn devices, section The cascode-gate strap). The merged devices keep the kit's full gate overlap (`pre_layout = 1`), because Magic adds none of it back, and this is the view that the chain signs off on (doc/views.md). The drawn wiring adds about 59 fF to each gate, 122 fF to each drain and 444 fF to each lv drain, most of the last from the wide cascode-gate track. The input match, the interstage coil, the transformer primary and both neutralisation capacitors were tuned with the earlier wiring (350 fF on each lv drain) and were not retuned for the wider track. `signoff/views.toml` runs the chain at tt with Magic's own netlist of one device a finger and holds S21 and P1dB there too.
 
 ## Pinout
 
@@ -120,7 +121,7 @@ The level shifters come up clamped whatever the supply order, because each has a
 
 ## Model
 
-`model/` holds a real-number SystemVerilog model of the chain for system simulation. The signal is the complex envelope of the 5.25 GHz carrier. match_in, tank_mid and xfmr_out are linear gains, and each stage is a memoryless AM-AM and AM-PM table. The output stays at zero while bias_en or casc_en is low, and settles from the casc_en edge in the time that the `func` bench measured at ss_hot, the slowest corner (21.4 ns to within 0.5 dB, `make signoff at commit 6b7a890`). Icarus Verilog runs the model, with `-g2012`.
+`model/` holds a real-number SystemVerilog model of the chain for system simulation. The signal is the complex envelope of the 5.25 GHz carrier. match_in, tank_mid and xfmr_out are linear gains, and each stage is a memoryless AM-AM and AM-PM table. The output stays at zero while bias_en or casc_en is low, and settles from the casc_en edge in the time that the `func` bench measured at ss_hot, the slowest corner (21.9 ns to within 0.5 dB, `make signoff at commit 0be5a00`). Icarus Verilog runs the model, with `-g2012`.
 
 | Parameter or port | Use |
 |---|---|

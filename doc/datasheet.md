@@ -135,7 +135,7 @@ While en is low every flip-flop is held in reset behind a gated clock, so clk ca
 
 **Output pins.** The output pins are held at vss through the transformer secondary's centre tap and 50 ohm, so they need no DC path of your own. The chain's common mode is stable with any passive termination of the pins (common-mode K above 1 and |Delta| below 1 from 0.1 to 20 GHz at every corner, over a centre-tap coupling of 0.3 to 0.6), and a common-mode kick into both pins rings down with 0 to 1.5 pF from each pin to ground (`make kick`, recorded in Design failures, section "Common-mode kick with pad capacitance").
 
-**Stage supply.** vdd_pa reaches the transformer primary's centre tap through an on-chip feed of 2 nH, which sets the common-mode load of the power stage. Decouple vdd_pa at its pad. The feed drops 12 mV at rest.
+**Stage supply.** vdd_pa reaches the transformer primary's centre tap through an on-chip feed of 2 nH, which sets the common-mode load of the power stage. Decouple vdd_pa at its pad. The feed is a coil with a Q of 10 and drops about 0.16 V at rest.
 
 **Supply order.** The supplies can come up in either order, and vdd_pa can come up alone. The level shifters come up clamped in every case, because each has a weak pull-down on its enabling node.
 
@@ -145,29 +145,29 @@ While en is low every flip-flop is held in reset behind a gated clock, so clk ca
 
 ## Device stress
 
-The sg13_hv cascodes carry most of the drain swing. Their drain-source peak is printed by the p1db bench at P1dB and by the swing bench at full swing (the higher of 0 dBm available and the drive that compresses the gain by 5 dB, held until the peaks repeat, for at most 100 ns). The rows `hv_stress` and `hv_stress_ff_cold` hold the full-swing peak to 4.77 V, 90% of the least off-state breakdown. The figures below are from `make signoff at commit 6b7a890`, read from each run's post-processing log where no row holds them.
+The sg13_hv cascodes carry most of the drain swing. Their drain-source peak is printed by the p1db bench at P1dB and by the swing bench at full swing (the higher of 0 dBm available and the drive that compresses the gain by 5 dB, held until the peaks repeat, for at most 100 ns). The rows `hv_stress` and `hv_stress_ff_cold` hold the full-swing peak to 4.77 V, 90% of the least off-state breakdown. The figures below are from `make signoff at commit 0be5a00`, read from each run's post-processing log where no row holds them.
 
 | Condition | hv drain-source peak | Where |
 |---|---|---|
-| At P1dB | 3.63 V | tt, 2.7 V |
-| Full swing, locked corners | 4.13 V | ss_cold, 2.7 V |
-| Full swing, fast transistors at -40 C | 4.13 V | ff_hot at -40 C, 2.7 V |
-| Full swing, worst mismatch sample | 4.14 V | ss_cold, 2.7 V, sample 4 |
+| At P1dB | 3.65 V | ss_cold, 2.7 V |
+| Full swing, locked corners | 4.15 V | ss_cold, 2.7 V |
+| Full swing, fast transistors at -40 C | 4.22 V | ff_hot at -40 C, 2.7 V |
+| Full swing, worst mismatch sample | 4.16 V | ss_cold, 2.7 V, sample 1 |
 
-The SG13G2 Process Specification (section 2.4, HV-NMOS) rates the thick-oxide devices for a 3.3 V supply and gives a minimum off-state drain-source breakdown of 5.3 V. The peak at P1dB exceeds the 3.3 V supply rating by 0.33 V, and at full swing the peak reaches 78% of the minimum breakdown. At the passive crossings the full-swing peak reaches 4.19 V, at ss with bcs passives, -40 C and 2.7 V (Crossings). If your product holds the driver near full swing for long, judge that stress against your own reliability rules.
+The SG13G2 Process Specification (section 2.4, HV-NMOS) rates the thick-oxide devices for a 3.3 V supply and gives a minimum off-state drain-source breakdown of 5.3 V. The peak at P1dB exceeds the 3.3 V supply rating by 0.35 V, and at full swing the peak reaches 80% of the minimum breakdown. At the passive crossings the full-swing peak reaches 4.21 V, at ss with bcs passives, -40 C and 2.7 V (`signoff run signoff/crossings.toml` in the same run). If your product holds the driver near full swing for long, judge that stress against your own reliability rules.
 
-The sg13_lv drains are held to 1.2 V by the power stage's cascode gate, whose generator follows the window of gate voltages that hold P1dB at 2.3 V and the lv drain at 2.7 V (Cascode-gate window). The highest lv drain is 1.151 V at ss_hot and 2.7 V, 1.165 V in the worst mismatch sample there, and 1.172 V at ss, 85 C, 2.7 V with bcs passives (Crossings).
+The sg13_lv drains are held to 1.2 V by the power stage's cascode gate, whose generator follows the window of gate voltages that hold P1dB at 2.3 V and the lv drain at 2.7 V (Cascode-gate window). The highest lv drain is 0.963 V at ss_hot and 2.7 V, 0.976 V in the worst mismatch sample there, and 0.993 V in the worst of 8 samples at ss, 85 C, 2.7 V with bcs passives.
 
 ## Figures not met
 
-Every row of the specification is met in `make signoff at commit 6b7a890`. The one figure not met is the stretch row below, which the sign-off prints as missed and which gates nothing.
+Every row of the specification is met in `make signoff at commit 0be5a00`. The one figure not met is the stretch row below, which the sign-off prints as missed and which gates nothing.
 
 | Row | Aim | Worst | Where |
 |---|---|---|---|
-| PAE at P1dB, a stretch row | at least 15% | 10.44% | tt |
+| PAE at P1dB, a stretch row | at least 15% | 10.93% | tt |
 
 ## Layout
 
-pa_core is drawn by `layout/pa_core.py` from the kit's PCells. The common-source pair and its reference diode are interdigitated in common centroid with dummies at the ends, the cascode pair sits in two mirrored rows above them, and the bias generator stands to the right. The block is 298 um by 154 um, DRC clean and LVS matched in sign-off.
+pa_core is drawn by `layout/pa_core.py` from the kit's PCells. The common-source pair and its reference diode are interdigitated in common centroid with dummies at the ends, the cascode pair sits in two mirrored rows above them, and the bias generator stands to the right. The cascode gate is decoupled over each cascode row, where the P and N units meet. The block is 315 um by 168 um, DRC clean and LVS matched in sign-off.
 
 ![pa_core layout](pa_core_layout.png)

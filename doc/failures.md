@@ -222,3 +222,63 @@ The rows before and after, on the same benches:
 
 Both mismatch rows now keep the margins aimed at: 0.88 dB of P1dB and 34.6 mV of lv drain in the worst sample. The generator's own mismatch, about 12 mV sigma at the output (Cascode-gate window, section The generator), is the larger part of the lv drain's spread at ss_hot. The two crossings that bind keep less: 0.17 dB of P1dB at ff with wcs, and 27.6 mV of lv drain at ss, 85 C with bcs, which the crossing configuration holds in CI without samples. The map places them: the capacitor corner moves the P1dB edge by 0.12 to 0.13 V, which no generator of MOS devices and rsil ratios can follow, and the generator's process spread, 0.28 V from ff to ss at 85 C, is wider than the window's 0.21 to 0.24 V.
 
+
+## Cascode gate resistance in the signed-off view
+
+The merge joined all 80 fingers of each power-stage cascode into one device. The kit's hv model takes its gate-resistance offset once per device, so each side's gates had 36 ohm in series where the eight drawn units have 5.4 ohm (Views of the drawn devices, section Gate resistance). Through the gate-drain capacitance the gate then followed its drain, which lifted the lv drain at the current null and cost headroom at the current peak. The lv drain at the cold corner, the cascode-gate window and the generator's sizing were all worked against that artifact. Two more faults came with it: the primary's 2 nH centre-tap feed had 0.5 ohm in series, a Q of 132 where every other coil has 10, and the cascode gate's strap from the units to their decoupling was in no view.
+
+The schematic now lists every device of the power stage as its drawn units, the merge joins fingers only within a unit, the cascode gate is decoupled over each cascode row with a low-resistance strap whose resistance the merged view carries, and the feed has a Q of 10 (6.6 ohm). The driver's cascodes are written as seven units of four fingers a side. The generator was not changed. On the new view its output keeps every aim of 1 dB of P1dB over the limit, 50 mV of lv drain and 0.2 V of hv peak under theirs, at every locked corner, both passive crossings and every sample, so no re-centring was needed. The rerun of `make casc-window` on the new view was started and stopped after 35 of its 115 runs to keep the time for the sign-off, so the window table in Cascode-gate window is still the map of the old view.
+
+| Aim | Worst figure | Where |
+|---|---|---|
+| P1dB at least 9 dBm | 9.4637 dBm | ff with wcs passives, 85 C, 2.3 V, sample 1 |
+| lv drain at most 1.15 V | 0.99254 V | ss with bcs passives, 85 C, 2.7 V, sample 2 |
+| hv peak at most 4.57 V | 4.2226 V | ff, -40 C, 2.7 V |
+
+P1dB at the band edges at the corners where it binds is 9.88 to 10.17 dBm at ss_hot and 2.3 V and 9.54 to 9.76 dBm at ff with wcs passives and 2.3 V (rows `p1db_band_edges`, lowest at 5.35 GHz). The worst hv peaks are 4.21 V at ss with bcs passives, -40 C and 2.7 V and 4.16 V in the worst sample at ss_cold and 2.7 V, read from the swing runs' logs.
+
+Every row before and after, on the same benches. Before is `make signoff at commit 6b7a890`; after is `make signoff at commit 0be5a00` for the chain and `signoff run signoff/crossings.toml` in the same run for the crossings.
+
+| Row | Before | After | Unit |
+|---|---|---|---|
+| S21, differential mode, lowest from 5.15 to 5.35 GHz | 14.209 (ss_hot) | 14.892 (ss_hot) | dB |
+| Output P1dB at 5.25 GHz into 100 ohm differential, at both ends of the stage supply | 9.0328 (ff_hot vdd=2.3) | 9.9377 (ss_hot vdd=2.3) | dBm |
+| Rollett K, lowest from 0.1 to 20 GHz | 108.46 (ss_cold) | 1659.6 (ss_cold) |  |
+| \|Delta\|, highest from 0.1 to 20 GHz | 0.97058 (ss_hot) | 0.9728 (ss_hot) |  |
+| Quiescent power, both supplies, in every mismatch sample | 61.462 (tt sample 1) | 61.728 (tt sample 4) | mW |
+| Power-down current summed over both supplies | 0.37786 (ff_hot) | 0.37787 (ff_hot) | uA |
+| Wake-up from the enable edge to the output within 0.5 dB of final | 79.95 (ss_hot) | 80.521 (ss_hot) | ns |
+| Model P1dB against the transistors, absolute difference | 0.1841 (tt) | 0.082585 (ss_hot) | dB |
+| Highest drain voltage of the sg13_lv devices of both stages under a held tone at full swing, settled, at both ends of the stage supply | 1.1514 (ss_hot vdd=2.7) | 0.96336 (ss_hot vdd=2.7) | V |
+| Whole circuit wakes and amplifies, typical corner | 16.797 (tt) | 16.961 (tt) | dB |
+| Whole circuit wakes and amplifies, every corner | 14.948 (ff_hot) | 15.101 (ss_hot) | dB |
+| Supply current after power-up in either supply order, and with vdd_pa alone, enable low | 0.62782 (ff_hot) | 0.63096 (ff_hot) | uA |
+| The same after power-up in every mismatch sample, since mismatch decides an undefined latch | 0.16179 (tt sample 5) | 0.17628 (tt sample 4) | uA |
+| Sequencer self-checking bench around the model, failures | 0 (tt) | 0 (tt) |  |
+| Sequencer outputs unknown after reset, Icarus | 0 (tt) | 0 (tt) |  |
+| Sequencer routed with the kit's OpenROAD flow, violations | 0 (tt) | 0 (tt) |  |
+| Sequencer worst setup or hold slack, slow corner, 5% derate | 0.2903 (tt) | 0.2903 (tt) | ns |
+| Sequencer worst setup or hold slack, fast corner, 5% derate | 0.1225 (tt) | 0.1225 (tt) | ns |
+| Output P1dB in every mismatch sample, slow and fast corners, 85 C, 2.3 V | 8.8792 (ff_hot vdd=2.3 sample 3) | 9.8779 (ss_hot vdd=2.3 sample 3) | dBm |
+| Highest sg13_lv drain voltage under a held tone at full swing in every mismatch sample, slow corner, -40 C and 85 C, 2.7 V | 1.1654 (ss_hot vdd=2.7 sample 1) | 0.97574 (ss_hot vdd=2.7 sample 2) | V |
+| PAE at P1dB, typical corner | 10.439 (tt) | 10.928 (tt) | % |
+| S11, differential mode, highest from 5.15 to 5.35 GHz | -12.435 (ss_cold) | -12.178 (ss_hot) | dB |
+| Gain imbalance between the halves at 5.25 GHz, mismatch samples | 0.0088 (tt sample 1) | -0.002389 (tt sample 1) | dB |
+| Phase error from 180 degrees between the halves at 5.25 GHz, mismatch samples | -0.05043 (tt sample 1) | -0.010675 (tt sample 1) | deg |
+| ready rises after the output has settled within 0.5 dB | 16.255 (ss_hot) | 15.684 (ss_hot) | ns |
+| Driver gain at the chain's P1dB against its small-signal gain, expansion positive | 3.0687 (ss_cold vdd=2.3) | 4.3908 (ss_cold vdd=2.3) | dB |
+| Highest sg13_lv drain voltage under a held tone at full swing, fast corner at -40 C and 2.7 V | 1.0533 (ff_hot temp=-40 vdd=2.7) | 0.88697 (ff_hot temp=-40 vdd=2.7) | V |
+| Rollett K of the common-mode two-port, lowest from 0.1 to 20 GHz over the coils' centre-tap coupling of 0.3 to 0.6 | 7381.7 (ss_cold) | 14132 (ss_cold) |  |
+| \|Delta\| of the common-mode two-port, highest from 0.1 to 20 GHz over the coils' centre-tap coupling of 0.3 to 0.6 | 0.51046 (ss_hot) | 0.51023 (ss_hot) |  |
+| Common-mode Rollett K at the highest-gain crossing, fast corner at -40 C and 2.7 V | 5646 (ff_hot temp=-40 vdd=2.7) | 8557 (ff_hot temp=-40 vdd=2.7) |  |
+| Common-mode \|Delta\| at the highest-gain crossing, fast corner at -40 C and 2.7 V | 0.35379 (ff_hot temp=-40 vdd=2.7) | 0.35086 (ff_hot temp=-40 vdd=2.7) |  |
+| Highest sg13_hv drain-source voltage under a held tone at full swing, 90% of the hv NMOS's least off-state breakdown of 5.3 V | 4.1323 (ss_cold vdd=2.7) | 4.1489 (ss_cold vdd=2.7) | V |
+| Highest sg13_hv drain-source voltage at full swing, fast corner at -40 C and 2.7 V | 4.1307 (ff_hot temp=-40 vdd=2.7) | 4.2226 (ff_hot temp=-40 vdd=2.7) | V |
+| The model's own output P1dB from the stage sweeps at the corner, without the chain's transistors | 9.0858 (ss_hot) | 10.02 (ss_hot) | dBm |
+| Output P1dB at 5.15 and 5.35 GHz, slow corner, 85 C, 2.3 V, no limit | not run | 10.17 (ss_hot ftone=5150000000.0 vdd=2.3) | dBm |
+| Crossings: P1dB, ff with wcs passives, 85 C, 2.3 V | 8.173 (commit 33a0b10) | 9.5634 | dBm |
+| Crossings: lv drain, ss with bcs passives, 85 C and -40 C, 2.7 V | 1.1724 (commit 33a0b10) | 0.98023 (85 C) | V |
+| Crossings: P1dB in 8 samples, ff with wcs passives, 2.3 V | not run | 9.4637 (sample 1) | dBm |
+| Crossings: lv drain in 8 samples, ss with bcs passives, 85 C, 2.7 V | not run | 0.99254 (sample 2) | V |
+
+The lv drain fell by about 0.19 V and P1dB at the binding corner rose by about 0.9 dB, although the feed at Q 10 now drops 0.16 V more. The hv peak at ff, -40 C and 2.7 V rose by 92 mV, because the cascode gate no longer gives way to its drain. The power stage's own row on its extracted layout and the per-finger view are in the README's table.

@@ -1,6 +1,6 @@
 # Views of the drawn devices
 
-The benches simulate the power stage `pa_core` from its drawn layout. Magic extracts one device per finger, and the merge script (`layout/merge_fingers.py`) joins the parallel fingers of each transistor into one device with the summed width, areas, perimeters and finger count. The kit's MOS model has a `pre_layout` switch that changes the gate capacitance, and the merge must choose its value. This guide gives the model's terms, what Magic extracts inside a bare array, the gate capacitance of each view and the view that the benches now simulate.
+The benches simulate the power stage `pa_core` from its drawn layout. Magic extracts one device per finger, and the merge script (`layout/merge_fingers.py`) joins the parallel fingers of each drawn unit, one PCell instance with its own gate bar, into one device with the summed width, areas, perimeters and finger count. It never joins fingers of two units, because the kit's hv model takes part of its gate resistance once per device. The kit's MOS model has a `pre_layout` switch that changes the gate capacitance, and the merge must choose its value. This guide gives the model's terms, what Magic extracts inside a bare array, the gate capacitance of each view and the view that the benches now simulate.
 
 ## The model's terms
 
@@ -19,6 +19,36 @@ The overlap and fringe figures are the model's own formulas for a 0.72 um lv fin
 With `rfmode = 1` the RF model is used instead. For the lv device it widens the CV width by 0.48 um per finger (`dwq`), shortens `dlq` by 15.4 nm (and lengthens it by 40 nm when ng < 3), replaces `cfrw` with (1e-18 + pre_layout * 3.85e-17) / ng, and turns on the gate resistance (3 ohm per square, 40 ohm per finger), the body network and the non-quasi-static charge (`swnqs` 5). The hv RF model does the same with 71 nm on `dwq`, -20 nm on `dlq` and (pre_layout * 4.12e-16) / ng for `cfrw`. `signoff extract` writes `rfmode=1` only on fingers whose gate is a radio net of the schematic, and `pa_core` has none today.
 
 Note that the hv model scales its gate resistance (`rgo` is taken `ng` times) and its body resistance with `ng` even without `rfmode`. A merged hv device and Magic's 80 separate fingers hold the same charge at 10 MHz, but they differ at 1 GHz, as the table shows.
+
+## Gate resistance
+
+The kit's sg13_hv models carry a gate resistance outside `rfmode` too: `rshg` is 20 ohm a square and `rgo` 35 ohm for sg13_hv_nmos, and 40 ohm and 15 ohm for sg13_hv_pmos. `rgo` is taken once for each device, whatever its `ng`, so a device merged across units gets the offset of one unit for all of them. sg13_lv has `rshg` and `rgo` only with `rfmode = 1`.
+
+The test `tests/test_merge_fingers.py::test_merge_keeps_the_units_gate_impedance` merges a netlist of four ten-finger hv units (and four eight-finger lv units) in the form of Magic's, once into the units and once into one device, and compares the gate impedance with the kit's model of the four units (tt, hv gate 1.5 V, drain 1.5 V, source 0.6 V; lv gate 0.55 V, drain 0.6 V, source 0 V). The units must agree within 2% in real and imaginary part at 5.25 and 10.5 GHz, and the one merged hv device must not.
+
+| Array | 5.25 GHz, kit's units | 5.25 GHz, merged units | 5.25 GHz, one merged device | 10.5 GHz, kit's units | 10.5 GHz, one merged device |
+|---|---|---|---|---|---|
+| 4 x 10 fingers, sg13_hv_nmos | 10.39 - 93.13j ohm | 10.39 - 93.13j ohm | 36.03 - 96.54j ohm | 9.89 - 47.10j ohm | 34.98 - 48.99j ohm |
+| 4 x 8 fingers, sg13_lv_nmos | 3.66 - 1000.1j ohm | 3.66 - 1000.1j ohm | 3.64 - 1029.1j ohm | 3.66 - 500.1j ohm | 3.64 - 514.5j ohm |
+
+One merged hv device has three and a half times the units' resistance. For the power stage's cascode, eight ten-finger units a side, the old merge into one device of 80 fingers gave 36.0 ohm in series with each side's gates where the drawn units give 5.4 ohm, and 80 one-finger devices 0.77 ohm (tt, same bias). With the units' resistance the lv drain at full swing falls by about 0.2 V and P1dB at 2.3 V rises by about 1.5 dB against the old merge (Design failures, section "Cascode gate resistance in the signed-off view").
+
+For the lv devices the merge changes no resistance. Only the outer fringe differs, which the kit gives once per device, so one merged device has about 3% less gate capacitance than its units. The pair's 24 units a side are kept apart like the cascode's, which adds about 7 fF to each power-stage gate by the fringe figures below. The bias devices carry DC, and their gates see at most a few pF through a few hundred ohm, so their gate resistance sets time constants of a nanosecond or less against the 12.5 ns clock of the wake-up. The switches and clamps are driven by the level shifters, whose edges are slower still. They are merged within their drawn units like every other device, and it does not matter there.
+
+## The cascode-gate strap
+
+The cascode gate is decoupled where its units are. Each cascode row carries a cap_cmim of 26 um by 13 um over its middle, where the P and N units' gate currents meet, on a via stack of 289 cuts a level, and the units alternate P and N, so that the differential gate current closes between neighbours. Each unit's gate bar reaches an 8 um Metal3 track through a riser shared with the next unit (66 Via1 and 102 Via2 cuts).
+
+What a capacitance-only extraction leaves out of that path is estimated by `layout/pa_core.py` from the drawn coordinates and written to `build/layout/pa_core_strap.json`. Each metal segment's resistance is its squares times the sheet resistance of the kit's tech LEF (0.103 ohm a square on Metal2 and Metal3), each via array's is the LEF's cut resistance (20 ohm on Via1 to Via4) over its cut count, and each segment's inductance is that of a rectangular bar, L = 2e-7 l (ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)) henry, with the layer's thickness from the LEF. Via arrays add no inductance.
+
+| Path, two rows in parallel | Resistance | Inductance | Reactance at 5.25 GHz |
+|---|---|---|---|
+| Meeting point to the farthest unit of one side | 0.668 ohm | 15.2 pH | 0.50 ohm |
+| Meeting point to the decoupling capacitor | 0.069 ohm | 0 | 0 |
+
+`make extract` puts the strap into the merged netlist as a lumped model: each side's cascode units hang on their own gate node (`casc_gate_d_p`, `casc_gate_d_n`), each node reaches a meeting node through the side's resistance, and the meeting node reaches `casc_gate`, where the capacitors, the switch and Magic's wiring sit, through the capacitor's resistance. The resistance of the farthest unit is given to every unit of its side, which overstates the strap. The signed-off view holds the resistance only, because the sign-off refuses an inductor in a project's extraction, and the inductance stands in `signoff/pending` with that reason. `make -j8 strap-sensitivity` runs the chain with the strap, resistance and inductance, at zero, at the estimate and at twice the estimate (benches/strap.toml), with pa_core simulated as a schematic from those netlists.
+
+<!-- strap figures -->
 
 ## What Magic extracts inside a bare array
 
@@ -80,7 +110,7 @@ The uncertainty is set by the outer fringe. The kit gives a multi-finger device 
 
 ## What the benches simulate
 
-`make extract` redraws `pa_core`, extracts it with `signoff extract layout/extract.toml pa_core` and runs `layout/merge_fingers.py` on `build/extracted/pa_core.spice`. The merge writes `build/extracted/pa_core_merged.spice` with one device per transistor, `ng` set to the summed fingers of the merged lines (a line that already carries `ng` counts with all its fingers) and `pre_layout=1` on every MOS device. Parameters other than the sizes, such as `rfmode` and `m`, must match for fingers to merge and are kept. The power-stage configuration and the chain's configuration read this netlist as their extracted `pa_core`.
+`make extract` redraws `pa_core`, extracts it with `signoff extract layout/extract.toml pa_core` and runs `layout/merge_fingers.py` on `build/extracted/pa_core.spice` with the schematic `circuit/pa_core.sp`, which lists every transistor as the units it is drawn as, one instance a unit. The layout script checks that list against what it draws. The merge deals the parallel fingers of each transistor into those units and writes `build/extracted/pa_core_merged.spice` with one device per unit, `ng` set to the unit's fingers (a line that already carries `ng` counts with all its fingers), `pre_layout=1` on every MOS device and the strap above. It fails where the fingers do not fill whole units. Parameters other than the sizes, such as `rfmode` and `m`, must match for fingers to merge and are kept. The power-stage configuration, the chain's configuration and the crossings' configuration read this netlist as their extracted `pa_core`.
 
 `python3 -m pytest tests/test_merge_fingers.py -v` checks the merge, including a case of lines with `ng` above 1 and an ngspice run in which the merge of Magic's 4-finger array must give the gate capacitance of the schematic device plus Magic's wiring within 1% at 1 GHz.
 
