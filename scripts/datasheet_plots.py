@@ -77,6 +77,9 @@ def find_runs(runs, bench):
     found = {}
     samples = 0
     for path in sorted(entry for entry in folder.iterdir() if entry.is_dir()):
+        # Skip the band-edge runs, because the curves are drawn at the centre frequency
+        if "_ftone_" in path.name:
+            continue
         corner, vdd, sample = parse_run_name(path.name)
         if sample is not None:
             samples += 1

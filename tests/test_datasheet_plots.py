@@ -99,7 +99,8 @@ def test_bad_run_names(name):
 # Choice of runs
 
 def test_samples_left_out(tmp_path):
-    for name in ("tt", "tt_sample_1", "tt_vdd_2.3", "tt_vdd_2.3_sample_2", "ss_hot_vdd_2.7", "ss_hot_sample_5"):
+    for name in ("tt", "tt_sample_1", "tt_vdd_2.3", "tt_vdd_2.3_sample_2", "ss_hot_vdd_2.7", "ss_hot_sample_5",
+                 "ss_hot_ftone_5150000000.0_vdd_2.3"):
         make_run(tmp_path, "p1db", name)
     (tmp_path / "spec" / "p1db" / "notes.txt").write_text("not a run\n")
     runs = datasheet_plots.find_runs(tmp_path, "p1db")

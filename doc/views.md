@@ -48,7 +48,15 @@ What a capacitance-only extraction leaves out of that path is estimated by `layo
 
 `make extract` puts the strap into the merged netlist as a lumped model: each side's cascode units hang on their own gate node (`casc_gate_d_p`, `casc_gate_d_n`), each node reaches a meeting node through the side's resistance, and the meeting node reaches `casc_gate`, where the capacitors, the switch and Magic's wiring sit, through the capacitor's resistance. The resistance of the farthest unit is given to every unit of its side, which overstates the strap. The signed-off view holds the resistance only, because the sign-off refuses an inductor in a project's extraction, and the inductance stands in `signoff/pending` with that reason. `make -j8 strap-sensitivity` runs the chain with the strap, resistance and inductance, at zero, at the estimate and at twice the estimate (benches/strap.toml), with pa_core simulated as a schematic from those netlists.
 
-<!-- strap figures -->
+The figures below come from `make -j8 strap-sensitivity` on the circuit of commit 0be5a00. P1dB is at 2.3 V, the lv drain and the hv peak at 2.7 V, and ss with bcs passives is at 85 C.
+
+| Strap | P1dB, ss_hot | P1dB, ff with wcs | lv drain, ss_cold | hv peak, ss_cold | lv drain, ss with bcs | hv peak, ss with bcs |
+|---|---|---|---|---|---|---|
+| none | 9.963 dBm | 9.591 dBm | 0.9425 V | 4.1475 V | 0.9785 V | 3.9116 V |
+| estimate | 9.956 dBm | 9.588 dBm | 0.9417 V | 4.1481 V | 0.9775 V | 3.9092 V |
+| twice the estimate | 9.948 dBm | 9.583 dBm | 0.9414 V | 4.1484 V | 0.9772 V | 3.9064 V |
+
+Twice the estimate moves P1dB by 0.015 dB and the lv drain and hv peak by a few millivolts, so the rows do not depend on the strap as drawn. With the estimate's resistance alone, the signed-off view reads 9.9377 dBm at ss_hot, 2.3 V and 0.9437 V at ss_cold, 2.7 V (`make signoff at commit 0be5a00`). These runs simulate pa_core as a schematic from the netlists above, and the sign-off simulates it as the project's extraction without the inductance. The two differ by 0.02 dB and 2 mV, about as much as the strap's whole range here, and the difference was not traced further.
 
 ## What Magic extracts inside a bare array
 
