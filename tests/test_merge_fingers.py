@@ -192,36 +192,39 @@ TOLERANCE = 0.01
 FREQUENCY = 1e9
 
 
-def gate_capacitance(folder, name, body):
-    """Gate capacitance at 1 GHz of a d g s vss subcircuit, source and bulk grounded."""
+def simulate(folder, name, library, sources, body, steps):
+    """Run a deck around a d g s vss subcircuit with the kit's models and return what it printed."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     (folder / ".spiceinit").write_text(
         f"setcs sourcepath = ( $sourcepath {models}/models )\n"
-        f"osdi '{models}/osdi/psp103.osdi'\n")
+        f"osdi '{models}/osdi/psp103.osdi'\n"
+        f"osdi '{models}/osdi/psp103_nqs.osdi'\n")
+    deck = folder / f"{name}.cir"
+    deck.write_text("\n".join([
+        f"* {name}", f".lib {library} mos_tt",
+        ".subckt cell d g s vss", *body, ".ends cell",
+        "X1 d g s 0 cell", *sources,
+        ".control", "set num_threads=1", *steps, "quit", ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    return done.stdout + done.stderr
+
+
+def gate_capacitance(folder, name, body):
+    """Gate capacitance at 1 GHz of a d g s vss subcircuit, source and bulk grounded."""
     found = {}
     for bias, (gate, drain) in BIAS.items():
-        deck = folder / f"{name}_{bias}.cir"
-        deck.write_text("\n".join([
-            f"* gate capacitance, {name} {bias}",
-            ".lib cornerMOSlv.lib mos_tt",
-            ".subckt cell d g s vss", *body, ".ends cell",
-            "X1 d g 0 0 cell",
-            f"Vd d 0 {drain}",
-            f"Vg g 0 dc {gate} ac 1",
-            ".control",
-            "set num_threads=1",
-            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-            f"let cgg = -imag(i(vg)) / {2 * math.pi * FREQUENCY:.9g}",
-            "print cgg",
-            "quit",
-            ".endc",
-            ".end",
-            ""]))
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
-        value = re.search(r"^cgg\s*=\s*(\S+)", done.stdout, re.M)
-        assert value, f"{deck.name} gave no cgg:\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}"
+        printed = simulate(folder, f"{name}_{bias}", "cornerMOSlv.lib",
+                           [f"Vd d 0 {drain}", "Vs s 0 0", f"Vg g 0 dc {gate} ac 1"], body,
+                           [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                            f"let cgg = -imag(i(vg)) / {2 * math.pi * FREQUENCY:.9g}", "print cgg"])
+        value = re.search(r"^cgg\s*=\s*(\S+)", printed, re.M)
+        assert value, f"{name}_{bias}.cir gave no cgg:\n{printed[-3000:]}"
         found[bias] = float(value.group(1))
     return found
+
+
+def lines_of(path):
+    return [line for line in path.read_text().splitlines() if line[:1] in "XxCc"]
 
 
 DRAWN_LV4 = """* lv4
@@ -229,10 +232,6 @@ DRAWN_LV4 = """* lv4
 XM1 d g s vss sg13_lv_nmos w=2.88u l=0.13u ng=4
 .ends lv4
 """
-
-
-def lines_of(path):
-    return [line for line in path.read_text().splitlines() if line[:1] in "XxCc"]
 
 
 @pytest.mark.skipif(not shutil.which("ngspice") or "PDK_ROOT" not in os.environ, reason="needs ngspice and the kit")
@@ -281,34 +280,13 @@ def units_schematic(case, line, count):
 
 def gate_impedance(folder, name, library, bias, body):
     """Gate impedance (real, imaginary) in ohm at each of FREQUENCIES, drain and source held."""
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    (folder / ".spiceinit").write_text(
-        f"setcs sourcepath = ( $sourcepath {models}/models )\n"
-        f"osdi '{models}/osdi/psp103.osdi'\n"
-        f"osdi '{models}/osdi/psp103_nqs.osdi'\n")
     gate, drain, source = bias
-    deck = folder / f"{name}.cir"
-    deck.write_text("\n".join([
-        f"* gate impedance, {name}",
-        f".lib {library} mos_tt",
-        ".subckt cell d g s vss", *body, ".ends cell",
-        "X1 d g s 0 cell",
-        f"Vd d 0 {drain}",
-        f"Vs s 0 {source}",
-        f"Vg g 0 dc {gate} ac 1",
-        ".control",
-        "set num_threads=1",
-        *[step for frequency in FREQUENCIES for step in (
-            f"ac lin 1 {frequency:g} {frequency:g}", "let z = -1 / i(vg)", "print real(z) imag(z)")],
-        "quit",
-        ".endc",
-        ".end",
-        ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    reals = re.findall(r"^real\(z\)\s*=\s*(\S+)", done.stdout, re.M)
-    imags = re.findall(r"^imag\(z\)\s*=\s*(\S+)", done.stdout, re.M)
-    assert len(reals) == len(imags) == len(FREQUENCIES), \
-        f"{deck.name} gave no impedance:\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}"
+    printed = simulate(folder, name, library, [f"Vd d 0 {drain}", f"Vs s 0 {source}", f"Vg g 0 dc {gate} ac 1"],
+                       body, [step for frequency in FREQUENCIES for step in (
+                           f"ac lin 1 {frequency:g} {frequency:g}", "let z = -1 / i(vg)", "print real(z) imag(z)")])
+    reals = re.findall(r"^real\(z\)\s*=\s*(\S+)", printed, re.M)
+    imags = re.findall(r"^imag\(z\)\s*=\s*(\S+)", printed, re.M)
+    assert len(reals) == len(imags) == len(FREQUENCIES), f"{name}.cir gave no impedance:\n{printed[-3000:]}"
     return [complex(float(real), float(imag)) for real, imag in zip(reals, imags)]
 
 
