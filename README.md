@@ -174,7 +174,7 @@ The crossings of the specification's ranges that the locked corners do not hold 
 | seq_reset | command: the reset test of the synthesised sequencer and of its RTL, in Icarus | 0.3 s |
 | seq_flow | command: the kit's OpenROAD flow on the sequencer, timed at slow and fast corners | 37 s |
 
-The CPU figures are the mean time of one run in `make signoff at commit 0be5a00`, read from the file times of each run folder; `curves` is not run by the sign-off and keeps its earlier figure, and `pa_stage`, `seq_tb`, `seq_reset` and `seq_flow` keep the figures of the sign-off at commit b353785. Each run is one ngspice or Icarus process on one thread. Since the power stage is simulated as its drawn units (48 lv and 16 hv devices where there were 2 and 2), the chain's transient benches take 1.5 to 1.9 times as long as before. `make signoff` runs the configurations in two lanes side by side, `signoff/trillium_drive.toml` on 6 cores and then `signoff/crossings.toml`, `signoff/pa_core.toml` and `signoff/views.toml` on 3, and prints each configuration's time. In `make signoff at commit 0be5a00`, with the second lane on 2 cores, the chain took 2092 s, the crossings 2177 s, pa_core 250 s and the per-finger view 365 s. CI_TIME
+The CPU figures are the mean time of one run in `make signoff at commit 0be5a00`, read from the file times of each run folder; `curves` is not run by the sign-off and keeps its earlier figure, and `pa_stage`, `seq_tb`, `seq_reset` and `seq_flow` keep the figures of the sign-off at commit b353785. Each run is one ngspice or Icarus process on one thread. Since the power stage is simulated as its drawn units (48 lv and 16 hv devices where there were 2 and 2), the chain's transient benches take 1.5 to 1.9 times as long as before. `make signoff` runs the configurations in two lanes side by side, `signoff/trillium_drive.toml` on 6 cores and then `signoff/crossings.toml`, `signoff/pa_core.toml` and `signoff/views.toml` on 3, and prints each configuration's time. In `make signoff at commit 0be5a00`, with the second lane on 2 cores, the chain took 2092 s, the crossings 2177 s, pa_core 250 s and the per-finger view 365 s. `.ci/run` at commit b3b4ff1, in a fresh clone beside the shared folder with an empty HOME, passed (rc 0, SIGNOFF PASS for every configuration) in 39.7 minutes of wall time and 277 CPU minutes, over the 30-minute aim, because the chain simulated as its drawn units costs 1.5 to 1.9 times as much a run.
 
 `p1db`, `swing` and `pa_stage` integrate with the trapezoidal rule at a relative tolerance of 1e-3, `func` with Gear at 1e-3 and `powerup` with Gear at 1e-4. Gear damps a sampled sine and read the chain's gain about 0.3 dB low at 1e-4; the study that chose these settings is in Design failures, section "Gear integration understated the gain".
 
