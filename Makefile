@@ -15,6 +15,7 @@ include mk/datasheet.mk
 include mk/stability.mk
 include mk/casc_window.mk
 include mk/strap.mk
+include mk/power_split.mk
 
 .PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db swing idle pdown powerup func model model_fit pa_stage clean
 

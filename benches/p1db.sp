@@ -42,6 +42,10 @@ set wr_vecnames
 save src_p src_n rfout_p rfout_n xdut.drv_g_p xdut.drv_g_n xdut.pa_g_p xdut.pa_g_n
 + xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n
 + xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n i(VDD_PA) i(VDD_CTL)
++ i(l.xdut.xtank.ltank_p) i(l.xdut.xtank.ltank_n) @r.xdut.xtank.xccpl_p.r1[i] @r.xdut.xtank.xccpl_n.r1[i]
++ i(l.xdut.xxfmr.lpri_p) i(l.xdut.xxfmr.lpri_n) i(l.xdut.xxfmr.lpri_tap) @r.xdut.xtank.rtank_p[p] @r.xdut.xtank.rtank_n[p]
++ @r.xdut.xxfmr.rpri_p[p] @r.xdut.xxfmr.rpri_n[p] @r.xdut.xxfmr.rpri_tap[p] @r.xdut.xxfmr.rsec_p[p]
++ @r.xdut.xxfmr.rsec_n[p] @r.xdut.xmatch.rser_p[p] @r.xdut.xmatch.rser_n[p]
 tran 5p 91.4286n 0 5p
 
 * uniform samples for the post script
@@ -56,6 +60,29 @@ let hv_drv_p = v(xdut.drv_d_p)-v(xdut.xdrv.src_p)
 let hv_drv_n = v(xdut.drv_d_n)-v(xdut.xdrv.src_n)
 let hv_pa_p = v(xdut.pa_d_p)-v(xdut.xpa.src_p)
 let hv_pa_n = v(xdut.pa_d_n)-v(xdut.xpa.src_n)
+
+* stage ports and coil losses for the power split
+* Each current runs from a stage's output into the block that loads it.
+let drv_d_p = v(xdut.drv_d_p)
+let drv_d_n = v(xdut.drv_d_n)
+let pa_g_p = v(xdut.pa_g_p)
+let pa_g_n = v(xdut.pa_g_n)
+let pa_d_p = v(xdut.pa_d_p)
+let pa_d_n = v(xdut.pa_d_n)
+let i_tank_p = i(l.xdut.xtank.ltank_p)
+let i_tank_n = i(l.xdut.xtank.ltank_n)
+let i_cpl_p = @r.xdut.xtank.xccpl_p.r1[i]
+let i_cpl_n = @r.xdut.xtank.xccpl_n.r1[i]
+let i_pri_p = i(l.xdut.xxfmr.lpri_p)
+let i_pri_n = i(l.xdut.xxfmr.lpri_n)
+let i_feed = i(l.xdut.xxfmr.lpri_tap)
+let p_tank = @r.xdut.xtank.rtank_p[p] + @r.xdut.xtank.rtank_n[p]
+let p_pri = @r.xdut.xxfmr.rpri_p[p] + @r.xdut.xxfmr.rpri_n[p]
+let p_feed = @r.xdut.xxfmr.rpri_tap[p]
+let p_sec = @r.xdut.xxfmr.rsec_p[p] + @r.xdut.xxfmr.rsec_n[p]
+let p_match = @r.xdut.xmatch.rser_p[p] + @r.xdut.xmatch.rser_n[p]
 wrdata p1db.txt vs vdrv vpa vout idd ictl hv_drv_p hv_drv_n hv_pa_p hv_pa_n
++ drv_d_p drv_d_n pa_g_p pa_g_n pa_d_p pa_d_n i_tank_p i_tank_n i_cpl_p i_cpl_n i_pri_p i_pri_n i_feed
++ p_tank p_pri p_feed p_sec p_match
 .endc
 .end

@@ -4,11 +4,14 @@
 
 * primary, Q 10 at 5.25 GHz
 * As in tank_mid, each half keeps its inductance in the differential mode
-* (2.2 nH) and its halves couple by k, from 0.3 to 0.6.
-LPRI_P d_p pri_p {2.2n/(1+k_ct)}
-RPRI_P pri_p pri_tap 7.26
-LPRI_N d_n pri_n {2.2n/(1+k_ct)}
-RPRI_N pri_n pri_tap 7.26
+* (1.4 nH) and its halves couple by k, from 0.3 to 0.6.
+* 1.4 nH tunes out the drawn drain capacitance, which is about 100 fF a side
+* above the schematic's, and lowers the load line so that the drains' DC
+* current gives more output. 2.2 nH left PAE at P1dB at 11%.
+LPRI_P d_p pri_p {1.4n/(1+k_ct)}
+RPRI_P pri_p pri_tap 4.62
+LPRI_N d_n pri_n {1.4n/(1+k_ct)}
+RPRI_N pri_n pri_tap 4.62
 KPRI LPRI_P LPRI_N {-k_ct}
 
 * primary centre-tap feed
@@ -34,7 +37,7 @@ KSEC LSEC_P LSEC_N {-k_ct}
 * even with uncoupled halves, where a direct tap leaves it at -7 (ss_cold).
 XRSEC_TAP sec_tap vss vss rsil w=2u l=13u
 
-* coupling 0.75, turns ratio about 1.86
+* coupling 0.75, turns ratio about 1.5
 * Each primary half also couples to the far secondary half by 0.75 k, so the
 * winding pair couples by 0.75 in both modes and the matrix stays positive.
 KXP LPRI_P LSEC_P 0.75

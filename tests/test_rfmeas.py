@@ -221,7 +221,7 @@ HV_SWING = 1.0
 
 
 def write_p1db(folder, gain_db, driver_db, stage_db, idd, pin0_dbm=-20.0, pin_step_db=1.0, step=5e-12, jitter=0.0,
-               hv_order=(0, 1, 2, 3), phase_deg=None, source_phase_deg=None, f0=F0):
+               hv_order=(0, 1, 2, 3), phase_deg=None, source_phase_deg=None, f0=F0, extra=()):
     """Write p1db.txt with a known gain, output phase and source phase per step.
 
     The first half of each step carries wrong amplitudes, currents and phases, so only the last cycles may be used.
@@ -253,6 +253,7 @@ def write_p1db(folder, gain_db, driver_db, stage_db, idd, pin0_dbm=-20.0, pin_st
     ]
     columns += [(name, HV_REST + (HV_SWING + 0.1 * side) * (output[index] / output.max()) * np.cos(omega * time))
                 for side, name in zip(hv_order, ("hv_drv_p", "hv_drv_n", "hv_pa_p", "hv_pa_n"))]
+    columns += [(name, wave(omega * time)) for name, wave in extra]
     time = time + jitter * step * np.sin(np.arange(len(time)))
     write_table(folder / "p1db.txt", ("time", time), columns)
     return pin0_dbm + pin_step_db * np.arange(count)
@@ -399,6 +400,91 @@ def test_p1db_missing_current(tmp_path):
     path = tmp_path / "p1db.txt"
     path.write_text(path.read_text().replace("ictl", "ixxx", 1))
     expect_failure("p1db_post.py", tmp_path, "no vector 'ictl'", *p1db_options(4))
+
+
+# Power split at P1dB
+
+def split_waves(sign=1.0):
+    """Port and coil waves whose powers have a closed form, the same in every step."""
+    def side(dc, amplitude, phase, polarity):
+        return lambda angle: dc + polarity * amplitude * np.cos(angle + phase)
+
+    waves = []
+    for suffix, polarity in (("p", 1), ("n", -1)):
+        waves += [
+            (f"drv_d_{suffix}", side(2.4, 0.9, 0.0, polarity)),
+            (f"i_tank_{suffix}", side(-0.002, 0.004, -0.3, polarity)),
+            (f"i_cpl_{suffix}", side(0.0, 0.006, 0.2, polarity)),
+            (f"pa_g_{suffix}", side(0.8, 0.7, 0.1, polarity)),
+            (f"pa_d_{suffix}", side(2.0, 1.5, 0.0, polarity)),
+            (f"i_pri_{suffix}", side(-0.02, sign * 0.01, 0.5, polarity)),
+        ]
+    waves += [
+        ("i_feed", lambda angle: 0.04 + 0.002 * np.cos(2 * angle)),
+        ("p_feed", lambda angle: 6.6 * (0.04 + 0.002 * np.cos(2 * angle)) ** 2),
+        ("p_pri", lambda angle: 7.26 * 2 * (-0.02 + 0.01 * np.cos(angle + 0.5)) ** 2),
+        ("p_tank", lambda angle: 0.003 + 0 * angle),
+        ("p_sec", lambda angle: 0.002 + 0 * angle),
+        ("p_match", lambda angle: 0.0001 + 0 * angle),
+    ]
+    return waves
+
+
+def test_power_split_known_answer(tmp_path):
+    gain_db = [15.0, 15.1, 15.2, 14.8, 14.1, 13.5]
+    write_p1db(tmp_path, gain_db, [8] * 6, [9] * 6, [0.06] * 6, extra=split_waves())
+    code, p1db, errors = run_command("p1db_post.py", tmp_path, *p1db_options(6))
+    assert code == 0, errors
+
+    code, figures, errors = run_command("power_split.py", tmp_path, *p1db_options(6))
+    assert code == 0, errors
+    assert figures["pin_mw"] == pytest.approx(10 ** (p1db["ip1db_dbm"] / 10), rel=1e-4)
+    assert figures["pout_mw"] == pytest.approx(10 ** (p1db["op1db_dbm"] / 10), rel=1e-4)
+    assert figures["supply_mw"] == pytest.approx(2.5 * 60 + 1.2 * CURRENT_CTL * 1e3, rel=1e-4)
+    assert figures["dc_pa_mw"] == pytest.approx(100, rel=1e-4)
+    assert figures["dc_drv_mw"] == pytest.approx(10, rel=1e-4)
+    assert figures["dc_bias_mw"] == pytest.approx(40, rel=1e-3)
+    assert figures["dc_ctl_mw"] == pytest.approx(0.12, rel=1e-3)
+
+    # Each side gives half of V I cos(phase) at the tone
+    assert figures["drv_out_mw"] == pytest.approx(0.9 * abs(0.004 * np.exp(-0.3j) + 0.006 * np.exp(0.2j))
+                                                  * np.cos(np.angle(0.004 * np.exp(-0.3j) + 0.006 * np.exp(0.2j)))
+                                                  * 1e3, rel=1e-3)
+    assert figures["pa_in_mw"] == pytest.approx(0.7 * 0.006 * np.cos(0.1) * 1e3, rel=1e-3)
+    assert figures["pa_out_mw"] == pytest.approx(1.5 * 0.01 * np.cos(0.5) * 1e3, rel=1e-3)
+    assert figures["tank_loss_mw"] == pytest.approx(3, rel=1e-4)
+    assert figures["sec_loss_mw"] == pytest.approx(2, rel=1e-4)
+    assert figures["match_loss_mw"] == pytest.approx(0.1, rel=1e-4)
+
+    # Coil losses part into the DC current's share and the rest
+    assert figures["pri_dc_loss_mw"] == pytest.approx(7.26 * 2 * 0.02 ** 2 * 1e3, rel=1e-3)
+    assert figures["pri_rf_loss_mw"] == pytest.approx(7.26 * 0.01 ** 2 * 1e3, rel=1e-3)
+    assert figures["feed_dc_loss_mw"] == pytest.approx(6.6 * 0.04 ** 2 * 1e3, rel=1e-3)
+    assert figures["feed_rf_loss_mw"] == pytest.approx(6.6 * 0.002 ** 2 / 2 * 1e3, rel=1e-3)
+
+    # What the primary takes less the load's share and the named coils is the rest of the transformer
+    output = np.sqrt(2 * 100 * 1e-3 * 10 ** (p1db["op1db_dbm"] / 10))
+    into_primary = 2 * (-0.02 * 2.0) + 1.5 * 0.01 * np.cos(0.5) + 0.1
+    load = output ** 2 / 2 * 1.04 / 100
+    named = 7.26 * (2 * 0.02 ** 2 + 0.01 ** 2) + 6.6 * (0.04 ** 2 + 0.002 ** 2 / 2) + 0.002
+    assert figures["xfmr_other_loss_mw"] == pytest.approx((into_primary - load - named) * 1e3, abs=0.05)
+    assert figures["pae_pct"] == pytest.approx(p1db["pae_pct"], rel=1e-3)
+    assert figures["pa_drain_eff_pct"] == pytest.approx(
+        100 * figures["pa_out_mw"] / (100 - figures["pri_dc_loss_mw"] - figures["feed_dc_loss_mw"]), rel=1e-4)
+    assert (tmp_path / "power_split.md").read_text().count("|") > 60
+
+
+def test_power_split_reversed_current(tmp_path):
+    # A primary current taken the other way round gives the drains' power a wrong sign
+    write_p1db(tmp_path, [15.0, 15.1, 14.5, 13.5], [8] * 4, [9] * 4, [0.06] * 4, extra=split_waves(sign=-1.0))
+    expect_failure("power_split.py", tmp_path, "the wrong way", *p1db_options(4))
+
+
+def test_power_split_missing_vector(tmp_path):
+    write_p1db(tmp_path, [15.0, 15.1, 14.5, 13.5], [8] * 4, [9] * 4, [0.06] * 4, extra=split_waves())
+    path = tmp_path / "p1db.txt"
+    path.write_text(path.read_text().replace("i_feed", "i_fxxx", 1))
+    expect_failure("power_split.py", tmp_path, "no vector 'i_feed'", *p1db_options(4))
 
 
 # Wake-up
