@@ -328,3 +328,12 @@ capacitance, and Magic's per-finger netlist in place of the merged one.
      - ``make signoff`` runs the configurations side by side in two lanes
        with the cores split between them, and prints each one's time.
      - ``.ci/run``, times in the README
+   * - The primary was tuned on the schematic's drain capacitance. The drawn
+       drains carry about 100 fF a side more, so the drains saw 113 + j142
+       ohm, the power stage turned 20% of its DC into the tone, and PAE at
+       P1dB was 10.9% at tt.
+     - medium
+     - The primary is 1.4 nH a half at Q 10. Three attempts and the power
+       split are recorded in Design failures, section "PAE at P1dB on the
+       drawn core".
+     - row ``pae``, ``make power-split``

@@ -105,6 +105,44 @@ The curves come from the same sign-off run, at every corner, and are drawn by `m
 
 ![Wake-up with en and ready](wakeup.png)
 
+## Power at P1dB
+
+The table below splits the DC power and the signal power at the output P1dB of 13.66 dBm, at tt, 2.5 V and 5.25 GHz, by stage and by coil. `make power-split` runs the `p1db` bench with every coil's current saved, and the table is from `make power-split at commit 22ebb9e`. Each coil's loss is parted into the share of its DC current and the rest, and the bias row holds all of vdd_pa that neither stage's drains take.
+
+| DC power | mW |
+|---|---|
+| Power-stage drains, through the primary | 115.10 |
+| Driver drains, through the interstage coil | 8.60 |
+| Bias generators, gate feeds and level shifters | 7.17 |
+| Control supply | 0.00 |
+| Total | 130.87 |
+
+| Signal path | mW |
+|---|---|
+| Available from the source | 0.38 |
+| Lost in the input coils | 0.08 |
+| Out of the driver drains at the tone | 2.45 |
+| Lost in the interstage coil | 2.02 |
+| Into the power-stage gates at the tone | 0.57 |
+| Out of the power-stage drains at the tone | 30.35 |
+| Lost in the primary halves by the drain DC | 4.90 |
+| Lost in the centre-tap feed by the drain DC | 12.28 |
+| Lost in the primary halves by the signal | 3.97 |
+| Lost in the centre-tap feed by the signal | 0.00 |
+| Lost in the secondary halves | 3.22 |
+| Lost in the tap resistors and the tuning capacitor | 0.93 |
+| Into the load at the tone | 23.24 |
+
+| Efficiency | % |
+|---|---|
+| PAE of the chain | 17.5 |
+| Power stage, tone out against DC at its pins | 31.0 |
+| Transformer, load against the drains' tone | 76.6 |
+| PAE if the primary and its feed had no DC resistance | 20.1 |
+| PAE if the bias generators took nothing | 18.5 |
+
+The power stage's drain DC rises from about 23 mA at rest to 46 mA at P1dB, and most of the DC that is not turned into signal is dissipated in the power stage. The primary and its centre-tap feed burn 17.2 mW of it in their DC resistance, because the lumped coils hold their Q of 10 down to DC. A transformer whose DC resistance is well below its resistance at 5.25 GHz raises PAE toward the 20.1% in the table.
+
 ## Linearity from the model
 
 The two-tone and OFDM figures below come from the chain model, not from transistor simulation. The model (`model/`) is a real-number SystemVerilog model of the complex envelope at 5.25 GHz. Each stage is an AM-AM and AM-PM table swept on transistors with its real neighbours at the corner, and each passive network is a linear gain. Icarus Verilog runs it with `-g2012`.

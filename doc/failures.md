@@ -282,3 +282,39 @@ Every row before and after, on the same benches. Before is `make signoff at comm
 | Crossings: lv drain in 8 samples, ss with bcs passives, 85 C, 2.7 V | not run | 0.99254 (sample 2) | V |
 
 The lv drain fell by about 0.19 V and P1dB at the binding corner rose by about 0.9 dB, although the feed at Q 10 now drops 0.16 V more. The hv peak at ff, -40 C and 2.7 V rose by 92 mV, because the cascode gate no longer gives way to its drain. The power stage's own row on its extracted layout and the per-finger view are in the README's table.
+
+## PAE at P1dB on the drawn core
+
+PAE at P1dB read 10.9% at tt against the stretch row's 15%. `make power-split` runs the `p1db` bench at tt, 2.5 V and 5.25 GHz with the branch currents of every coil saved, and parts the DC power and the losses at the P1dB point (scripts/power_split.py). On commit e8c582b's circuit it gave this split.
+
+| Part | mW |
+|---|---|
+| DC power, power-stage drains | 113.4 |
+| DC power, driver drains | 7.8 |
+| DC power, bias generators, gate feeds and level shifters | 7.2 |
+| Tone out of the power-stage drains | 18.8 |
+| Lost in the primary and its feed by the drain DC | 19.4 |
+| Lost in the transformer by the signal | 4.4 |
+| Tone into the load | 14.4 (11.57 dBm) |
+
+The power stage turned only 20% of the DC at its pins into the tone, although it compressed against its knee with 1.64 V of drain swing on 2.06 V of drain DC. The drains saw the primary as 113 + j142 ohm (differential), so most of the stage's current at the tone was reactive. The same bench gave 17.7% with the schematic of pa_core, 14.9% with the 0.22 pF of extracted capacitance on d_p and d_n left out, and 13.9% with the 0.80 pF on src_p and src_n left out. The drawn drain capacitance, about 100 fF a side more than the schematic's wire estimate, had moved the primary's resonance below the band, and the primary's load line left the stage's current unused.
+
+Three attempts were made, each run with the `p1db` bench at tt, 2.5 V and 5.25 GHz on the extracted power stage.
+
+| Attempt | Change | P1dB | DC power at P1dB | PAE | Small-signal gain |
+|---|---|---|---|---|---|
+| before | | 11.57 dBm | 128.4 mW | 10.93% | 17.35 dB |
+| 1 | reference diode's source at 14 fingers, 0.7 mA | 11.89 dBm | 135.6 mW | 11.02% | 15.73 dB |
+| 1 | the same at 10 fingers, 0.5 mA | 12.04 dBm | 139.5 mW | 10.88% | 13.91 dB |
+| 2 | secondary tuning 0.3 pF | 11.41 dBm | 122.1 mW | 11.11% | 17.89 dB |
+| 2 | secondary tuning 0.2 pF | 11.16 dBm | 115.4 mW | 11.11% | 18.37 dB |
+| 2 | secondary tuning 0.1 pF | 10.84 dBm | 109.0 mW | 10.96% | 18.76 dB |
+| 3 | primary 1.6 nH a half, Q 10 | 13.16 dBm | 129.1 mW | 15.77% | 18.65 dB |
+| 3 | primary 1.4 nH a half, Q 10 | 13.66 dBm | 130.9 mW | 17.47% | 18.85 dB |
+| 3 | primary 1.2 nH a half, Q 10 | 13.99 dBm | 133.6 mW | 18.42% | 18.77 dB |
+
+Less current in the power stage stopped because the stage then expands on its own, so P1dB moves to a higher drive where its class-AB current is as high as before, and PAE stays at 11%. The secondary tuning raised the gain but not the share of the drains' current that is real, and PAE stayed at 11%. The primary at 1.4 nH a half, with its resistance scaled to keep Q at 10 (4.62 ohm), tunes out the drawn drain capacitance and lowers the load line, so the same DC current gives 2.1 dB more tone at the drains. It is the chosen circuit. 1.2 nH gains one point more for 2.7 mW more DC at P1dB and a lower load line again, whose current the straps and the lv drains would carry. A first pass that scaled the inductance alone, with the resistance held at 7.26 ohm and so a Q below 10, gave 12.0%, 13.2% and 14.3% at 2.0, 1.8 and 1.6 nH, and set the direction.
+
+The two currents were also tried together on the 1.4 nH primary. At 0.6 mA of reference the quiescent power falls from 61.1 to 40.6 mW (`idle`, tt) with PAE at 17.7%, but the gain falls 2.6 dB (S21 13.40 dB at ff_hot), the hv peak at ff, -40 C and 2.7 V rises from 4.12 to 4.36 V, and at ff_hot and 2.7 V the gain no longer falls 1 dB within the `p1db` bench's sweep, which ends at 0 dBm. At 0.7 mA the quiescent power is 45.8 mW. Neither was taken, so the quiescent power stays above the aim of 45 mW.
+
+The split of the chosen circuit is in the datasheet (Power at P1dB). The power stage now turns 31% of the DC at its pins into the tone. Of the 131 mW at P1dB, 17.2 mW is still lost in the DC resistance of the primary and its feed, whose Q of 10 holds at DC too in the lumped model, and 7.2 mW is taken by the bias generators.
