@@ -238,12 +238,25 @@ def play(folder, tables, samples, name, step_ns=12.5):
 
 
 def model_op1db(folder, tables):
+    """The model's output P1dB and the input level where it lies."""
     amplitudes = source_amplitude(MODEL_DBM)
     output, over = play(folder, tables, amplitudes.astype(complex), "tone")
     if over:
         raise MeasError(f"{over} steps of the model's tone lie past its tables")
     pout = rfmeas.dbm(np.abs(output) ** 2 / (2 * RL))
-    return modelmeas.op1db(MODEL_DBM, pout)
+    ip1db, _ = rfmeas.compression_point(np.array(MODEL_DBM), pout - np.array(MODEL_DBM))
+    return modelmeas.op1db(MODEL_DBM, pout), ip1db
+
+
+def driver_expansion(tables, ip1db_dbm):
+    """The driver table's gain at the model's input P1dB against its gain at the first level, in dB."""
+    rows = np.loadtxt(tables / "drv_core.table", comments="#", ndmin=2)
+    match = np.loadtxt(tables / "match_in.gain", comments="#", ndmin=1)
+    if rows.shape[1] != 3 or match.shape != (2,):
+        raise MeasError(f"the driver table or the match gain in {tables} is garbled")
+    levels = source_amplitude([MODEL_DBM[0], ip1db_dbm]) * match[0]
+    gain = modelmeas.table_gain_db(rows[:, :2], levels)
+    return gain[1] - gain[0]
 
 
 def chain_op1db(folder):
@@ -263,15 +276,16 @@ def measure(options):
             raise MeasError(f"{tool} is not on PATH")
 
     tables = fit_tables(folder)
-    model = model_op1db(folder, tables)
-    rfmeas.progress(NAME, f"model P1dB {model:.3f} dBm")
+    model, ip1db = model_op1db(folder, tables)
+    expansion = driver_expansion(tables, ip1db)
+    rfmeas.progress(NAME, f"model P1dB {model:.3f} dBm at {ip1db:.2f} dBm in, driver gain {expansion:+.2f} dB there")
     if not options.chain:
-        return {"op1db_dbm": model}
+        return {"op1db_dbm": model, "drv_gain_change_db": expansion}
 
     chain = chain_op1db(folder)
     rfmeas.progress(NAME, f"chain P1dB {chain:.3f} dBm on transistors")
     return {"p1db_error_db": modelmeas.p1db_error(model, chain), "model_op1db_dbm": model,
-            "chain_op1db_dbm": chain}
+            "chain_op1db_dbm": chain, "drv_gain_change_db": expansion}
 
 
 def main():

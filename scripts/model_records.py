@@ -88,7 +88,7 @@ def im3_sweep(folder, tables, name):
 
 
 def record_im3(corner, tables, folder):
-    op1db = model_bench.model_op1db(folder, tables)
+    op1db, _ = model_bench.model_op1db(folder, tables)
     full = im3_sweep(folder, tables, "two_tone")
     copies = split_tables(tables, folder)
     am = im3_sweep(folder, copies["am"], "two_tone_am")
@@ -127,7 +127,7 @@ def record_im3(corner, tables, folder):
 # OFDM
 
 def record_ofdm(corner, tables, folder):
-    op1db = model_bench.model_op1db(folder, tables)
+    op1db, _ = model_bench.model_op1db(folder, tables)
     waveform, reference = modelmeas.ofdm(OFDM_SYMBOLS, OFDM_SEED, OVERSAMPLE)
     limit = driver_limit(tables)
     scales = modelmeas.source_emf(OFDM_DBM, RS)

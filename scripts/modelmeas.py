@@ -96,6 +96,26 @@ def stage_table(input_phasor, output_phasor, grid_db=0.1):
     return np.column_stack((10 ** (grid / 20), 10 ** (pchip(in_db, out_db, grid) / 20), pchip(in_db, shift, grid)))
 
 
+def table_gain_db(table, amplitudes):
+    """Gain in dB of a stage table at the given input amplitudes, interpolated as am_stage.sv does."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] < 2:
+        raise MeasError("a stage table needs two or more rows of input and output amplitude")
+    inputs, outputs = table[:, 0], table[:, 1]
+    if np.any(inputs <= 0) or np.any(outputs <= 0) or np.any(np.diff(inputs) <= 0):
+        raise MeasError("a stage table's amplitudes must be positive and its input must rise")
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if not np.all(np.isfinite(amplitudes)) or np.any(amplitudes <= 0):
+        raise MeasError("an input amplitude must be positive and finite")
+    if np.any(amplitudes > inputs[-1]):
+        raise MeasError(f"an input amplitude lies past the stage table, whose last input is {inputs[-1]:.4g} V")
+
+    # Under the first point the stage is linear
+    output = np.where(amplitudes <= inputs[0], amplitudes * outputs[0] / inputs[0],
+                      np.interp(amplitudes, inputs, outputs))
+    return 20 * np.log10(output / amplitudes)
+
+
 def write_stage_table(path, rows, about):
     lines = [f"# {line}" for line in about] + ["# input_v output_v phase_deg"]
     lines += [f"{a:.9e} {b:.9e} {c:.6f}" for a, b, c in rows]

@@ -81,6 +81,42 @@ def test_stage_table_garbled():
         modelmeas.stage_table([0.1, 0.2], [0.0, 0.4])
 
 
+def test_table_gain_as_the_model_reads_it():
+    # Linear under the first point, then the output amplitude interpolated between points
+    table = [[0.1, 0.2, 0.0], [0.2, 0.5, 5.0], [0.4, 0.6, 9.0]]
+    gain = modelmeas.table_gain_db(np.array(table)[:, :2], [0.05, 0.15, 0.3, 0.4])
+    assert gain == pytest.approx(20 * np.log10([2.0, 0.35 / 0.15, 0.55 / 0.3, 1.5]))
+
+
+@pytest.mark.parametrize("table, amplitudes, text", [
+    ([[0.1, 0.2], [0.4, 0.6]], [0.5], "past the stage table"),
+    ([[0.2, 0.2], [0.1, 0.6]], [0.15], "must rise"),
+    ([[0.1, 0.0], [0.4, 0.6]], [0.15], "must be positive"),
+    ([[0.1, 0.2], [0.4, 0.6]], [0.0], "positive and finite"),
+    ([[0.1, 0.2]], [0.05], "two or more rows"),
+])
+def test_table_gain_garbled(table, amplitudes, text):
+    with pytest.raises(MeasError, match=text):
+        modelmeas.table_gain_db(table, amplitudes)
+
+
+@pytest.mark.parametrize("ratio", [2.0, 0.5])
+def test_driver_expansion_known_answer(tmp_path, ratio):
+    # The driver's gain at the input P1dB is ratio times its gain at the first level, through a match of gain 2
+    ip1db = -6.0
+    low, high = 2 * model_bench.source_amplitude([model_bench.MODEL_DBM[0], ip1db])
+    (tmp_path / "match_in.gain").write_text("# test\n2.0 -40\n")
+    (tmp_path / "drv_core.table").write_text(f"# test\n{low} {3 * low} 90\n{high} {3 * ratio * high} 95\n")
+    assert model_bench.driver_expansion(tmp_path, ip1db) == pytest.approx(20 * math.log10(ratio))
+
+
+def test_driver_expansion_garbled(tmp_path):
+    (tmp_path / "match_in.gain").write_text("2.0\n")
+    (tmp_path / "drv_core.table").write_text("0.1 0.3 90\n0.4 1.2 95\n")
+    with pytest.raises(MeasError, match="garbled"):
+        model_bench.driver_expansion(tmp_path, -6.0)
+
+
 def test_envelope_file_garbled(tmp_path):
     path = tmp_path / "out.txt"
     path.write_text("1.0 0.0\n2.0 x\n")
