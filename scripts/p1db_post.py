@@ -48,8 +48,8 @@ def am_pm(phase):
     return np.degrees(unwrapped - unwrapped[0])
 
 
-def measure(options):
-    folder = rfmeas.folder(options.dir)
+def settle_options(options):
+    """Fill the supplies and the tone from the environment where the options leave them out."""
     options.vdd = rfmeas.option_from_env(options.vdd, "--vdd", "SIGNOFF_VDD")
     options.vctl = rfmeas.option_from_env(options.vctl, "--vctl", "SIGNOFF_VCTL")
     if options.f0 is None:
@@ -60,6 +60,11 @@ def measure(options):
             raise MeasError(f"the tone frequency '{tone}' is not a number") from None
     if options.steps < 2 or options.measure_cycles < 1:
         raise MeasError("--steps must be at least 2 and --measure-cycles at least 1")
+
+
+def measure(options):
+    folder = rfmeas.folder(options.dir)
+    settle_options(options)
 
     # Measure every step
     table = rfmeas.read_table(folder / "p1db.txt", "time")
@@ -111,8 +116,9 @@ def measure(options):
     }
 
 
-def main():
-    arguments = rfmeas.parser("Compression figures from the stepped-tone transient run p1db.txt.")
+def stepped_tone_parser(description):
+    """Options of a script that reads the stepped-tone run p1db.txt."""
+    arguments = rfmeas.parser(description)
     arguments.add_argument("--f0", type=float, help="tone frequency in Hz (default: $SIGNOFF_FTONE, else 5.25e9)")
     arguments.add_argument("--step-ns", type=float, required=True, help="length of each amplitude step")
     arguments.add_argument("--start-ns", type=float, default=0.0, help="start of the first step")
@@ -121,7 +127,11 @@ def main():
     arguments.add_argument("--vdd", type=float, help="stage supply in volts (default: $SIGNOFF_VDD)")
     arguments.add_argument("--vctl", type=float, help="control supply in volts (default: $SIGNOFF_VCTL)")
     rfmeas.terminations(arguments)
-    options = arguments.parse_args()
+    return arguments
+
+
+def main():
+    options = stepped_tone_parser("Compression figures from the stepped-tone transient run p1db.txt.").parse_args()
     rfmeas.run(NAME, lambda: measure(options))
 
 

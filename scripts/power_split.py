@@ -1,6 +1,5 @@
 """Power split at the output P1dB."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -141,14 +140,7 @@ def write_table(path, figures, caption):
 
 def measure(options):
     folder = rfmeas.folder(options.dir)
-    options.vdd = rfmeas.option_from_env(options.vdd, "--vdd", "SIGNOFF_VDD")
-    options.vctl = rfmeas.option_from_env(options.vctl, "--vctl", "SIGNOFF_VCTL")
-    if options.f0 is None:
-        tone = os.environ.get("SIGNOFF_FTONE", "5.25e9")
-        try:
-            options.f0 = float(tone)
-        except ValueError:
-            raise MeasError(f"the tone frequency '{tone}' is not a number") from None
+    p1db_post.settle_options(options)
 
     # Find the P1dB between two steps as the p1db bench does
     table = rfmeas.read_table(folder / "p1db.txt", "time")
@@ -185,15 +177,7 @@ def measure(options):
 
 
 def main():
-    arguments = rfmeas.parser("Power split at the output P1dB, from the stepped-tone run p1db.txt.")
-    arguments.add_argument("--f0", type=float, help="tone frequency in Hz (default: $SIGNOFF_FTONE, else 5.25e9)")
-    arguments.add_argument("--step-ns", type=float, required=True, help="length of each amplitude step")
-    arguments.add_argument("--start-ns", type=float, default=0.0, help="start of the first step")
-    arguments.add_argument("--steps", type=int, required=True, help="number of steps")
-    arguments.add_argument("--measure-cycles", type=int, required=True, help="cycles at the end of each step taken")
-    arguments.add_argument("--vdd", type=float, help="stage supply in volts (default: $SIGNOFF_VDD)")
-    arguments.add_argument("--vctl", type=float, help="control supply in volts (default: $SIGNOFF_VCTL)")
-    rfmeas.terminations(arguments)
+    arguments = p1db_post.stepped_tone_parser("Power split at the output P1dB, from the stepped-tone run p1db.txt.")
     options = arguments.parse_args()
     rfmeas.run(NAME, lambda: measure(options))
 
