@@ -318,3 +318,22 @@ Less current in the power stage stopped because the stage then expands on its ow
 The two currents were also tried together on the 1.4 nH primary. At 0.6 mA of reference the quiescent power falls from 61.1 to 40.6 mW (`idle`, tt) with PAE at 17.7%, but the gain falls 2.6 dB (S21 13.40 dB at ff_hot), the hv peak at ff, -40 C and 2.7 V rises from 4.12 to 4.36 V, and at ff_hot and 2.7 V the gain no longer falls 1 dB within the `p1db` bench's sweep, which ends at 0 dBm. At 0.7 mA the quiescent power is 45.8 mW. Neither was taken, so the quiescent power stays above the aim of 45 mW.
 
 The split of the chosen circuit is in the datasheet (Power at P1dB). The power stage now turns 31% of the DC at its pins into the tone. Of the 131 mW at P1dB, 17.2 mW is still lost in the DC resistance of the primary and its feed, whose Q of 10 holds at DC too in the lumped model, and 7.2 mW is taken by the bias generators.
+
+The rows that moved, before in `make signoff at commit 0be5a00` and after in `make signoff at commit 44f520c`. Every margin of the cascode-gate work still holds: P1dB at least 9 dBm, the lv drain at most 1.15 V and the hv peak at most 4.57 V in every sample, corner and passive crossing.
+
+| Row | Before | After | Unit |
+|---|---|---|---|
+| Output P1dB, worst corner (ss_hot, 2.3 V) | 9.938 | 12.022 | dBm |
+| Output P1dB, worst mismatch sample | 9.878 | 11.934 | dBm |
+| Output P1dB, ff with wcs passives, 2.3 V, worst of 8 samples | 9.464 | 11.344 | dBm |
+| S21, lowest in the band (ff_hot) | 14.892 | 16.294 | dB |
+| PAE at P1dB, tt | 10.928 | 17.470 | % |
+| lv drain at full swing, locked corners (ss_hot, 2.7 V) | 0.963 | 1.000 | V |
+| lv drain, worst mismatch sample | 0.976 | 1.013 | V |
+| lv drain, ss with bcs passives, 85 C, 2.7 V, worst of 8 samples | 0.993 | 1.023 | V |
+| hv peak at full swing, ff, -40 C, 2.7 V | 4.223 | 4.121 | V |
+| hv peak at full swing, ss with bcs passives, -40 C, 2.7 V | 4.21 | 4.28 | V |
+| Model's own P1dB, ss_hot | 10.02 | 11.975 | dBm |
+| Quiescent power, worst of 8 samples at tt | 61.73 | 61.74 | mW |
+
+The lv drain rose by 30 to 37 mV with the retune, and the hv peak rose by 70 mV at ss with bcs passives and fell by 100 mV at ff, -40 C. Which part of the new load line moves them was not isolated.
