@@ -17,21 +17,26 @@ VECTORS = ("vs", "vdrv", "vpa", "vout")
 HV_VDS = ("hv_drv_p", "hv_drv_n", "hv_pa_p", "hv_pa_n")
 
 
-def measure_steps(table, options):
-    time = rfmeas.uniform_time(table.scale)
-    waves = {name: table.real(name) for name in VECTORS + ("idd", "ictl")}
-    hv_vds = np.max([table.real(name) for name in HV_VDS], axis=0)
+def step_window(time, options, index):
+    """The measured window at the end of one step, as (start, end) in seconds."""
     step = options.step_ns * 1e-9
     window = options.measure_cycles / options.f0
     sample = time[1] - time[0]
     if window + sample > step * (1 + 1e-9):
         raise MeasError(f"a step of {options.step_ns:g} ns cannot hold {options.measure_cycles} cycles")
 
-    # End each window one sample early, because the sample on a step boundary may carry the next amplitude
+    # End the window one sample early, because the sample on a step boundary may carry the next amplitude
+    end = options.start_ns * 1e-9 + (index + 1) * step - sample
+    return rfmeas.check_window(time, end - window, end, options.f0)
+
+
+def measure_steps(table, options):
+    time = rfmeas.uniform_time(table.scale)
+    waves = {name: table.real(name) for name in VECTORS + ("idd", "ictl")}
+    hv_vds = np.max([table.real(name) for name in HV_VDS], axis=0)
     rows = []
     for index in range(options.steps):
-        end = options.start_ns * 1e-9 + (index + 1) * step - sample
-        start, end = rfmeas.check_window(time, end - window, end, options.f0)
+        start, end = step_window(time, options, index)
         phasors = {name: rfmeas.phasor(time, waves[name], options.f0, start, end) for name in VECTORS}
         idd = rfmeas.mean(time, waves["idd"], start, end)
         ictl = rfmeas.mean(time, waves["ictl"], start, end)

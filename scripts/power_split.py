@@ -158,13 +158,8 @@ def measure(options):
     for node_p, node_n, currents_p, currents_n in PORTS.values():
         names.update((node_p, node_n, *currents_p, *currents_n))
     waves = {name: table.real(name) for name in sorted(names)}
-    window = options.measure_cycles / options.f0
-    sample = time[1] - time[0]
-    splits = []
-    for number in (index - 1, index):
-        end = options.start_ns * 1e-9 + (number + 1) * options.step_ns * 1e-9 - sample
-        start, end = rfmeas.check_window(time, end - window, end, options.f0)
-        splits.append(split_window(time, waves, options, start, end))
+    splits = [split_window(time, waves, options, *p1db_post.step_window(time, options, number))
+              for number in (index - 1, index)]
     fraction = (ip1db - pin_dbm[index - 1]) / (pin_dbm[index] - pin_dbm[index - 1])
     split = {name: splits[0][name] + fraction * (splits[1][name] - splits[0][name]) for name in splits[0]}
 

@@ -337,3 +337,7 @@ The rows that moved, before in `make signoff at commit 0be5a00` and after in `ma
 | Quiescent power, worst of 8 samples at tt | 61.73 | 61.74 | mW |
 
 The lv drain rose by 30 to 37 mV with the retune, and the hv peak rose by 70 mV at ss with bcs passives and fell by 100 mV at ff, -40 C. Which part of the new load line moves them was not isolated.
+
+## Planted fault escaped after the retune
+
+The planted fault that gives the driver's reference diode 15 of its 30 cells was caught by the model's P1dB row while that P1dB was near 10 dBm. The 1.4 nH primary raised the model's P1dB at ss_hot from 10.02 to 11.975 dBm, and with the fault it now reads 9.582 dBm, above the row's 8 dBm (`.ci/run` at commit f02b976). The fault stays in and is listed in `signoff/pending`. The row model_fit_expansion now holds the model's driver expansion at its P1dB at 0 dB or more, and the fault that writes the reference cells with the finger width as their width takes that expansion to -0.09 to -0.21 dB, so it is caught (`make signoff at commit 44f520c`).
