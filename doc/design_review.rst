@@ -228,7 +228,7 @@ capacitance, and Magic's per-finger netlist in place of the merged one.
      - The gate that makes awake is the kit cell instance ``awake_gate`` in the
        RTL, synthesis fails if it is lost, and the SDC names it. The timing
        script fails if the SDC disables no arc.
-     - ``seq_flow`` bench, ``scripts/synth.tcl`` check
+     - ``seq_flow`` bench, ``rtl/synth.tcl`` check
    * - The finger merge's tests could not tell fingers from devices.
      - medium
      - A test case holds devices of several fingers, and a test compares the

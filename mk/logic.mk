@@ -13,14 +13,14 @@ cosim: build/seq_wake.vvp
 
 # Map the RTL onto the kit cells
 # abc can hang on a private TMPDIR, so it gets /tmp.
-build/seq_wake.v build/seq_wake.json &: $(SEQ_RTL) scripts/synth.tcl mk/logic.mk
+build/seq_wake.v build/seq_wake.json &: $(SEQ_RTL) rtl/synth.tcl mk/logic.mk
 	@mkdir -p build
 	@echo "synth: yosys on $(SEQ_RTL), log in build/seq_wake.synth.log"
-	TMPDIR=/tmp yosys -q -l build/seq_wake.synth.log -c scripts/synth.tcl
+	TMPDIR=/tmp yosys -q -l build/seq_wake.synth.log -c rtl/synth.tcl
 
 # Write the SPICE subcircuit
-build/seq_wake.sp: build/seq_wake.json scripts/seq_netlist.py
-	python3 scripts/seq_netlist.py --command "make synth (yosys -c scripts/synth.tcl, then scripts/seq_netlist.py)" \
+build/seq_wake.sp: build/seq_wake.json rtl/seq_netlist.py
+	python3 rtl/seq_netlist.py --command "make synth (yosys -c rtl/synth.tcl, then rtl/seq_netlist.py)" \
 		build/seq_wake.json $(SEQ_KIT_SPICE) $@
 
 # Compile the RTL for d_cosim

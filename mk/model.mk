@@ -27,6 +27,6 @@ MODEL_TABLES  := $(foreach corner,$(MODEL_CORNERS),$(corner)=model/tables/$(corn
 # Sweep two tones and an 802.11a burst through the model
 im3 ofdm:
 	@mkdir -p $(MODEL_RECORDS)
-	@echo "$@: scripts/model_records.py on $(MODEL_TABLES), work files in $(MODEL_RECORDS)/$@"
-	python3 scripts/model_records.py $@ --tables $(MODEL_TABLES) --work $(MODEL_RECORDS)/$@ \
+	@echo "$@: model/model_records.py on $(MODEL_TABLES), work files in $(MODEL_RECORDS)/$@"
+	python3 model/model_records.py $@ --tables $(MODEL_TABLES) --work $(MODEL_RECORDS)/$@ \
 		--out doc/$@.md --command "make $@"

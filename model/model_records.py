@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import model_bench  # noqa: E402
 import modelmeas  # noqa: E402
 import rfmeas  # noqa: E402

@@ -58,7 +58,7 @@ def main():
     parser.add_argument("kit_spice")
     parser.add_argument("output")
     parser.add_argument("--top", default="seq_wake")
-    parser.add_argument("--command", default="scripts/seq_netlist.py")
+    parser.add_argument("--command", default="rtl/seq_netlist.py")
     args = parser.parse_args()
 
     print(f"seq_netlist: reading {args.json}")

@@ -189,12 +189,12 @@ The times are the mean wall time of one run in `make signoff at commit 44f520c`,
 | Folder | Contents |
 |---|---|
 | circuit | one block a file, hand-written SPICE, and the top netlist |
-| rtl | the sequencer |
-| model | the chain model and its tables at tt and ss_hot |
+| rtl | the sequencer, its synthesis script and the scripts that netlist it and run its reset test and testbench |
+| model | the chain model, its tables at tt and ss_hot, and the scripts that fit it and write its records |
 | benches | ngspice testbenches |
 | layout | the layout script of pa_core with its strap estimate, its picture script, its extraction configuration and the merge of fingers into drawn units |
 | mk | make fragments for the logic, the crossing runs, the cascode-gate window, the strap sensitivity, the power split, the model and the datasheet |
-| scripts | synthesis, netlisting and measurement scripts |
+| scripts | RF measurement scripts and the scripts that write the documents |
 | flow | the sequencer's OpenROAD flow settings, constraints, its bench script and report reader |
 | signoff | sign-off configurations (the chain, pa_core, the passive crossings, the per-finger view), locked limits, unmet figures |
 | tests | tests of the measurement code, planted faults |
