@@ -139,15 +139,10 @@ XCSTACK casc_bias vss cap_cmim w=26u l=26u
 XMPASS casc_gate casc_off casc_bias vdd sg13_hv_pmos w=20u l=0.45u ng=2
 XMPASS_N casc_gate casc_on casc_bias vss sg13_hv_nmos w=10u l=0.45u ng=2
 XMCASC_CLAMP casc_gate casc_off vss vss sg13_hv_nmos w=5u l=0.45u
-XCCASC casc_gate vss cap_cmim w=18u l=18u
+* The decoupling cap is split in two halves, one over each cascode row, so
+* that every unit's gate is decoupled within its own row. The top plates
+* are on vss, as drawn.
+XCCASC_1 vss casc_gate cap_cmim w=18u l=9u
+XCCASC_2 vss casc_gate cap_cmim w=18u l=9u
 
-* wire loads
-* drain route to the interstage coil
-CW_D_P d_p vss 15f
-CW_D_N d_n vss 15f
-* gate route from the input match
-CW_G_P g_p vss 10f
-CW_G_N g_n vss 10f
-* cascode-gate rail along both hv rows
-CW_CASC casc_gate vss 15f
 .ends drv_core

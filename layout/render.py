@@ -1,4 +1,4 @@
-# pa_core picture
+# Layout picture
 
 import pya
 
