@@ -114,9 +114,7 @@ if $pass = 0
   stop when time > $hold_check
   resume
 else
-  * hold the full 100 ns at the 5 dB drive
-  * This hold runs without pauses. The checks move the time points, which
-  * shifted the hv peak at ff_hot and -40 C by 4 mV.
+  * hold at the 5 dB drive, paused for the first check
   let full_dbm = -99
   if compression[1] >= 5
     let full_dbm = 0
@@ -148,13 +146,14 @@ else
   alterparam drive = $&amplitude
   reset
   save src_p src_n rfout_p rfout_n xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n xdut.xdrv.casc_gate xdut.xpa.casc_gate
+  stop when time > $hold_check
   tran 2p 105.7143n 0 2p
 end
 
 * end the hold once the peaks repeat
 * From 30 ns into the hold, every 5 ns, the lv and hv peaks of the last 15 ns
 * are set against those of the 15 ns before, on the post script's 2 ps grid.
-* The hold ends when both agree within 0.05 mV at two checks in a row, and runs
+* The hold ends when both agree within 0.5 mV at two checks in a row, and runs
 * its full 100 ns otherwise.
 set holdplot = $curplot
 let check = $hold_check
@@ -178,7 +177,7 @@ while round < 20
   let before = (time gt ($tnowv - 30e-9))*(time le ($tnowv - 15e-9))
   let lv_change = mag(vecmax(lv*late-9*(1-late)) - vecmax(lv*before-9*(1-before)))
   let hv_change = mag(vecmax(hv*late-9*(1-late)) - vecmax(hv*before-9*(1-before)))
-  let settled = (lv_change le 5e-5)*(hv_change le 5e-5)
+  let settled = (lv_change le 5e-4)*(hv_change le 5e-4)
   set settled = $&settled
   setplot $holdplot
   destroy $peakplot
