@@ -24,20 +24,26 @@ all: build
 # Build everything the benches read
 build: synth cosim layout extract
 
-# Draw pa_core from the kit's PCells
+# Draw pa_core and lvl_shift from the kit's PCells
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lvl_shift.py
 
-# Extract pa_core and merge its fingers, which the benches simulate 8 times faster
+# Extract both blocks and merge their fingers, which the benches simulate 8 times faster
 extract: layout
 	signoff extract layout/extract.toml pa_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/pa_core.spice build/extracted/pa_core_merged.spice \
 	  --schematic circuit/pa_core.sp --strap build/layout/pa_core_strap.json
+	signoff extract layout/extract.toml lvl_shift
+	$(PYTHON) layout/merge_fingers.py build/extracted/lvl_shift.spice build/extracted/lvl_shift_merged.spice \
+	  --schematic circuit/lvl_shift.sp
 
-# Picture of the drawn pa_core for the documents
+# Pictures of the drawn blocks for the documents
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/layout/pa_core.gds \
 	  -rd png=doc/pa_core_layout.png -r layout/render.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/layout/lvl_shift.gds \
+	  -rd png=doc/lvl_shift_layout.png -r layout/render.py
 
 # Run the whole IP at the typical corner
 sim: build
@@ -57,7 +63,7 @@ SIGNOFF_COMMIT := build/signoff_commit.txt
 # the cores, longest first, so that no long run leaves the other cores idle.
 # The two lanes take nine cores between them, because the first ends with
 # its planted faults on fewer.
-SIGNOFF_LANES := "trillium_drive:6" "crossings pa_core views:3"
+SIGNOFF_LANES := "trillium_drive:6" "crossings pa_core views lvl_shift:3"
 SIGNOFF_LOGS  := build/signoff_logs
 
 signoff:

@@ -46,12 +46,4 @@ XMoutb2_n outb_drive2 outb_drive1 vss vss sg13_hv_nmos w=1.6u l=0.45u ng=1    $ 
 XMoutb3_p outb outb_drive2 vdd_pa vdd_pa sg13_hv_pmos w=16u l=0.45u ng=8    $ same drive as out
 XMoutb3_n outb outb_drive2 vss vss sg13_hv_nmos w=6u l=0.45u ng=4    $ same drive as out
 
-* wire loads
-* Estimated for a block about 30 um by 20 um in metal 1 and 2.
-Cwire_latch latch vss 3f
-Cwire_latch_b latch_b vss 3f
-Cwire_out_drive2 out_drive2 vss 2f
-Cwire_outb_drive2 outb_drive2 vss 2f
-Cwire_out out vss 5f
-Cwire_outb outb vss 5f
 .ends

@@ -95,6 +95,15 @@ Two pairs of cross-coupled capacitors sit in the power stage. 76 fF from each lv
 
 ![pa_core layout](doc/pa_core_layout.png)
 
+`layout/lvl_shift.py` draws the level shifter into `build/layout/lvl_shift.gds`, and both instances in the chain use that one cell. Its devices stand in five rows, mirrored about a vertical axis. From the bottom they are the input inverter's PMOS, its NMOS between the input pair, the cascodes with the NMOS of both output buffers, the cross-coupled PMOS with the PMOS of both buffers, and the long-channel start-up pull-down. The set side and the out buffer lie left of the axis, the reset side and the outb buffer right of it, and the start-up cap sits over the left half. The block is 47.2 um by 51.0 um. `signoff/lvl_shift.toml` signs it off alone, on its extracted netlist, with the bench `benches/lvl_shift.sp`:
+
+| Row | Figure | Limit | Corners | Result |
+|---|---|---|---|---|
+| lvl_delay | worst delay from in to out and outb, both edges, at half swing, with the loads of XLS_CASC | 5 ns | ss_hot | 4.58 ns |
+| lvl_clamp | highest out while vdd_pa ramps in 10 ns and in 1 us with vdd_ctl at 0 | 0.4 V | all four | 0.29 to 0.36 V |
+
+![lvl_shift layout](doc/lvl_shift_layout.png)
+
 `make extract` extracts the layout with capacitance only and merges the parallel fingers of each drawn unit (`layout/merge_fingers.py`), as `circuit/pa_core.sp` lists them, which keeps each unit's own gate resistance in the kit's hv model and makes the RF benches several times faster than a netlist with one device per finger. It also puts in the resistance of the cascode gate's strap, which the layout script estimates from the drawn geometry (Views of the drawn devices, section The cascode-gate strap). The merged devices keep the kit's full gate overlap (`pre_layout = 1`), because Magic adds none of it back, and this is the view that the chain signs off on (doc/views.md). The drawn wiring adds about 59 fF to each gate, 122 fF to each drain and 444 fF to each lv drain, most of the last from the wide cascode-gate track. The transformer primary was retuned for the drawn drain capacitance (Design failures, section "PAE at P1dB on the drawn core"). The input match, the interstage coil and both neutralisation capacitors were tuned with the earlier wiring (350 fF on each lv drain) and were not retuned for the wider track. `signoff/views.toml` runs the chain at tt with Magic's own netlist of one device a finger and holds S21 and P1dB there too.
 
 ## Pinout
@@ -152,7 +161,7 @@ Pass the tests and sign off every configuration in `signoff/`, as CI does:
 make test
 ```
 
-One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORNER=ss_hot`. The benches are `curves`, `sparam`, `sparam_cm`, `p1db`, `swing`, `idle`, `pdown`, `powerup` and `func` on the chain, `model` and `model_fit` on the stages and the model, and `pa_stage` on the power stage alone. `make build` runs `make synth`, which maps the sequencer onto the kit's cells and writes `build/seq_wake.sp`, `make cosim`, which compiles it for ngspice's d_cosim, `make layout`, which draws pa_core, and `make extract`, which extracts it and merges its fingers. `make layout-png` remakes the layout picture. After `make signoff`, `make datasheet` writes the electrical characteristics and the curves of `doc/datasheet.md` from that run, and `make summary` writes the results table above.
+One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORNER=ss_hot`. The benches are `curves`, `sparam`, `sparam_cm`, `p1db`, `swing`, `idle`, `pdown`, `powerup` and `func` on the chain, `model` and `model_fit` on the stages and the model, and `pa_stage` on the power stage alone. `make build` runs `make synth`, which maps the sequencer onto the kit's cells and writes `build/seq_wake.sp`, `make cosim`, which compiles it for ngspice's d_cosim, `make layout`, which draws pa_core and lvl_shift, and `make extract`, which extracts both and merges their fingers. `make layout-png` remakes the layout pictures. After `make signoff`, `make datasheet` writes the electrical characteristics and the curves of `doc/datasheet.md` from that run, and `make summary` writes the results table above.
 
 The crossings of the specification's ranges that the locked corners do not hold run outside CI with `make -j3 crossings`, and `make crossings-table` writes their figures into `doc/crossings.md`. The window of cascode-gate voltages is mapped outside CI with `make -j8 casc-window`, `make -j8 casc-window-generator` reruns only the generator's outputs on it, and `make casc-window-table` writes the table and plot of `doc/cascode_window.md`. `make -j8 strap-sensitivity` runs P1dB, the lv drain and the hv peak where they bind with the cascode gate's strap, resistance and inductance, at zero, at the layout's estimate and at twice it (Views of the drawn devices, section The cascode-gate strap). `make power-split` runs `p1db` at tt, 2.5 V and 5.25 GHz with every coil's current saved and splits the DC and signal power at P1dB by stage and by coil (`scripts/power_split.py`, the table in the datasheet's section Power at P1dB). `make settling` repeats `swing` with a 300 ns hold, to show that the hold has settled. `make -j2 kick` kicks both outputs with 2 mA of common-mode current at tt and ss_cold, with 0 to 1.5 pF from each pin to ground and once at the input P1dB, and prints how far each kick has rung down.
 
@@ -176,7 +185,7 @@ The crossings of the specification's ranges that the locked corners do not hold 
 | seq_reset | command: the reset test of the synthesised sequencer and of its RTL, in Icarus | 0.3 s |
 | seq_flow | command: the kit's OpenROAD flow on the sequencer, timed at slow and fast corners | 37 s |
 
-The times are the mean wall time of one run in `make signoff at commit 44f520c`, the run of `.ci/run`, read from the file times of each run folder, with nine runs at a time on 8 cores. `curves` is not run by the sign-off and keeps its earlier figure, and `seq_tb`, `seq_reset` and `seq_flow` keep the figures of the sign-off at commit b353785. Each run is one ngspice or Icarus process on one thread. `make signoff` runs the configurations in two lanes side by side, `signoff/trillium_drive.toml` on 6 cores and then `signoff/crossings.toml`, `signoff/pa_core.toml` and `signoff/views.toml` on 3, and prints each configuration's time. `.ci/run` at commit 44f520c, in a fresh clone beside the shared folder with an empty HOME, passed (rc 0, SIGNOFF PASS for crossings, pa_core and views, SIGNOFF OPEN for the chain, whose one open item is the planted fault in `signoff/pending`) in 52.9 minutes of wall time and 356 CPU minutes. The chain took 3120 s, of which 575 s were its four planted faults, the crossings 2093 s, pa_core 220 s and the per-finger view 333 s. That is over the 30-minute aim. 24 of the 37 `swing` runs hold their tone for the full 100 ns, because their peaks do not repeat within 0.05 mV sooner, and `swing` at its 2 ps step is half of the CPU time. A 4 ps step halves a `swing` run and read the lv drain 0.8 mV and the hv peak 3.7 mV lower at ff, -40 C and 2.7 V (`signoff sim` on a trial copy whose power-stage reference was 0.6 mA), but the step was set to 2 ps because coarser steps read the peaks low (Design failures, section "Swing bench under-read the cold peaks"), so it was kept.
+The times are the mean wall time of one run in `make signoff at commit 44f520c`, the run of `.ci/run`, read from the file times of each run folder, with nine runs at a time on 8 cores. `curves` is not run by the sign-off and keeps its earlier figure, and `seq_tb`, `seq_reset` and `seq_flow` keep the figures of the sign-off at commit b353785. Each run is one ngspice or Icarus process on one thread. `make signoff` runs the configurations in two lanes side by side, `signoff/trillium_drive.toml` on 6 cores and then `signoff/crossings.toml`, `signoff/pa_core.toml`, `signoff/views.toml` and `signoff/lvl_shift.toml` on 3, and prints each configuration's time. `.ci/run` at commit 44f520c, in a fresh clone beside the shared folder with an empty HOME, passed (rc 0, SIGNOFF PASS for crossings, pa_core and views, SIGNOFF OPEN for the chain, whose one open item is the planted fault in `signoff/pending`) in 52.9 minutes of wall time and 356 CPU minutes. The chain took 3120 s, of which 575 s were its four planted faults, the crossings 2093 s, pa_core 220 s and the per-finger view 333 s. That is over the 30-minute aim. 24 of the 37 `swing` runs hold their tone for the full 100 ns, because their peaks do not repeat within 0.05 mV sooner, and `swing` at its 2 ps step is half of the CPU time. A 4 ps step halves a `swing` run and read the lv drain 0.8 mV and the hv peak 3.7 mV lower at ff, -40 C and 2.7 V (`signoff sim` on a trial copy whose power-stage reference was 0.6 mA), but the step was set to 2 ps because coarser steps read the peaks low (Design failures, section "Swing bench under-read the cold peaks"), so it was kept.
 
 `p1db`, `swing` and `pa_stage` integrate with the trapezoidal rule at a relative tolerance of 1e-3, `func` with Gear at 1e-3 and `powerup` with Gear at 1e-4. Gear damps a sampled sine and read the chain's gain about 0.3 dB low at 1e-4; the study that chose these settings is in Design failures, section "Gear integration understated the gain".
 
