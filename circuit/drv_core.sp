@@ -3,7 +3,7 @@
 .subckt drv_core g_p g_n d_p d_n iref bias_on bias_off casc_on casc_off vdd vss
 
 * common-source pair
-* 2 uA/um puts the pair near class B. Each side is 15 cells of four 2 um
+* 2.5 uA/um puts the pair near class B. Each side is 15 cells of four 2 um
 * fingers in one common-centroid array with the 30 cells of the reference diode.
 * Every cell is its own instance, because the kit draws a length error for each
 * instance, and one 120 um device would carry about 4% of current error from it.
@@ -39,24 +39,22 @@ XM1N_14 src_n g_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM1N_15 src_n g_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * cascode pair
-* 1.8 uA/um at rest, 20 at the class-B peaks
-* A wider cascode puts its source pole below the band and costs 5 dB at ss_hot.
-* Seven units of four fingers a side, one instance each, as they will be drawn,
-* because the kit's hv model takes its gate-resistance offset once per instance.
+* 3 uA/um at rest, 30 at the class-B peaks
+* The source node sets the band's gain. The drawn wiring adds about 110 fF to
+* each side, so the cascode is five units and not seven, whose gate capacitance
+* put the source pole so low that S21 fell under 12 dB at ss_hot.
+* One instance a unit, as drawn, because the kit's hv model takes its
+* gate-resistance offset once per instance.
 XM2P_1 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
 XM2P_2 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
 XM2P_3 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
 XM2P_4 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
 XM2P_5 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
-XM2P_6 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
-XM2P_7 d_p casc_gate src_p vss sg13_hv_nmos w=20u l=0.45u ng=4
 XM2N_1 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
 XM2N_2 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
 XM2N_3 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
 XM2N_4 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
 XM2N_5 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
-XM2N_6 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
-XM2N_7 d_n casc_gate src_n vss sg13_hv_nmos w=20u l=0.45u ng=4
 
 * gate feed
 * 2 kohm is part of the gate termination and charges the blocking capacitors in 4 ns
@@ -65,7 +63,7 @@ XRGN g_n gate_bias vss rsil w=1u l=280u
 
 * reference multiplier
 * Two long-channel mirrors in strong inversion take the pin's 50 uA up to the
-* 0.5 mA of the reference diode with about 0.5% of error between them.
+* 0.6 mA of the reference diode with about 0.5% of error between them.
 XMREF_SW mir_in bias_off iref vdd sg13_hv_pmos w=10u l=0.45u ng=2    $ a PMOS, because the pin sits near 1.5 V
 XMMIR_IN mir_in mir_in vss vss sg13_hv_nmos w=12u l=5u ng=2    $ 50 uA at about 0.6 V overdrive
 XMMIR_CLAMP mir_in bias_off vss vss sg13_hv_nmos w=2u l=0.45u    $ holds the mirror input at ground in power-down
@@ -75,12 +73,13 @@ XMPDIODE pmir pmir vdd vdd sg13_hv_pmos w=40u l=1.5u ng=8    $ 0.1 mA a cell at 
 XMPOFF pmir bias_on vdd vdd sg13_hv_pmos w=2u l=0.45u    $ holds the mirror off in power-down
 
 * reference diode
-* Five output cells feed the 240 um diode, the pair's own width, at 2 uA/um.
+* Six output cells feed the 240 um diode, the pair's own width, at 2.5 uA/um.
 XMPREF_1 gate_bias pmir vdd vdd sg13_hv_pmos w=40u l=1.5u ng=8
 XMPREF_2 gate_bias pmir vdd vdd sg13_hv_pmos w=40u l=1.5u ng=8
 XMPREF_3 gate_bias pmir vdd vdd sg13_hv_pmos w=40u l=1.5u ng=8
 XMPREF_4 gate_bias pmir vdd vdd sg13_hv_pmos w=40u l=1.5u ng=8
 XMPREF_5 gate_bias pmir vdd vdd sg13_hv_pmos w=40u l=1.5u ng=8
+XMPREF_6 gate_bias pmir vdd vdd sg13_hv_pmos w=40u l=1.5u ng=8
 XMREF_1 gate_bias gate_bias vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMREF_2 gate_bias gate_bias vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMREF_3 gate_bias gate_bias vss vss sg13_lv_nmos w=8u l=0.13u ng=4

@@ -43,28 +43,32 @@ CAP = {"XCBIAS": (18, 18), "XCSTACK": (26, 26), "XCCASC_1": (18, 9), "XCCASC_2":
 
 # Current density. The kit's tech LEF allows 1 mA/um on Metal1, 2 mA/um on
 # Metal2 to Metal5 and 0.4 mA a cut on Via1 to Via4 (DCCURRENTDENSITY AVERAGE).
-# Each side rests at 0.25 mA and reaches 3 mA at the class-B peaks (20 uA/um
-# of the 140 um cascode), and every figure below is that peak held to the DC
-# limits.
+# Each side rests at 0.3 mA and reaches 3 mA at the class-B peaks (30 uA/um
+# of the 100 um cascode). A strip, via or strap is held to the DC limits at
+# that peak. The src and d tracks of the cascode rows are held to them at the
+# average of a side's half-wave current at full drive, a third of the peak,
+# because every fF on the src nodes costs gain (circuit/drv_core.sp).
 #
 # A pair cell carries 0.2 mA, 0.1 mA on each lv drain strip (0.26 um of
 # Metal1 and Metal2, 0.4 mA/um) through two Via1 cuts (0.05 mA a cut), and its
 # source strips run on Metal1 alone into the substrate tie. A cascode unit
-# carries 0.43 mA, 0.21 mA on each drain or source strip (0.26 um of Metal1 and
-# 0.28 um of Metal2, 0.8 mA/um) through six Via1 cuts.
+# carries 0.6 mA, 0.3 mA on each drain or source strip (0.26 um of Metal1 and
+# 0.28 um of Metal2, 1.1 mA/um) through six Via1 cuts.
 #
-# Each lv row takes at most 1 mA a side on a 1 um src track (Metal3). A
-# cascode row takes at most 1.7 mA a side on its 1.5 um src track and its 2 um
-# d track, and the farther d track is reached by one 1.4 um Metal2 riser a unit
-# (0.43 mA). Two 2 um Metal4 straps a side carry src_p and src_n (1.5 mA each),
-# and two more a side carry d_p and d_n to a 2 um Metal5 bar at the top edge
-# (1.5 mA either side of its centre). A strap meets each track or bar through
-# at least eight Via3 or Via4 cuts, none of which passes more than 0.1 mA.
+# Each lv row takes at most 1 mA a side on a 0.5 um src track (Metal3). A
+# cascode row takes at most 1.8 mA a side at the peak, 0.6 mA on average, on
+# its 0.6 um src track and its 2 um d track, and the farther d track is
+# reached by one 1.4 um Metal2 riser a unit (0.6 mA). Two 1 um Metal4 straps a
+# side carry src_p and src_n (1.5 mA each), and two more a side carry d_p and
+# d_n to a 2 um Metal5 bar at the top edge (1.5 mA either side of its centre).
+# A strap meets each track or bar through at least two Via3 or Via4 cuts,
+# which pass at most 0.45 mA each at the peak and 0.15 mA on average.
 #
 # The pair returns 6 mA to vss. Each lv row's 2 mA enters a 0.94 um Metal3
 # rail over its substrate tie, which no more than 0.5 mA passes at any point,
-# and leaves through four 2 um straps and two 2.5 um edge spines, none of which
-# carries more than 1.7 mA, onto a 4 um Metal3 bar at the bottom edge.
+# and leaves through four 1 um straps and two 2.5 um edge spines, none of which
+# carries more than 1.7 mA at the peak and 0.6 mA on average, onto a 4 um
+# Metal3 bar at the bottom edge.
 
 # lv array: 21 columns of 4-finger cells in three rows, slot 0 at the centre.
 # P and N take the even slots, the replica the odd ones, and a dummy the
@@ -73,18 +77,18 @@ CS_ROWS = ["PNPNPNPNPN", "PNPNNPNPPN", "NPNPNPNPNP"]
 DUMMY_FINGERS = 2
 # lv tracks of each row, listed from the row outward. The replica's track
 # lies between the two sides, so both see it alike and each other less.
-CS_TRACKS = [[("src_p", 1), ("gate_bias", 0.6), ("src_n", 1)],
-             [("src_n", 1), ("gate_bias", 0.6), ("src_p", 1)],
-             [("src_p", 1), ("gate_bias", 0.6), ("src_n", 1)]]
+CS_TRACKS = [[("src_p", 0.5), ("gate_bias", 0.6), ("src_n", 0.5)],
+             [("src_n", 0.5), ("gate_bias", 0.6), ("src_p", 0.5)],
+             [("src_p", 0.5), ("gate_bias", 0.6), ("src_n", 0.5)]]
 CS_SPACE = 1.0
 # Metal5 gate tracks over each lv row, listed from the row outward. They lie
 # 2.4 um apart to hold the coupling between the two gates to a few fF.
 LANES = [("g_p", "g_n"), ("g_n", "g_p"), ("g_p", "g_n")]
 LANE, LANE_EDGE, G_TRACK = 4.0, 0.8, 0.3
 # cascode rows, P and N alternating from opposite ends
-CASC_ROLES = ["PNPNPNP", "NPNPNPN"]
+CASC_ROLES = ["PNPNP", "NPNPN"]
 CASC_UP = [("d_p", 2), ("d_n", 2)]
-CASC_DOWN = [("casc_gate", 2), ("src_p", 1.5), ("src_n", 1.5)]
+CASC_DOWN = [("casc_gate", 2), ("src_p", 0.6), ("src_n", 0.6)]
 CASC_UP_SPACE, CASC_DOWN_SPACE = 1.5, 1.0
 COVER = 0.5
 # Metal4 straps over the gaps between lv cells, numbered from the left. An x
@@ -92,7 +96,7 @@ COVER = 0.5
 # Each strap mirrors the other side's, so both sides see the same load.
 STRAPS = [("x_p", 4), ("x_n", 5), ("src_p", 6), ("src_n", 7),
           ("src_p", 14), ("src_n", 15), ("x_p", 16), ("x_n", 17)]
-STRAP_W, EDGE = 2.0, 2.5
+STRAP_W, EDGE = 1.0, 2.5
 
 # bias rows, each device as (name, source, gate, drain) or a dummy as
 # (None, size of device, fingers)
@@ -108,13 +112,13 @@ BIAS_ROWS = [
      ("XMPASS", "casc_bias", "casc_off", "casc_gate"), ("XMBOOST_P1", "vdd", "bias_off", "boost_a"),
      ("XMBOOST_P2", "boost_a", "casc_on", "boost_b")],
     # The PMOS cells of pmir form a 3 by 3 square with the diode at its
-    # centre. The stack's centroid is the diode's, and the reference's lies
-    # 0.2 of a row below it, because a dummy fills the fifth slot of the top row.
+    # centre, the reference's six cells in the outer rows, so that the
+    # centroids of the reference and the stack are the diode's.
     [(None, "XMPREF", 2), ("XMPREF_1", "vdd", "pmir", "gate_bias"), ("XMPREF_2", "vdd", "pmir", "gate_bias"),
      ("XMPREF_3", "vdd", "pmir", "gate_bias"), (None, "XMPREF", 2)],
     [(None, "XMPREF", 2), ("XMPSTACK_1", "vdd", "pmir", "casc_bias"), ("XMPDIODE", "vdd", "pmir", "pmir"),
      ("XMPSTACK_2", "vdd", "pmir", "casc_bias"), (None, "XMPREF", 2)],
-    [(None, "XMPREF", 2), ("XMPREF_4", "vdd", "pmir", "gate_bias"), (None, "XMPREF", 8),
+    [(None, "XMPREF", 2), ("XMPREF_4", "vdd", "pmir", "gate_bias"), ("XMPREF_6", "vdd", "pmir", "gate_bias"),
      ("XMPREF_5", "vdd", "pmir", "gate_bias"), (None, "XMPREF", 2)],
 ]
 BIAS_CAPS = [("XCBIAS", "gate_bias"), ("XCSTACK", "casc_bias")]
@@ -218,7 +222,9 @@ for nets, order, units in zip(CS_TRACKS, LANES, cs_rows):
 kind, w, l, ng = MOS["XM2P"]
 wf = w / ng
 casc_channels = []
-cursor = floor
+# Lift the rows so that the first cap's wide Metal5 plate keeps 0.6 um from the
+# top gate lane, as the kit's rule for wide Metal5 asks.
+cursor = floor + 0.4
 for index, roles in enumerate(CASC_ROLES):
     units = [("D", DUMMY_FINGERS)] + [(role, ng) for role in roles] + [("D", DUMMY_FINGERS)]
     up_nets, down_nets = CASC_UP, CASC_DOWN
@@ -264,10 +270,10 @@ for index, roles in enumerate(CASC_ROLES):
     risers = []
     for left_unit, right_unit in zip(placed, placed[1:]):
         x1, x2 = left_unit.x + left_unit.width + 0.25, right_unit.x - 0.25
-        rect("Metal1", x1, m1, x2, top_y)
-        rect("Metal2", x1, down.edge("casc_gate", y0), x2, top_y)
+        rect("Metal1", x1, m1, x2, m2)
+        rect("Metal2", x1, down.edge("casc_gate", y0), x2, m2)
         risers.append((x1, x2))
-        cuts("Via1", x1, m1, x2, top_y)
+        cuts("Via1", x1, m1, x2, m2)
         down.hook("casc_gate", x1, x2, 2)
     rect("Metal1", risers[0][0], m1, risers[-1][1], m2)
 

@@ -4,8 +4,8 @@
 
 module trillium_model #(
     parameter TABLES    = "model/tables/tt",
-    // func bench at ss_hot, the slowest wake-up: 21.93 ns from casc_en
-    parameter real   SETTLE_NS = 21.9
+    // func bench at ss_hot, the slowest wake-up: 31.27 ns from casc_en
+    parameter real   SETTLE_NS = 31.3
 ) (
     input  logic bias_en,
     input  logic casc_en,

@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module wake_gate #(
-    parameter real SETTLE_NS = 21.9,
+    parameter real SETTLE_NS = 31.3,
     parameter real STEP_NS   = 0.25
 ) (
     input  logic bias_en,
