@@ -392,6 +392,26 @@ def listed_units(path):
     return listed
 
 
+def schematic_sizes(path):
+    """Width of one instance, length and fingers of each MOS device of the schematic, in um."""
+    scale = {"u": 1.0, "n": 1e-3}
+    sizes = {}
+    with open(path) as deck:
+        for line in deck:
+            fields = line.split("$")[0].split()
+            if len(fields) < 6 or not fields[0].upper().startswith("X") or not re.fullmatch(r"sg13_(lv|hv)_[np]mos", fields[5]):
+                continue
+            name = re.sub(r"_\d+$", "", fields[0])
+            values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+            try:
+                size = tuple(float(values[key][:-1]) * scale[values[key][-1]] for key in ("w", "l")) + (int(values.get("ng", "1")),)
+            except (KeyError, ValueError):
+                fail(f"{path}: cannot read the size of {fields[0]}")
+            if sizes.setdefault(name, size) != size:
+                fail(f"{path}: the units of {name} differ in size")
+    return sizes
+
+
 def check_units(drawn_units, schematic):
     """Fail unless the schematic lists the transistors as drawn."""
     listed = listed_units(schematic)

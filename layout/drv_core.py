@@ -130,6 +130,12 @@ STACK_W = 4.0
 OUT = "build/layout/drv_core.gds"
 SCHEMATIC = "circuit/drv_core.sp"
 
+# Take every size from the schematic, so that the drawing follows it
+for name, (width, length, fingers) in drawing.schematic_sizes(SCHEMATIC).items():
+    if name not in MOS:
+        drawing.fail(f"{SCHEMATIC}: {name} has no PCell in this script")
+    MOS[name] = (MOS[name][0], width, length, fingers)
+
 ly, top = drawing.start("drv_core")
 DRAWN = {}
 ROLES = {
@@ -191,7 +197,8 @@ for nets, order, units in zip(CS_TRACKS, LANES, cs_rows):
     rails.append(rail)
     x = 0.0
     for role, fingers in units:
-        d = Mos(kind, wf, l, fingers, x, y0)
+        size = MOS[DEVICES["cs"].get(role, "XM1P")]
+        d = Mos(kind, size[1] / size[3], l, fingers, x, y0)
         x += d.width + GAP
         if role == "D":
             for k in range(fingers + 1):
