@@ -17,7 +17,7 @@ include mk/casc_window.mk
 include mk/strap.mk
 include mk/power_split.mk
 
-.PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db swing idle pdown powerup func model model_fit pa_stage clean
+.PHONY: all build layout extract layout-png sim test pytest signoff pending summary plots curves sparam p1db swing idle pdown powerup func model model_fit pa_stage drv_stage lvl_shift clean
 
 all: build
 
@@ -100,7 +100,8 @@ pending:
 summary:
 	@test -s $(SIGNOFF_COMMIT) || { echo "summary: $(SIGNOFF_COMMIT) is missing; run make signoff first"; exit 1; }
 	$(PYTHON) scripts/readme_results.py README.md build/signoff/trillium_drive/spec/table.md \
-	  build/signoff/pa_core/spec/table.md build/signoff/views/spec/table.md --run "make signoff at commit $$(cat $(SIGNOFF_COMMIT))"
+	  build/signoff/pa_core/spec/table.md build/signoff/drv_core/spec/table.md build/signoff/lvl_shift/spec/table.md \
+	  build/signoff/views/spec/table.md --run "make signoff at commit $$(cat $(SIGNOFF_COMMIT))"
 
 # Plot the device curves at three corners into doc/
 plots:
@@ -111,9 +112,13 @@ plots:
 curves sparam p1db swing idle pdown powerup func model model_fit: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(RUNS)/$@-$(CORNER)
 
-# The power stage alone, on its extracted layout
+# Each drawn block alone, on its extracted layout
 pa_stage: build
 	signoff sim signoff/pa_core.toml $@ --corner $(CORNER) --out $(RUNS)/$@-$(CORNER)
+drv_stage: build
+	signoff sim signoff/drv_core.toml $@ --corner $(CORNER) --out $(RUNS)/$@-$(CORNER)
+lvl_shift: build
+	signoff sim signoff/lvl_shift.toml $@ --corner $(CORNER) --out $(RUNS)/$@-$(CORNER)
 
 clean:
 	rm -rf build

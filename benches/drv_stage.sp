@@ -63,18 +63,5 @@ let hv_pa_p = v(pa_d_p)-v(xpa.src_p)
 let hv_pa_n = v(pa_d_n)-v(xpa.src_n)
 wrdata p1db.txt vs vdrv vpa vout idd ictl hv_drv_p hv_drv_n hv_pa_p hv_pa_n
 
-* gain over the last 10 cycles of the -22 dBm step, from 100 ohm available to 100 ohm
-* The deck prints it apart from the post script, which finds no compression
-* where the gain has collapsed.
-let omega = 2*pi*5.25e9
-let last = floor(5.7143e-9/5e-12) - 1
-let first = last - 380
-let tw = time[$&first,$&last]
-let vsw = vs[$&first,$&last]
-let vow = vout[$&first,$&last]
-let a_in = sqrt(mean(vsw*cos(omega*tw))^2 + mean(vsw*sin(omega*tw))^2)
-let a_out = sqrt(mean(vow*cos(omega*tw))^2 + mean(vow*sin(omega*tw))^2)
-let gain_small_db = 20*log10(a_out/a_in) + 10*log10(4)
-echo "gain_small_db = $&gain_small_db"
 .endc
 .end

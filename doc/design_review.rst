@@ -293,8 +293,8 @@ capacitance, and Magic's per-finger netlist in place of the merged one.
      - high
      - The schematic lists every device as its drawn units, the layout script
        checks the list, and the merge joins fingers only within a unit. The
-       driver's cascodes are written as the seven units a side they will be
-       drawn as.
+       driver's cascodes are written as the units a side they are drawn as,
+       five since the driver was drawn.
      - ``tests/test_merge_fingers.py`` (gate impedance of the units against
        the kit's model at 5.25 and 10.5 GHz, and the whole-device merge failing
        it), every RF row
@@ -347,3 +347,21 @@ capacitance, and Magic's per-finger netlist in place of the merged one.
        lanes is open. The mean current of a modulated signal at back-off was
        not simulated.
      - none
+   * - The driver's cascode source node was drawn with about 160 fF a side of
+       wiring, against a cascode whose 1/gm is about 200 ohm at 0.25 mA, so
+       the drawn driver put a pole in the band and S21 fell to 8.4 dB at
+       ss_hot.
+     - high
+     - The cascode-gate risers end at the gate bar, the source tracks are 0.5
+       and 0.6 um, the cascode is five units a side and the pair runs at
+       2.5 uA/um. Design failures, section "Drawn driver lost its gain at the
+       cascode source", has the attempts.
+     - ``sparam.s21_min_db`` at every corner, row ``drv_gain_drawn`` of
+       ``signoff/drv_core.toml``
+   * - A drawing slip in the driver that keeps its connections is not seen by
+       LVS, and its expansion row holds against added capacitance.
+     - medium
+     - drv_core's configuration holds the driver's small-signal gain on its
+       extracted layout as well as its expansion.
+     - row ``drv_gain_drawn`` and the planted fault
+       ``tests/faults/drv_drain_track_width.patch``

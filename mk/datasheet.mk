@@ -10,6 +10,8 @@ datasheet: datasheet-plots
 	$(PYTHON) scripts/datasheet_table.py doc/datasheet.md \
 	  --report signoff/trillium_drive.toml build/signoff/trillium_drive/spec \
 	  --report signoff/pa_core.toml build/signoff/pa_core/spec \
+	  --report signoff/drv_core.toml build/signoff/drv_core/spec \
+	  --report signoff/lvl_shift.toml build/signoff/lvl_shift/spec \
 	  --run "make signoff at commit $$(cat $(SIGNOFF_COMMIT))"
 
 # Draw the main curves into doc/ from the run folders of one sign-off run

@@ -14,7 +14,7 @@ END = "<!-- end characteristics -->"
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
 # Where each bench's figures come from
-CHAIN = "transistors, pa_core extracted, merged view"
+CHAIN = "transistors, pa_core, drv_core and lvl_shift extracted, merged view"
 SOURCES = {
     "sparam": CHAIN, "sparam_cm": CHAIN, "p1db": CHAIN, "swing": CHAIN, "idle": CHAIN, "pdown": CHAIN, "powerup": CHAIN,
     "func": CHAIN + ", sequencer RTL",
@@ -24,6 +24,8 @@ SOURCES = {
     "seq_reset": "synthesised sequencer and RTL",
     "seq_flow": "routed sequencer",
     "pa_stage": "pa_core extracted, alone",
+    "drv_stage": "drv_core extracted, alone",
+    "lvl_shift": "lvl_shift extracted, alone",
 }
 
 

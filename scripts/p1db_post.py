@@ -99,7 +99,15 @@ def measure(options):
     rfmeas.progress(NAME, f"wrote {CURVE}")
 
     # Find the first 1 dB drop
-    ip1db, index = rfmeas.compression_point(pin_dbm, gain)
+    small_signal = {"gain_ss_db": gain[0], "gain_max_db": gain.max(), "steps_used": options.steps}
+    try:
+        ip1db, index = rfmeas.compression_point(pin_dbm, gain)
+    except MeasError as error:
+        if not options.small_signal_alone:
+            raise
+        # The figures at P1dB are left out, so their rows fail for want of a value
+        rfmeas.progress(NAME, f"{error}; printing the small-signal figures alone")
+        return small_signal
     rfmeas.progress(NAME, f"gain falls 1 dB between steps {index - 1} and {index}")
 
     def at_p1db(values):
@@ -107,17 +115,14 @@ def measure(options):
 
     op1db = at_p1db(pout_dbm)
     pdc_p1db = at_p1db(pdc)
-    return {
+    return small_signal | {
         "op1db_dbm": op1db,
         "ip1db_dbm": ip1db,
-        "gain_ss_db": gain[0],
-        "gain_max_db": gain.max(),
         "drv_gain_change_db": at_p1db(driver_gain) - driver_gain[0],
         "pa_gain_change_db": at_p1db(stage_gain) - stage_gain[0],
         "pae_pct": 100 * (10 ** (op1db / 10) - 10 ** (ip1db / 10)) * 1e-3 / pdc_p1db,
         "pdc_mw": pdc_p1db * 1e3,
         "hv_vds_p1db_v": at_p1db(hv_peak),
-        "steps_used": options.steps,
     }
 
 
@@ -136,7 +141,11 @@ def stepped_tone_parser(description):
 
 
 def main():
-    options = stepped_tone_parser("Compression figures from the stepped-tone transient run p1db.txt.").parse_args()
+    arguments = stepped_tone_parser("Compression figures from the stepped-tone transient run p1db.txt.")
+    arguments.add_argument("--small-signal-alone", action="store_true",
+                           help="where the gain never falls 1 dB, print the small-signal figures alone and exit 0; "
+                                "the rows of the figures at P1dB then have no value")
+    options = arguments.parse_args()
     rfmeas.run(NAME, lambda: measure(options))
 
 

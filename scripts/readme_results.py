@@ -37,12 +37,12 @@ def main():
 
     # place the table with the run that made it
     text = (f"{BEGIN}\nThe figures below come from `{args.run}`, the run that `make test` and CI make, "
-            "with pa_core simulated from its extracted layout (capacitance only, fingers merged in the faithful view "
-            "of doc/views.md) and every other block as transistors from its schematic. In the chain's rows sign-off "
-            "writes 'on the schematic', because every block but pa_core is a schematic; pa_core in them is its "
-            "extracted layout. Then come the rows of pa_core alone, from its extracted layout, and last the chain "
-            "at tt with Magic's own per-finger netlist of pa_core (signoff/views.toml). Worst is the worst corner "
-            "or mismatch sample.\n\n"
+            "with pa_core, drv_core and lvl_shift simulated from their extracted layouts (capacitance only, fingers "
+            "merged in the faithful view of doc/views.md). The coils, the transformer and the kit's buffers before "
+            "the level shifters have no layout and are simulated from their netlists, so in the chain's rows "
+            "sign-off writes 'on the schematic'. Then come the rows of pa_core, drv_core and lvl_shift, each alone "
+            "on its extracted layout, and last the chain at tt with Magic's own per-finger netlist of pa_core "
+            "(signoff/views.toml). Worst is the worst corner or mismatch sample.\n\n"
             f"{table}\n{END}")
     pattern = re.escape(BEGIN) + ".*?" + re.escape(END)
     readme = re.sub(pattern, lambda match: text, readme, flags=re.S)

@@ -383,6 +383,17 @@ def test_p1db_no_compression(tmp_path):
     assert (tmp_path / "p1db_curve.csv").exists()
 
 
+def test_p1db_small_signal_alone(tmp_path):
+    gain_db = [15.0, 15.2, 14.6, 14.2, 14.1]
+    write_p1db(tmp_path, gain_db, [8] * 5, [9] * 5, [0.02] * 5)
+    code, figures, errors = run_command("p1db_post.py", tmp_path, *p1db_options(5, "--small-signal-alone"))
+    assert code == 0, errors
+    assert "never falls 1 dB" in errors
+    assert set(figures) == {"gain_ss_db", "gain_max_db", "steps_used"}
+    assert figures["gain_ss_db"] == pytest.approx(15.0, abs=0.02)
+    assert figures["gain_max_db"] == pytest.approx(15.2, abs=0.02)
+
+
 @pytest.mark.parametrize("options, jitter, message", [
     (p1db_options(5), 0.0, "outside the record"),
     (p1db_options(4, "--measure-cycles", 30), 0.0, "cannot hold 30 cycles"),

@@ -2,7 +2,7 @@
 
 trillium-drive is a differential power-amplifier driver for the 5.15 to 5.35 GHz band of an IEEE 802.11a transceiver on IHP SG13G2. It drives a 100 ohm differential load from a 2.3 to 2.7 V supply, and wakes from power-down in a defined sequence.
 
-The chain has two differential cascode stages, each an sg13_lv common-source pair under an sg13_hv common-gate pair. The driver is biased near class B (2 uA/um), so its gain rises with drive while the class-AB power stage compresses, and the chain holds its gain to a higher output power than either stage alone. Replica-mirror bias generators, built with rsil and cap_cmim, set each stage's current from its reference pin and set each cascode gate voltage from the same reference current: the driver's from a replica stack that holds the hv device, the power stage's from an hv device under an rsil divider that follows the cascode-gate window over temperature. Two cross-coupled level shifters switch the bias lines and the cascode gates between their bias and ground. The wake-up sequencer is SystemVerilog and is synthesised onto the kit's standard cells.
+The chain has two differential cascode stages, each an sg13_lv common-source pair under an sg13_hv common-gate pair. The driver is biased near class B (2.5 uA/um), so its gain rises with drive while the class-AB power stage compresses, and the chain holds its gain to a higher output power than either stage alone. Replica-mirror bias generators, built with rsil and cap_cmim, set each stage's current from its reference pin and set each cascode gate voltage from the same reference current: the driver's from a replica stack that holds the hv device, the power stage's from an hv device under an rsil divider that follows the cascode-gate window over temperature. Two cross-coupled level shifters switch the bias lines and the cascode gates between their bias and ground. The wake-up sequencer is SystemVerilog and is synthesised onto the kit's standard cells.
 
 ```
             match_in        drv_core            tank_mid        pa_core             xfmr_out
@@ -15,7 +15,7 @@ en, clk, rst_n --> seq_wake --> bias_en, casc_en --> (1.2 V to 2.5 V)
                             +--> ready
 ```
 
-Coils and the transformer are lumped models with a Q of 10 at 5.25 GHz, outside the core. Everything else is the kit's transistors, rsil resistors and cap_cmim capacitors. The power stage pa_core, with its bias generator, is drawn by a script from the kit's PCells, and the chain is signed off with its extracted netlist in place of the schematic.
+Coils and the transformer are lumped models with a Q of 10 at 5.25 GHz, outside the core. Everything else is the kit's transistors, rsil resistors and cap_cmim capacitors. Every analog block is drawn by a script from the kit's PCells: the power stage pa_core and the driver drv_core, each with its bias generator, and the level shifter lvl_shift. The chain is signed off with their extracted netlists in place of their schematics.
 
 ## Results
 
@@ -81,7 +81,7 @@ Notes on the table, from the same run:
 
 ## Sizing
 
-The sizes follow from the device curves below, which the `curves` bench makes at tt, ss_cold and ff_hot (`make plots`). The power stage runs its sg13_lv pair at 87 uA/um (12 mA a side in 138 um, 192 fingers) under 400 um of sg13_hv cascode. The driver runs at 2 uA/um (0.25 mA a side in 120 um), where its gain expands with drive.
+The sizes follow from the device curves below, which the `curves` bench makes at tt, ss_cold and ff_hot (`make plots`). The power stage runs its sg13_lv pair at 87 uA/um (12 mA a side in 138 um, 192 fingers) under 400 um of sg13_hv cascode. The driver runs at 2.5 uA/um (0.3 mA a side in 120 um) under 100 um of sg13_hv cascode, where its gain expands with drive.
 
 Each stage sets its current from its 50 uA reference pin through two long-channel mirrors in strong inversion, which multiply the pin current so that the reference diode runs at its pair's own density with many fingers. The reference diode of the power stage has 16 fingers and sets its pair twelve times over. The driver's cascode gate comes from a mirrored copy of the same current in an hv diode at the cascode's own density over an lv diode, so it holds no resistor term. The power stage's cascode gate is the gate-source voltage of an hv device at about 26 uA/um times 1.8, set by a divider of rsil to rsil, so it rises with temperature as the window of gate voltages that hold P1dB and the lv drain does (Cascode-gate window).
 
@@ -95,6 +95,12 @@ Two pairs of cross-coupled capacitors sit in the power stage. 76 fF from each lv
 
 ![pa_core layout](doc/pa_core_layout.png)
 
+`layout/drv_core.py` draws the driver and its bias generator into `build/layout/drv_core.gds`, taking every device's size from `circuit/drv_core.sp`. The 15 + 15 cells of the common-source pair and the 30 cells of the reference diode, each of four 2 um fingers, share one array of three rows by 21 slots: P and N take the even slots and the reference the odd ones, with a dummy at the centre, so that each side and the reference have their centroid at the array's centre. The reference's track runs between the two sides' source tracks in every row. The five cascode units a side stand in two rows above, P and N alternating from opposite ends, and the cascode gate is decoupled by two cap_cmim over the cascode rows. In the bias generator the pin mirror's input and output cells share one row with dummies at its ends, and the PMOS cells of the mirror form a 3 by 3 square with the diode at its centre, the stack's two cells beside it and the reference's six in the outer rows. The drains and sources are held to the kit's DC current densities at the class-B peak of 3 mA a side, and the source and drain tracks of the cascode rows at the average of the half-wave, because every fF on the cascode source costs gain (Design failures, section "Drawn driver lost its gain at the cascode source"); the widths stand beside them in the script. The block is 268.9 um by 125.9 um. `signoff/drv_core.toml` signs it off alone, on its extracted netlist, with the bench `benches/drv_stage.sp`, which drives it through match_in and loads it with tank_mid, the extracted power stage and 100 ohm:
+
+DRV_TABLE
+
+![drv_core layout](doc/drv_core_layout.png)
+
 `layout/lvl_shift.py` draws the level shifter into `build/layout/lvl_shift.gds`, and both instances in the chain use that one cell. Its devices stand in five rows, mirrored about a vertical axis. From the bottom they are the input inverter's PMOS, its NMOS between the input pair, the cascodes with the NMOS of both output buffers, the cross-coupled PMOS with the PMOS of both buffers, and the long-channel start-up pull-down. The set side and the out buffer lie left of the axis, the reset side and the outb buffer right of it, and the start-up cap sits over the left half. The block is 47.2 um by 51.0 um. `signoff/lvl_shift.toml` signs it off alone, on its extracted netlist, with the bench `benches/lvl_shift.sp`:
 
 | Row | Figure | Limit | Corners | Result |
@@ -104,7 +110,7 @@ Two pairs of cross-coupled capacitors sit in the power stage. 76 fF from each lv
 
 ![lvl_shift layout](doc/lvl_shift_layout.png)
 
-`make extract` extracts the layout with capacitance only and merges the parallel fingers of each drawn unit (`layout/merge_fingers.py`), as `circuit/pa_core.sp` lists them, which keeps each unit's own gate resistance in the kit's hv model and makes the RF benches several times faster than a netlist with one device per finger. It also puts in the resistance of the cascode gate's strap, which the layout script estimates from the drawn geometry (Views of the drawn devices, section The cascode-gate strap). The merged devices keep the kit's full gate overlap (`pre_layout = 1`), because Magic adds none of it back, and this is the view that the chain signs off on (doc/views.md). The drawn wiring adds about 59 fF to each gate, 122 fF to each drain and 444 fF to each lv drain, most of the last from the wide cascode-gate track. The transformer primary was retuned for the drawn drain capacitance (Design failures, section "PAE at P1dB on the drawn core"). The input match, the interstage coil and both neutralisation capacitors were tuned with the earlier wiring (350 fF on each lv drain) and were not retuned for the wider track. `signoff/views.toml` runs the chain at tt with Magic's own netlist of one device a finger and holds S21 and P1dB there too.
+`make extract` extracts every drawn block with capacitance only and merges the parallel fingers of each drawn unit (`layout/merge_fingers.py`), as the block's schematic lists them, which keeps each unit's own gate resistance in the kit's hv model and makes the RF benches several times faster than a netlist with one device per finger. For pa_core it also puts in the resistance of the cascode gate's strap, which the layout script estimates from the drawn geometry (Views of the drawn devices, section The cascode-gate strap). The merged devices keep the kit's full gate overlap (`pre_layout = 1`), because Magic adds none of it back, and this is the view that the chain signs off on (doc/views.md). In pa_core the drawn wiring adds about 59 fF to each gate, 122 fF to each drain and 444 fF to each lv drain, most of the last from the wide cascode-gate track. The transformer primary was retuned for the drawn drain capacitance (Design failures, section "PAE at P1dB on the drawn core"). The input match, the interstage coil and both neutralisation capacitors were tuned with the earlier wiring (350 fF on each lv drain) and were not retuned for the wider track. `signoff/views.toml` runs the chain at tt with Magic's own netlist of one device a finger and holds S21 and P1dB there too.
 
 ## Pinout
 
@@ -161,7 +167,7 @@ Pass the tests and sign off every configuration in `signoff/`, as CI does:
 make test
 ```
 
-One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORNER=ss_hot`. The benches are `curves`, `sparam`, `sparam_cm`, `p1db`, `swing`, `idle`, `pdown`, `powerup` and `func` on the chain, `model` and `model_fit` on the stages and the model, and `pa_stage` on the power stage alone. `make build` runs `make synth`, which maps the sequencer onto the kit's cells and writes `build/seq_wake.sp`, `make cosim`, which compiles it for ngspice's d_cosim, `make layout`, which draws pa_core and lvl_shift, and `make extract`, which extracts both and merges their fingers. `make layout-png` remakes the layout pictures. After `make signoff`, `make datasheet` writes the electrical characteristics and the curves of `doc/datasheet.md` from that run, and `make summary` writes the results table above.
+One bench at one corner is `make BENCH CORNER=NAME`, for example `make p1db CORNER=ss_hot`. The benches are `curves`, `sparam`, `sparam_cm`, `p1db`, `swing`, `idle`, `pdown`, `powerup` and `func` on the chain, `model` and `model_fit` on the stages and the model, and `pa_stage`, `drv_stage` and `lvl_shift` on the power stage, the driver and the level shifter alone. `make build` runs `make synth`, which maps the sequencer onto the kit's cells and writes `build/seq_wake.sp`, `make cosim`, which compiles it for ngspice's d_cosim, `make layout`, which draws pa_core, drv_core and lvl_shift, and `make extract`, which extracts all three and merges their fingers. `make layout-png` remakes the layout pictures. After `make signoff`, `make datasheet` writes the electrical characteristics and the curves of `doc/datasheet.md` from that run, and `make summary` writes the results table above.
 
 The crossings of the specification's ranges that the locked corners do not hold run outside CI with `make -j3 crossings`, and `make crossings-table` writes their figures into `doc/crossings.md`. The window of cascode-gate voltages is mapped outside CI with `make -j8 casc-window`, `make -j8 casc-window-generator` reruns only the generator's outputs on it, and `make casc-window-table` writes the table and plot of `doc/cascode_window.md`. `make -j8 strap-sensitivity` runs P1dB, the lv drain and the hv peak where they bind with the cascode gate's strap, resistance and inductance, at zero, at the layout's estimate and at twice it (Views of the drawn devices, section The cascode-gate strap). `make power-split` runs `p1db` at tt, 2.5 V and 5.25 GHz with every coil's current saved and splits the DC and signal power at P1dB by stage and by coil (`scripts/power_split.py`, the table in the datasheet's section Power at P1dB). `make settling` repeats `swing` with a 300 ns hold, to show that the hold has settled. `make -j2 kick` kicks both outputs with 2 mA of common-mode current at tt and ss_cold, with 0 to 1.5 pF from each pin to ground and once at the input P1dB, and prints how far each kick has rung down.
 
@@ -201,10 +207,10 @@ The times are the mean wall time of one run in `make signoff at commit 44f520c`,
 | rtl | the sequencer, its synthesis script and the scripts that netlist it and run its reset test and testbench |
 | model | the chain model, its tables at tt and ss_hot, and the scripts that fit it and write its records |
 | benches | ngspice testbenches |
-| layout | the layout script of pa_core with its strap estimate, its picture script, its extraction configuration and the merge of fingers into drawn units |
+| layout | the layout scripts of pa_core with its strap estimate, drv_core and lvl_shift, their shared PCell and routing helpers, the picture script, the extraction configuration and the merge of fingers into drawn units |
 | mk | make fragments for the logic, the crossing runs, the cascode-gate window, the strap sensitivity, the power split, the model and the datasheet |
 | scripts | RF measurement scripts and the scripts that write the documents |
 | flow | the sequencer's OpenROAD flow settings, constraints, its bench script and report reader |
-| signoff | sign-off configurations (the chain, pa_core, the passive crossings, the per-finger view), locked limits, unmet figures |
+| signoff | sign-off configurations (the chain, pa_core, drv_core, lvl_shift, the passive crossings, the per-finger view), locked limits, unmet figures |
 | tests | tests of the measurement code, planted faults |
 | doc | datasheet, design review, design failures, crossings, the cascode-gate window, the model's IM3 and OFDM records, plots |

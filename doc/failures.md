@@ -341,3 +341,22 @@ The lv drain rose by 30 to 37 mV with the retune, and the hv peak rose by 70 mV 
 ## Planted fault escaped after the retune
 
 The planted fault that gives the driver's reference diode 15 of its 30 cells was caught by the model's P1dB row while that P1dB was near 10 dBm. The 1.4 nH primary raised the model's P1dB at ss_hot from 10.02 to 11.975 dBm, and with the fault it now reads 9.582 dBm, above the row's 8 dBm (`.ci/run` at commit f02b976). The fault stays in and is listed in `signoff/pending`. The row model_fit_expansion now holds the model's driver expansion at its P1dB at 0 dB or more, and the fault that writes the reference cells with the finger width as their width takes that expansion to -0.09 to -0.21 dB, so it is caught (`make signoff at commit 44f520c`).
+
+## Drawn driver lost its gain at the cascode source
+
+The first drawing of drv_core, put into the chain in place of its schematic, took S21 down by 5 to 8 dB, to 8.4 dB at ss_hot against the limit of 12 dB (`signoff sim` of sparam on a trial copy). The extraction put about 160 fF on each of src_p and src_n, the node between the lv pair and its hv cascode: the seven cascode units a side, each with its gate riser running the full height of the unit beside the source strips, and source tracks 1 um wide. At 0.25 mA a side the cascode's 1/gm is about 200 ohm, and 160 fF is 190 ohm at 5.25 GHz, so that capacitance set a pole in the band and took half of the signal current before it reached the cascode.
+
+Each change was run with the `sparam` bench at the four locked corners on a trial copy, with every other block as it stood.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | the layout trimmed: cascode-gate risers ended at the gate bar, source tracks 0.5 um on the lv side and 0.6 um on the cascode side, the cascode-gate strap 1.0 um, the rows lifted 0.4 um to keep the Metal5 spacing | S21 recovered partly; the intermediate figures were not kept |
+| 2 | the cascode five units a side instead of seven, and a sixth reference cell, so the pair runs at 0.3 mA a side and 2.5 uA/um | S21 least 13.78 dB at ss_hot, 15.07 at ff_hot, 16.19 at tt, 16.66 at ss_cold |
+| 2 | the cascode four units a side | S21 least 13.0 dB; the cascode's own density rose too far |
+| 3 | the interstage coil 2.4 to 2.85 nH a half, and the input match retuned | no gain over 2.55 nH and the match as it was |
+
+The circuit of attempt 2 with five units was kept, with the layout of attempt 1. The wake-up grew from 80.5 to 89.9 ns at ss_hot and ready's margin after the settled output fell from 15.7 to 6.35 ns, because the drawn driver's cascode gate settles more slowly: the output settles 31.3 ns after casc_en instead of 21.9 ns (`signoff sim` of func at ss_hot on the trial copy), and the model's settling time follows. The rows before and after, from `make signoff at commit 44f520c` and from the sign-off of this section's circuit, are in the next section.
+
+## A layout fault that only the drawing can show
+
+A slip in the drawing that breaks a connection, such as the reference diode's drain wired to one side's cells, never reaches a row: the sign-off compares the extracted netlist with the schematic before it simulates, and refuses a netlist that differs. A slip that keeps the connections and adds capacitance reaches the rows, but the driver's expansion (row drv_expansion_drawn) holds against it: 60 fF from d_p to the gate-bias line left the expansion at 5.92 dB, and 30 fF from each drain to its own gate (Miller) at 4.82 dB, both at tt (`drv_stage` on a trial copy). The driver's gain falls first, so drv_core's configuration carries a second row on the same bench, the small-signal gain at -22 dBm at the specification's least S21 of 12 dB, and the planted fault draws the cascode's drain tracks 20 um wide instead of 2 um. It took that gain to 9.3 dB at tt and 6.4 dB at ss_hot in a trial run, and the fault is caught by the row drv_gain_drawn in `signoff/drv_core.toml`.
