@@ -45,25 +45,20 @@ set wr_vecnames
 set hold_stop = 105.7143e-9
 set hold_check = 35.7143e-9
 
-* hold at 0 dBm, paused where the search reads its 0 dBm step
-* Up to 9.52 ns the hold at 0 dBm is the search itself, so the search only
-* runs on where 0 dBm does not yet compress the gain by 5 dB.
-save src_p src_n rfout_p rfout_n xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n
-+ xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n
-+ xdut.xdrv.casc_gate xdut.xpa.casc_gate
+* search, paused at the end of each step from 0 dBm
+* Each pause reads the gain of every step so far in a plot of its own, and
+* the search stops at the first step that compresses the gain by 5 dB, so no
+* step above it is simulated.
+alterparam search = 1
+reset
+save src_p src_n rfout_p rfout_n
 stop when time > 9.5238n
-tran 2p 105.7143n 0 2p
-set holdplot = $curplot
-delete all
-
-* read the gain of each step
-* The first pass reads the -22 and 0 dBm steps of the paused hold. Where 0 dBm
-* does not yet compress the gain by 5 dB, the search runs and the second pass
-* reads all of its steps. Each pass works in a plot of its own, so its counts
-* are shell variables.
-set steps = 2
-set pass = 0
-repeat 2
+tran 2p 24.7619n 0 2p
+set searchplot = $curplot
+set found = 0
+set next = 1
+repeat 5
+  delete all
   linearize src_p src_n rfout_p rfout_n
   set checkplot = $curplot
   compose levels values (-22) 0 2 4 6 8
@@ -73,7 +68,7 @@ repeat 2
   let vout = v(rfout_p)-v(rfout_n)
   let gains = levels*0
   let step = 0
-  while step < $steps
+  while step le $next
     let last = floor(ends[step]/2e-12) - 1
     let first = last - 952
     let tw = time[$&first,$&last]
@@ -85,70 +80,60 @@ repeat 2
     let step = step + 1
   end
   let compression = gains[0] - gains
-  let down = compression[1] ge 5
+  let this = $next
+  let before = this - 1
+  let down = compression[this] ge 5
   set down = $&down
   if $down > 0
-    break
-  end
-  if $pass = 1
-    break
-  end
-
-  * search the steps above 0 dBm
-  setplot $holdplot
-  destroy $checkplot
-  alterparam search = 1
-  reset
-  save src_p src_n rfout_p rfout_n
-  tran 2p 24.7619n 0 2p
-  set steps = 6
-  set pass = 1
-end
-
-* at 0 dBm already 5 dB down: the hold runs on at 0 dBm
-if $pass = 0
-  echo "swing: the gain is 5 dB down at 0 dBm already"
-  echo "swing_drive_dbm = 0"
-  setplot $holdplot
-  destroy $checkplot
-  stop when time > $hold_check
-  resume
-else
-  * hold at the 5 dB drive, paused for the first check
-  let full_dbm = -99
-  if compression[1] >= 5
+    * the drive that compresses the gain by 5 dB, between this step and the one before
     let full_dbm = 0
-  end
-  let step = 2
-  while step < 6
-    if full_dbm < -90
-      if compression[step] >= 5
-        let before = step - 1
-        let full_dbm = levels[before] + (5 - compression[before])*(levels[step] - levels[before])/(compression[step] - compression[before])
-      end
+    if this > 1
+      let full_dbm = levels[before] + (5 - compression[before])*(levels[this] - levels[before])/(compression[this] - compression[before])
     end
-    let step = step + 1
+    set full = $&full_dbm
+    set found = 1
   end
-  if full_dbm < -90
-    echo "swing: the gain never compresses by 5 dB up to +8 dBm available"
-    quit 1
+  let after = this + 1
+  set next = $&after
+  if after < 6
+    let pause = ends[after]
+    set pause = $&pause
   end
-  if compression[1] < 5
-    echo "swing_5db_dbm = $&full_dbm"
+  setplot $searchplot
+  destroy $checkplot
+  if $found = 1
+    break
   end
-  let hold_dbm = full_dbm
-  if hold_dbm < 0
-    let hold_dbm = 0
+  if $next = 6
+    break
   end
-  let amplitude = 0.894427*10^(hold_dbm/20)
-  echo "swing_drive_dbm = $&hold_dbm"
-  alterparam search = 0
-  alterparam drive = $&amplitude
-  reset
-  save src_p src_n rfout_p rfout_n xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n xdut.xdrv.casc_gate xdut.xpa.casc_gate
-  stop when time > $hold_check
-  tran 2p 105.7143n 0 2p
+  stop when time > $pause
+  resume
 end
+if $found = 0
+  echo "swing: the gain never compresses by 5 dB up to +8 dBm available"
+  quit 1
+end
+if $next = 2
+  echo "swing: the gain is 5 dB down at 0 dBm already"
+else
+  echo "swing_5db_dbm = $full"
+end
+
+* hold at the 5 dB drive, not under 0 dBm, paused for the first check
+let hold_dbm = $full
+if hold_dbm < 0
+  let hold_dbm = 0
+end
+let amplitude = 0.894427*10^(hold_dbm/20)
+echo "swing_drive_dbm = $&hold_dbm"
+alterparam search = 0
+alterparam drive = $&amplitude
+reset
+save src_p src_n rfout_p rfout_n xdut.drv_d_p xdut.drv_d_n xdut.pa_d_p xdut.pa_d_n xdut.xdrv.src_p xdut.xdrv.src_n xdut.xpa.src_p xdut.xpa.src_n xdut.xdrv.casc_gate xdut.xpa.casc_gate
+delete all
+stop when time > $hold_check
+tran 2p 105.7143n 0 2p
 
 * end the hold once the peaks repeat
 * From 30 ns into the hold, every 5 ns, the lv and hv peaks of the last 15 ns
