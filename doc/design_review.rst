@@ -339,8 +339,8 @@ capacitance, and Magic's per-finger netlist in place of the merged one.
      - row ``pae``, ``make power-split``
    * - The drain and source metal of pa_core is sized for 20 mA a side at the
        average current densities of the kit's tech LEF, but at P1dB at tt the
-       power stage draws 23.0 mA a side of DC (``make power-split``), so a
-       tone held at P1dB runs that metal about 15% over the LEF's figures, and
+       power stage draws 23.3 mA a side of DC (``make power-split``), so a
+       tone held at P1dB runs that metal about 17% over the LEF's figures, and
        more at 2.7 V.
      - medium
      - None yet. Widening the source, vss and drain straps across the gate

@@ -250,6 +250,65 @@ class Mos:
         return xr - 0.15, xr + 0.15
 
 
+def row_width(units, l, gap):
+    """Width of a row of units (role, fingers) of gate length l, gap apart."""
+    return sum(ng * (l + 0.38) + 0.30 for _, ng in units) + gap * (len(units) - 1)
+
+
+def cascode_row(units, nets, y_floor, x_span, centre_w, device, gap, spaces, cover):
+    """Place one cascode row over y_floor, with its tracks above and below.
+
+    nets is (tracks above, tracks below), each a list of (net, width); device
+    is (PCell, finger width, length); spaces is the track spacing above and
+    below. Dummies, role "D", are tied to the substrate tie under the row.
+    Returns y0, the channels above and below, the tie, every placed unit and the
+    (role, fingers, unit) of the active ones.
+    """
+    kind, wf, l = device
+    up_nets, down_nets = nets
+    y0 = y_floor + 1.77 + extent(down_nets, space=spaces[1])
+    up = Channel(y0 + wf, up_nets, True, space=spaces[0])
+    down = Channel(y0 - 1.77, down_nets, False, space=spaces[1])
+    ptap = tap("ptap1", x_span[0] - 4.5, x_span[1] + 4.5, y0 - 1.77)
+    x = (centre_w - row_width(units, l, gap)) / 2
+    placed, active = [], []
+    for role, fingers in units:
+        d = Mos(kind, wf, l, fingers, x, y0)
+        placed.append(d)
+        x += d.width + gap
+        x1, x2, p1, p2 = d.bar(-1)
+        cuts("Cont", x1, p1, x2, p2, 0.07, 0.09)
+        if role == "D":
+            for k in range(fingers + 1):
+                on_tap(d.strip(k, ptap[1], cover), ptap)
+            # Tie the dummy's gate bar straight onto the substrate tie.
+            rect("Metal1", x1, ptap[3] - 0.1, x2, p2 - 0.04)
+            continue
+        active.append((role, fingers, d))
+    return y0, up, down, ptap, placed, active
+
+
+def cascode_strips(d, fingers, source, drain, up, down, y0, top_y, cover):
+    """Hook a cascode unit's source and drain strips onto the tracks above and below its row.
+
+    A unit whose drain track is the farther one above gathers its drains on a
+    bar, so that it crosses the nearer track once.
+    """
+    far = drain != next(iter(up.track))
+    for k in range(fingers + 1):
+        net = drain if k % 2 else source
+        if net == drain and far:
+            d.strip(k, top_y + 0.6, cover)
+            continue
+        channel = up if net in up.track else down
+        channel.hook(net, *d.strip(k, channel.edge(net, y0), cover), 2)
+    if far:
+        xc = d.strips[fingers // 2]
+        rect("Metal2", d.strips[1] - 0.14, top_y - 0.1, d.strips[fingers - 1] + 0.14, top_y + 0.6)
+        rect("Metal2", xc - 0.7, top_y, xc + 0.7, up.edge(drain, y0))
+        up.hook(drain, xc - 0.7, xc + 0.7, 2)
+
+
 def tap(kind, x1, x2, y):
     """ptap1 or ntap1 strip 1 um tall; returns its Metal1 box."""
     pcell(kind, {"w": um(snap(x2 - x1)), "l": "1u"}, x1, y)

@@ -146,10 +146,6 @@ DEVICES = {"cs": {"P": "XM1P", "N": "XM1N", "R": "XMREF"}, "casc": {"P": "XM2P",
 SWAP = {"d_p": "d_n", "d_n": "d_p", "src_p": "src_n", "src_n": "src_p"}
 
 
-def row_width(units, l, gap):
-    return sum(ng * (l + 0.38) + 0.30 for _, ng in units) + gap * (len(units) - 1)
-
-
 def cs_units(pair):
     """Units of one lv row from its ten pair slots, the replica between them."""
     slots = []
@@ -168,7 +164,7 @@ def cs_units(pair):
 # Size the array
 kind, w, l, ng = MOS["XM1P"]
 cs_rows = [cs_units(pair) for pair in CS_ROWS]
-array_w = row_width(cs_rows[0], l, GAP)
+array_w = drawing.row_width(cs_rows[0], l, GAP)
 x_left, x_right = 0.0, array_w
 edge_left, edge_right = Spine("vss", x_left - 2.5, EDGE), Spine("vss", x_right + 2.5, EDGE)
 
@@ -237,40 +233,14 @@ for index, roles in enumerate(CASC_ROLES):
     up_nets, down_nets = CASC_UP, CASC_DOWN
     if index % 2:
         up_nets, down_nets = ([(SWAP.get(net, net), width) for net, width in nets] for nets in (up_nets, down_nets))
-    y0 = cursor + 1.77 + extent(down_nets, space=CASC_DOWN_SPACE)
-    up = Channel(y0 + wf, up_nets, True, space=CASC_UP_SPACE)
-    down = Channel(y0 - 1.77, down_nets, False, space=CASC_DOWN_SPACE)
-    ptap = tap("ptap1", x_left - 4.5, x_right + 4.5, y0 - 1.77)
-    x = (array_w - row_width(units, l, CASC_GAP)) / 2
-    placed = []
-    for role, fingers in units:
-        d = Mos(kind, wf, l, fingers, x, y0)
-        placed.append(d)
-        x += d.width + CASC_GAP
-        x1, x2, p1, p2 = d.bar(-1)
-        cuts("Cont", x1, p1, x2, p2, 0.07, 0.09)
-        if role == "D":
-            for k in range(fingers + 1):
-                on_tap(d.strip(k, ptap[1], COVER), ptap)
-            rect("Metal1", x1, ptap[3] - 0.1, x2, p2 - 0.04)
-            continue
+    y0, up, down, ptap, placed, active = drawing.cascode_row(
+        units, (up_nets, down_nets), cursor, (x_left, x_right), array_w, (kind, wf, l), CASC_GAP,
+        (CASC_UP_SPACE, CASC_DOWN_SPACE), COVER)
+    for role, fingers, d in active:
         source, gate, drain = ROLES["casc"][role]
         DRAWN.setdefault(DEVICES["casc"][role], []).append(fingers)
-        far = drain != up_nets[0][0]
         top_y = y0 + wf
-        for k in range(fingers + 1):
-            net = drain if k % 2 else source
-            if net == drain and far:
-                d.strip(k, top_y + 0.6, COVER)
-                continue
-            channel = up if net in up.track else down
-            channel.hook(net, *d.strip(k, channel.edge(net, y0), COVER), 2)
-        if far:
-            # Gather the drains on a bar and cross the nearer track once.
-            xc = d.strips[fingers // 2]
-            rect("Metal2", d.strips[1] - 0.14, top_y - 0.1, d.strips[fingers - 1] + 0.14, top_y + 0.6)
-            rect("Metal2", xc - 0.7, top_y, xc + 0.7, up.edge(drain, y0))
-            up.hook(drain, xc - 0.7, xc + 0.7, 2)
+        drawing.cascode_strips(d, fingers, source, drain, up, down, y0, top_y, COVER)
 
     # Join the gate bars on Metal1 and drop a riser onto casc_gate in every gap
     m1, m2 = y0 - 0.52, y0 - 0.22

@@ -6,6 +6,11 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import drawing
+from drawing import GDS, cuts, fail, pcell, rect, snap, um, via
+
 SCHEMATIC = "circuit/lvl_shift.sp"
 OUT = "build/layout/lvl_shift.gds"
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
@@ -50,24 +55,6 @@ GAP = 1.3           # activ to activ, room for one gate riser
 EDGE = 1.2          # power spine width
 CAP = "XCstart"
 
-GDS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-CUT = {  # size, space, space inside a large array
-    "Cont": (0.16, 0.18, 0.20), "Via1": (0.19, 0.22, 0.29), "Via2": (0.19, 0.22, 0.29),
-    "Via3": (0.19, 0.22, 0.29), "Via4": (0.19, 0.22, 0.29), "TopVia1": (0.42, 0.42, 0.42),
-}
-
-
-def fail(message):
-    # KLayout exits 0 on SystemExit with a message, so give the status here.
-    sys.stderr.write(f"layout: {message}\n")
-    sys.exit(1)
-
-
 def value(text):
     scale = {"u": 1.0, "n": 1e-3, "": 1e6}
     match = re.fullmatch(r"([0-9.]+)(u|n|)", text.lower())
@@ -101,58 +88,7 @@ unknown = sorted(set(placed_names) - set(MOS))
 if missing or unknown or len(placed_names) != len(set(placed_names)) or CAP not in CAPS or len(CAPS) != 1:
     fail(f"the rows do not place each device of {SCHEMATIC} once: missing {missing}, unknown {unknown}")
 
-ly = pya.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("lvl_shift")
-LAYER = {name: ly.layer(*number) for name, number in GDS.items()}
-
-
-def snap(x):
-    return round(x / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
-                                             snap(max(x1, x2)), snap(max(y1, y2))))
-
-
-def cuts(layer, x1, y1, x2, y2, mx=0.05, my=0.05):
-    size, space, wide = CUT[layer]
-
-    def count(span, gap):
-        return int((span + gap + 1e-6) // (size + gap))
-
-    nx, ny = count(x2 - x1 - 2 * mx, space), count(y2 - y1 - 2 * my, space)
-    if nx > 1 and ny > 1 and (layer != "Cont" or (nx > 4 and ny > 4)):
-        space = wide
-        nx, ny = count(x2 - x1 - 2 * mx, space), count(y2 - y1 - 2 * my, space)
-    if nx < 1 or ny < 1:
-        fail(f"no room for {layer} in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
-    pitch = size + space
-    x0 = snap((x1 + x2 - nx * pitch + space) / 2)
-    y0 = snap((y1 + y2 - ny * pitch + space) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            rect(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
-
-
-def via(n, x1, y1, x2, y2):
-    # Centre a single column in a narrow strip and keep the endcap margin.
-    mx = (x2 - x1 - 0.19) / 2 if x2 - x1 < 0.6 else 0.05
-    my = (y2 - y1 - 0.19) / 2 if y2 - y1 < 0.6 else 0.05
-    cuts(f"Via{n}", x1, y1, x2, y2, mx, my)
-
-
-def um(x):
-    return f"{round(x, 4)}u"
-
-
-def pcell(name, params, x, y):
-    cell = ly.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        fail(f"PCell {name} failed with {params}")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+ly, top = drawing.start("lvl_shift")
 
 
 def label(net, layer, x1, y1, x2, y2):

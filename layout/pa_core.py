@@ -181,19 +181,15 @@ DEVICES = {"cs": {"P": "XM1P", "N": "XM1N", "R": "XMREF"}, "casc": {"P": "XM2P",
 DRAWN = {}
 
 
-def row_width(units, l, gap=GAP):
-    return sum(ng * (l + 0.38) + 0.30 for _, ng in units) + gap * (len(units) - 1)
-
-
 # Place the pair, the replica and the cascode in rows
 rows = array_rows()
-array_w = max(row_width(units, l, CASC_GAP if group == "casc" else GAP) for group, _, _, l, units in rows)
+array_w = max(drawing.row_width(units, l, CASC_GAP if group == "casc" else GAP) for group, _, _, l, units in rows)
 x_left, x_right = 0.0, array_w
 edge_left, edge_right = Spine("vss", x_left - 2.5, EDGE), Spine("vss", x_right + 2.5, EDGE)
 
 # Find the gaps between lv units, where the straps go
 group, kind, wf, l, units = rows[0]
-x = (array_w - row_width(units, l)) / 2
+x = (array_w - drawing.row_width(units, l, GAP)) / 2
 gaps = []
 for role, ng in units[:-1]:
     x += ng * (l + 0.38) + 0.30 + GAP
@@ -250,7 +246,7 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
         rail = Channel(ptap[1], [("vss", ptap[3] - ptap[1])], True, gap=0)
         rails.append(rail)
         y_tap = ptap[1] if side < 0 else ptap[3]
-        x = (array_w - row_width(units, l)) / 2
+        x = (array_w - drawing.row_width(units, l, GAP)) / 2
         placed = []
         for role, ng in units:
             d = Mos(kind, wf, l, ng, x, y0)
@@ -295,41 +291,14 @@ for index, (group, kind, wf, l, units) in enumerate(rows):
     up_nets, down_nets = CASC_UP, CASC_DOWN
     if index % 2:
         up_nets, down_nets = ([(SWAP.get(net, net), width) for net, width in nets] for nets in (up_nets, down_nets))
-    y0 = cursor + 1.77 + extent(down_nets, space=CASC_DOWN_SPACE)
-    up = Channel(y0 + wf, up_nets, True, space=CASC_UP_SPACE)
-    down = Channel(y0 - 1.77, down_nets, False, space=CASC_DOWN_SPACE)
-    ptap = tap("ptap1", x_left - 4.5, x_right + 4.5, y0 - 1.77)
-    x = (array_w - row_width(units, l, CASC_GAP)) / 2
-    placed = []
-    for role, ng in units:
-        d = Mos(kind, wf, l, ng, x, y0)
-        placed.append(d)
-        x += d.width + CASC_GAP
-        x1, x2, p1, p2 = d.bar(-1)
-        cuts("Cont", x1, p1, x2, p2, 0.07, 0.09)
-        if role == "D":
-            for k in range(ng + 1):
-                on_tap(d.strip(k, ptap[1], CASC_COVER), ptap)
-            # Tie the dummy's gate bar straight onto the substrate tie.
-            rect("Metal1", x1, ptap[3] - 0.1, x2, p2 - 0.04)
-            continue
+    y0, up, down, ptap, placed, active = drawing.cascode_row(
+        units, (up_nets, down_nets), cursor, (x_left, x_right), array_w, (kind, wf, l), CASC_GAP,
+        (CASC_UP_SPACE, CASC_DOWN_SPACE), CASC_COVER)
+    for role, ng, d in active:
         source, gate, drain = ROLES[group][role]
         DRAWN.setdefault(DEVICES[group][role], []).append(ng)
-        far = drain != up_nets[0][0]
         top_y = y0 + wf
-        for k in range(ng + 1):
-            net = drain if k % 2 else source
-            if net == drain and far:
-                d.strip(k, top_y + 0.6, CASC_COVER)
-                continue
-            channel = up if net in up.track else down
-            channel.hook(net, *d.strip(k, channel.edge(net, y0), CASC_COVER), 2)
-        if far:
-            # Gather the drains on a bar and cross the nearer track once.
-            xc = d.strips[ng // 2]
-            rect("Metal2", d.strips[1] - 0.14, top_y - 0.1, d.strips[ng - 1] + 0.14, top_y + 0.6)
-            rect("Metal2", xc - 0.7, top_y, xc + 0.7, up.edge(drain, y0))
-            up.hook(drain, xc - 0.7, xc + 0.7, 2)
+        drawing.cascode_strips(d, ng, source, drain, up, down, y0, top_y, CASC_COVER)
 
     # Join the gate bars on Metal1 and drop a riser onto casc_gate in every gap.
     # Neighbours are P and N, so their opposite gate currents close in the

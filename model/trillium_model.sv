@@ -4,7 +4,7 @@
 
 module trillium_model #(
     parameter TABLES    = "model/tables/tt",
-    // func bench at ss_hot, the slowest wake-up: 31.27 ns from casc_en
+    // func bench at ss_hot, the slowest wake-up: 31.27 ns from casc_en (make signoff at commit c70ddbd)
     parameter real   SETTLE_NS = 31.3
 ) (
     input  logic bias_en,

@@ -360,3 +360,71 @@ The circuit of attempt 2 with five units was kept, with the layout of attempt 1.
 ## A layout fault that only the drawing can show
 
 A slip in the drawing that breaks a connection, such as the reference diode's drain wired to one side's cells, never reaches a row: the sign-off compares the extracted netlist with the schematic before it simulates, and refuses a netlist that differs. A slip that keeps the connections and adds capacitance reaches the rows, but the driver's expansion (row drv_expansion_drawn) holds against it: 60 fF from d_p to the gate-bias line left the expansion at 5.92 dB, and 30 fF from each drain to its own gate (Miller) at 4.82 dB, both at tt (`drv_stage` on a trial copy). The driver's gain falls first, so drv_core's configuration carries a second row on the same bench, the small-signal gain at -22 dBm at the specification's least S21 of 12 dB, and the planted fault draws the cascode's drain tracks 20 um wide instead of 2 um. It took that gain to 9.3 dB at tt and 6.4 dB at ss_hot in a trial run, and the fault is caught by the row drv_gain_drawn in `signoff/drv_core.toml`.
+
+
+## Every row before and after the drawn driver and level shifter
+
+Before is `make signoff at commit 44f520c`, with pa_core drawn and the driver and level shifter as schematics with estimated wire loads; after is `make signoff at commit c70ddbd`, with all three drawn and extracted. The crossing rows are from `signoff/crossings.toml` in the same two runs (before from the README's notes of that run). "new" marks a row that did not exist before. No row moved past its limit. S21 lost 2.5 dB of its 4.3 dB of margin, and the gain of the whole circuit about 2 dB, from the drawn driver's cascode source (section "Drawn driver lost its gain at the cascode source"). The lv drain and the hv peak at full swing fell, by 20 to 25 mV and by about 0.2 V; which part of the drawn driver moved them was not isolated. Wake-up rose by 9.3 ns and ready's margin fell from 15.7 to 6.35 ns, because the drawn driver's cascode gate settles later.
+
+| Row | Limit | Before | After | Unit |
+|---|---|---|---|---|
+| S21, differential mode, lowest from 5.15 to 5.35 GHz | at least 12 | 16.294 | 13.778 | dB |
+| Output P1dB at 5.25 GHz into 100 ohm differential, at both ends of the stage supply | at least 8 | 12.022 | 12.015 | dBm |
+| Rollett K, lowest from 0.1 to 20 GHz | at least 1 | 1266.5 | 761.58 |  |
+| \|Delta\|, highest from 0.1 to 20 GHz | at most 1 | 0.96793 | 0.9689 |  |
+| Quiescent power, both supplies, in every mismatch sample | at most 80 | 61.74 | 62.886 | mW |
+| Power-down current summed over both supplies | at most 2 | 0.37787 | 0.37692 | uA |
+| Wake-up from the enable edge to the output within 0.5 dB of final | at most 100 | 80.521 | 89.855 | ns |
+| Model P1dB against the transistors, absolute difference | at most 0.5 | 0.17586 | 0.24117 | dB |
+| Highest drain voltage of the sg13_lv devices of both stages under a held tone at full swing, settled, at both ends of the stage supply | at most 1.2 | 0.99969 | 0.97744 | V |
+| Whole circuit wakes and amplifies, typical corner | at least 12 | 18.474 | 16.629 | dB |
+| Whole circuit wakes and amplifies, every corner | at least 12 | 16.64 | 14.374 | dB |
+| Supply current after power-up in either supply order, and with vdd_pa alone, enable low | at most 2 | 0.63096 | 0.61393 | uA |
+| The same after power-up in every mismatch sample, since mismatch decides an undefined latch | at most 2 | 0.17628 | 0.17989 | uA |
+| Sequencer self-checking bench around the model, failures | at most 0 | 0 | 0 |  |
+| Sequencer outputs unknown after reset, Icarus | at most 0 | 0 | 0 |  |
+| Sequencer routed with the kit's OpenROAD flow, violations | at most 0 | 0 | 0 |  |
+| Sequencer worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.2903 | 0.2903 | ns |
+| Sequencer worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.1225 | 0.1225 | ns |
+| Output P1dB in every mismatch sample, slow and fast corners, 85 C, 2.3 V | at least 8 | 11.934 | 11.957 | dBm |
+| Highest sg13_lv drain voltage under a held tone at full swing in every mismatch sample, slow corner, -40 C and 85 C, 2.7 V | at most 1.2 | 1.0127 | 0.98764 | V |
+| PAE at P1dB, typical corner | at least 15 | 17.47 | 17.324 | % |
+| S11, differential mode, highest from 5.15 to 5.35 GHz | at most -8 | -12.181 | -12.869 | dB |
+| Gain imbalance between the halves at 5.25 GHz, mismatch samples | no limit | -0.001254 | -0.008426 | dB |
+| Phase error from 180 degrees between the halves at 5.25 GHz, mismatch samples | no limit | -0.007651 | -0.025119 | deg |
+| ready rises after the output has settled within 0.5 dB | at least 0 | 15.684 | 6.3502 | ns |
+| Driver gain at the chain's P1dB against its small-signal gain, expansion positive | at least 0 | 4.6876 | 4.4622 | dB |
+| Highest sg13_lv drain voltage under a held tone at full swing, fast corner at -40 C and 2.7 V | at most 1.2 | 0.88962 | 0.88738 | V |
+| Rollett K of the common-mode two-port, lowest from 0.1 to 20 GHz over the coils' centre-tap coupling of 0.3 to 0.6 | at least 1 | 17486 | 18484 |  |
+| \|Delta\| of the common-mode two-port, highest from 0.1 to 20 GHz over the coils' centre-tap coupling of 0.3 to 0.6 | at most 1 | 0.51195 | 0.51216 |  |
+| Common-mode Rollett K at the highest-gain crossing, fast corner at -40 C and 2.7 V | at least 1 | 10801 | 11236 |  |
+| Common-mode \|Delta\| at the highest-gain crossing, fast corner at -40 C and 2.7 V | at most 1 | 0.37537 | 0.37557 |  |
+| Highest sg13_hv drain-source voltage under a held tone at full swing, 90% of the hv NMOS's least off-state breakdown of 5.3 V | at most 4.77 | 4.1517 | 3.9579 | V |
+| Highest sg13_hv drain-source voltage at full swing, fast corner at -40 C and 2.7 V | at most 4.77 | 4.1214 | 3.8929 | V |
+| The model's own output P1dB from the stage sweeps at the corner, without the chain's transistors | at least 8 | 11.975 | 11.955 | dBm |
+| The model's driver gain at the model's own P1dB against its small-signal gain, from the stage sweeps at the corner, expansion positive | at least 0 | 4.9782 | 4.6971 | dB |
+| Output P1dB at 5.15 and 5.35 GHz, slow corner, 85 C, 2.3 V, no limit | no limit | 12.231 | 12.146 | dBm |
+| Highest sg13_lv drain voltage of the power stage alone, from its extracted layout, driven through the interstage tank into the output transformer and 100 ohm, at full swing, settled, at both ends of the stage supply | at most 1.2 | 0.94764 | 0.94764 | V |
+| Driver gain at the P1dB of its own stepped tone against its small-signal gain, from its extracted layout, driven through the input match and loaded by the interstage tank and the drawn power stage, expansion positive | at least 0 | new | 4.4638 | dB |
+| Gain at 5.25 GHz and -22 dBm available from the driver's stepped tone, from its extracted layout, driven through the input match and loaded by the interstage tank, the drawn power stage and 100 ohm, at the specification's least S21 | at least 12 | new | 15.234 | dB |
+| Worst of the four delays from in to out and outb, both edges, at half swing, driven through sg13g2_buf_2 and loaded with the gates that XLS_CASC drives in the chain. The casc_en path (buffer, level shifter and cascode-gate switch) has 15 ns in all, and the bias_en path two 80 MHz cycles (25 ns), so the casc_en path binds. The level shifter is given a third of it, and the buffer and the switch settling the cascode gates the rest. | at most 5 | new | 4.5761 | ns |
+| Highest out while vdd_pa ramps in 10 ns and in 1 us with vdd_ctl at 0. The limit is 0.1 V under the 0.50 V threshold of sg13_hv_nmos at ff, 85 C (100 nA W/L at 0.1 V drain), the lowest of the four corners, where the 30 um of casc_on switches pass under 1 uA. It is held at every corner, because out rises highest at ss_cold. | at most 0.4 | new | 0.35967 | V |
+| S21, differential mode, lowest from 5.15 to 5.35 GHz, Magic's per-finger view | at least 12 | 17.975 | 16.979 | dB |
+| Output P1dB at 5.25 GHz into 100 ohm differential, Magic's per-finger view | at least 8 | 14.061 | 14.097 | dBm |
+| Output P1dB at 5.25 GHz, passive crossings, 85 C, 2.3 V (ff with wcs) | at least 8 | 11.498 | 11.524 | dBm |
+| Output P1dB in every mismatch sample, ff with wcs passives, 85 C, 2.3 V | at least 8 | 11.344 | 11.437 | dBm |
+| Highest sg13_lv drain at full swing, passive crossings, 2.7 V (ss with bcs, 85 C) | at most 1.2 | 1.0105 | 0.99305 | V |
+| Highest sg13_lv drain at full swing in every mismatch sample, ss with bcs passives, 85 C, 2.7 V | at most 1.2 | 1.0234 | 1.0034 | V |
+| Output P1dB at 5.15 and 5.35 GHz, ff with wcs passives, 85 C, 2.3 V, highest of the two | no limit | 11.71 | 11.659 | dBm |
+
+## Sign-off time
+
+`.ci/run` at commit 44f520c took 52.9 minutes against the aim of 30. Three changes were made, each checked on the figures before it was kept.
+
+| Attempt | Change | Check | Time |
+|---|---|---|---|
+| 1 | the KLU solver in every configuration's ngspice options | lv drain 0.99969 V at ss_hot, 2.7 V, and lv drain 0.88962 V and hv peak 4.1214 V at ff, -40 C, 2.7 V, unchanged (`signoff sim` of swing) | ngspice runs 1.74 times faster |
+| 2 | the held tone's early end also after the search, and its peaks compared within 0.5 mV instead of 0.05 mV | ff, -40 C, 2.7 V: hold 55 ns instead of 100 ns, lv drain 0.8 mV higher, hv peak unchanged (`signoff sim` of swing) | most holds 45 ns instead of 100 ns |
+| 3 | the search of `swing` run first, paused at the end of each step and stopped at the first step that compresses the gain by 5 dB, instead of a 0 dBm run, a whole search to +8 dBm and then the hold | every figure of the post script identical at tt, 2.7 V, at 27 C and -40 C (`signoff sim` of swing, side by side with the bench before) | a `swing` run 108 s instead of 142 s on a quiet machine |
+
+`make signoff at commit c70ddbd`, with all three and with drv_core and lvl_shift drawn and signed off in their own configurations, took 32.4 minutes, over the aim for all of `.ci/run`. Its runs add up to 216 CPU minutes without the planted faults, so 8 cores cannot finish them in less than 27 minutes. The hold runs on a 2 ps grid where each point takes about three Newton iterations, and 84% of the time goes into evaluating the devices (ngspice's `rusage` on a `swing` run at tt). In one side-by-side run of `swing` at tt, 2.7 V, 27 C and -40 C, a looser absolute current tolerance (1e-10 A) took 3 to 8% less time and moved the hv peak by 1 mV, and a looser voltage tolerance (1e-5 V) took 4 to 5% less time with the same figures. Neither was kept: the gain is within the spread of run times on this machine and would not bring the sign-off under the aim. What remains would have to come from fewer runs, which the locked mismatch rows fix at 8 samples at two corners each, or a coarser grid, which reads the peaks low.
