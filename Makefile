@@ -28,8 +28,14 @@ build: synth cosim layout extract
 DRAWN := pa_core drv_core lvl_shift
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+# Each run gets its own TMPDIR, because the kit's PCell library writes a
+# preprocessed module to a fixed name in the temporary folder and removes it,
+# which breaks a second KLayout run at the same time.
 layout:
-	for block in $(DRAWN); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
+	for block in $(DRAWN); do \
+	  tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/$$block.py; status=$$?; rm -rf $$tmp; \
+	  test $$status = 0 || exit 1; \
+	done
 
 # Extract every drawn block and merge its fingers, which the benches simulate 8 times faster
 extract: layout
@@ -44,7 +50,8 @@ extract: layout
 # Pictures of the drawn blocks for the documents
 layout-png: layout
 	for block in $(DRAWN); do \
-	  $(KLAYOUT) -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png -r layout/render.py || exit 1; \
+	  tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png \
+	    -r layout/render.py; status=$$?; rm -rf $$tmp; test $$status = 0 || exit 1; \
 	done
 
 # Run the whole IP at the typical corner
