@@ -70,9 +70,11 @@ SIGNOFF_COMMIT := build/signoff_commit.txt
 
 # The configurations run side by side in lanes, each lane on its own share of
 # the cores, longest first, so that no long run leaves the other cores idle.
-# The two lanes take nine cores between them, because the first ends with
-# its planted faults on fewer.
-SIGNOFF_LANES := "trillium_drive:6" "crossings pa_core views drv_core lvl_shift:3"
+# The lanes ask for more runs than the 8 cores: the sign-off splits a
+# configuration's runs among its planted faults, and the chain's four faults
+# get two each from 8, where 6 gave one each and a 440 s tail on few cores.
+# The per-finger view is one long run, so it has a lane of its own.
+SIGNOFF_LANES := "trillium_drive:8" "crossings pa_core drv_core lvl_shift:3" "views:1"
 SIGNOFF_LOGS  := build/signoff_logs
 
 signoff:

@@ -15,15 +15,7 @@ RCASC_ON casc_on_src casc_on 50
 RCASC_OFF casc_off 0 50
 
 * tone amplitude, the steps of the p1db bench
-VAMP amp 0 pwl(
-+ 0.0000n 0.07105 5.7143n 0.07105 5.7343n 0.14176 11.4286n 0.14176
-+ 11.4486n 0.20024 17.1429n 0.20024 17.1629n 0.22467 22.8571n 0.22467
-+ 22.8771n 0.25208 28.5714n 0.25208 28.5914n 0.28284 34.2857n 0.28284
-+ 34.3057n 0.31735 40.0000n 0.31735 40.0200n 0.35608 45.7143n 0.35608
-+ 45.7343n 0.39953 51.4286n 0.39953 51.4486n 0.44828 57.1429n 0.44828
-+ 57.1629n 0.50297 62.8571n 0.50297 62.8771n 0.56435 68.5714n 0.56435
-+ 68.5914n 0.63321 74.2857n 0.63321 74.3057n 0.71047 80.0000n 0.71047
-+ 80.0200n 0.79716 85.7143n 0.79716 85.7343n 0.89443 91.4286n 0.89443)
+.include $ROOT/benches/common/stepped_tone.inc
 
 * differential source, 100 ohm
 BSRC_P src_p 0 v = 0.5*v(amp)*sin(2*pi*5.25e9*time)

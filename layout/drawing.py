@@ -309,6 +309,27 @@ def cascode_strips(d, fingers, source, drain, up, down, y0, top_y, cover):
         up.hook(drain, xc - 0.7, xc + 0.7, 2)
 
 
+def link_bias(r1, r2, links, caps, cap_sizes, y):
+    """Link the array's bias spines on Metal5 and stack the bias caps on the vss spine from y up.
+
+    links is (net, (y1, y2)) of each Metal5 link between the spines r1 and r2;
+    the caps keep clear of the links, because the MIM stack reaches Metal5.
+    Returns the top of the caps.
+    """
+    for net, (y1, y2) in links:
+        rect("Metal5", r1[net].x1, y1, r2[net].x2, y2)
+        for spine in (r1[net], r2[net]):
+            via(4, spine.x1, y1, spine.x2, y2)
+            spine.reach(y1, y2)
+    band = (min(y1 for _, (y1, _) in links) - 3, max(y2 for _, (_, y2) in links) + 3)
+    for name, net in caps:
+        l = cap_sizes[name][1]
+        if y + l + 4 > band[0] and y - 1 < band[1]:
+            y = band[1] + 1
+        y = cap(cap_sizes[name], r2["vss"].x1 - 1, y, r2["vss"], r2[net])
+    return y
+
+
 def tap(kind, x1, x2, y):
     """ptap1 or ntap1 strip 1 um tall; returns its Metal1 box."""
     pcell(kind, {"w": um(snap(x2 - x1)), "l": "1u"}, x1, y)
@@ -436,18 +457,23 @@ def fail(message):
     sys.exit(1)
 
 
-def listed_units(path):
-    """MOS instances of the schematic by device, as (unit suffix, fingers)."""
-    listed = {}
+def mos_instances(path):
+    """The fields of each MOS instance line of the schematic, without its comment."""
     with open(path) as deck:
         for line in deck:
             fields = line.split("$")[0].split()
-            if len(fields) < 6 or not fields[0].upper().startswith("X") or not re.fullmatch(r"sg13_(lv|hv)_[np]mos", fields[5]):
-                continue
-            match = re.fullmatch(r"(.+)_(\d+)", fields[0])
-            name, suffix = (match.group(1), match.group(2)) if match else (fields[0], "")
-            fingers = next((int(field[3:]) for field in fields[6:] if field.lower().startswith("ng=")), 1)
-            listed.setdefault(name, []).append((suffix, fingers))
+            if len(fields) >= 6 and fields[0].upper().startswith("X") and re.fullmatch(r"sg13_(lv|hv)_[np]mos", fields[5]):
+                yield fields
+
+
+def listed_units(path):
+    """MOS instances of the schematic by device, as (unit suffix, fingers)."""
+    listed = {}
+    for fields in mos_instances(path):
+        match = re.fullmatch(r"(.+)_(\d+)", fields[0])
+        name, suffix = (match.group(1), match.group(2)) if match else (fields[0], "")
+        fingers = next((int(field[3:]) for field in fields[6:] if field.lower().startswith("ng=")), 1)
+        listed.setdefault(name, []).append((suffix, fingers))
     return listed
 
 
@@ -455,19 +481,15 @@ def schematic_sizes(path):
     """Width of one instance, length and fingers of each MOS device of the schematic, in um."""
     scale = {"u": 1.0, "n": 1e-3}
     sizes = {}
-    with open(path) as deck:
-        for line in deck:
-            fields = line.split("$")[0].split()
-            if len(fields) < 6 or not fields[0].upper().startswith("X") or not re.fullmatch(r"sg13_(lv|hv)_[np]mos", fields[5]):
-                continue
-            name = re.sub(r"_\d+$", "", fields[0])
-            values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
-            try:
-                size = tuple(float(values[key][:-1]) * scale[values[key][-1]] for key in ("w", "l")) + (int(values.get("ng", "1")),)
-            except (KeyError, ValueError):
-                fail(f"{path}: cannot read the size of {fields[0]}")
-            if sizes.setdefault(name, size) != size:
-                fail(f"{path}: the units of {name} differ in size")
+    for fields in mos_instances(path):
+        name = re.sub(r"_\d+$", "", fields[0])
+        values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        try:
+            size = tuple(float(values[key][:-1]) * scale[values[key][-1]] for key in ("w", "l")) + (int(values.get("ng", "1")),)
+        except (KeyError, ValueError):
+            fail(f"{path}: cannot read the size of {fields[0]}")
+        if sizes.setdefault(name, size) != size:
+            fail(f"{path}: the units of {name} differ in size")
     return sizes
 
 

@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import drawing
-from drawing import (CHANNELS, SPINES, Channel, Mos, Spine, cap, check_units, cuts, extent, label, mos_row, on_tap,
+from drawing import (CHANNELS, SPINES, Channel, Mos, Spine, check_units, cuts, extent, label, mos_row, on_tap,
                      pcell, rect, resistors, tap, um, via, via_stack)
 
 # MOS sizes as in circuit/drv_core.sp (PCell, w of one instance, l, fingers)
@@ -399,23 +399,10 @@ resistors([("XRBOOST", ("boost_b", "gate_bias"))], max(x_ends) + 4 + 2 * RES["XR
 for net, _ in res_nets:
     r2[net].tie(res_channel)
 
-# Link the array's bias spines on Metal5, clear of the MIM stack
+# Link the array's bias spines on Metal5, and stack the bias caps on the vss spine clear of the links
 casc_middle = sum(casc_channels[0][1].track["casc_gate"]) / 2
 links = [("gate_bias", channels[-1].track["gate_bias"]), ("casc_gate", (casc_middle - 0.5, casc_middle + 0.5))]
-for net, (y1, y2) in links:
-    rect("Metal5", r1[net].x1, y1, r2[net].x2, y2)
-    for spine in (r1[net], r2[net]):
-        via(4, spine.x1, y1, spine.x2, y2)
-        spine.reach(y1, y2)
-band = (min(y1 for _, (y1, _) in links) - 3, max(y2 for _, (_, y2) in links) + 3)
-
-# Stack the bias caps on the vss spine
-y = bottom.end + 2
-for name, net in BIAS_CAPS:
-    l = CAP[name][1]
-    if y + l + 4 > band[0] and y - 1 < band[1]:
-        y = band[1] + 1
-    y = cap(CAP[name], r2["vss"].x1 - 1, y, r2["vss"], r2[net])
+y = drawing.link_bias(r1, r2, links, BIAS_CAPS, CAP, bottom.end + 2)
 
 # Label the bias ports at the top of their spines
 y_top = max(y_top, y_rows, y)

@@ -564,23 +564,10 @@ resistors([("XRBOOST", ("boost_b", "gate_bias"))], x_divider + 4 + 2 * RES["XRBO
 for net, _ in res_nets:
     r2[net].tie(res_channel)
 
-# Link the array's bias spines on Metal5, clear of the MIM stack
+# Link the array's bias spines on Metal5, and stack the bias caps on the vss spine clear of the links
 casc_middle = sum(casc_channels[0][1].track["casc_gate"]) / 2
 links = [("gate_bias", channels[-1].track["gate_bias"]), ("casc_gate", (casc_middle - 0.5, casc_middle + 0.5))]
-for net, (y1, y2) in links:
-    rect("Metal5", r1[net].x1, y1, r2[net].x2, y2)
-    for spine in (r1[net], r2[net]):
-        via(4, spine.x1, y1, spine.x2, y2)
-        spine.reach(y1, y2)
-band = (min(y1 for _, (y1, _) in links) - 3, max(y2 for _, (_, y2) in links) + 3)
-
-# Stack the bias caps on the vss spine
-y = bottom.end + 2
-for name, net in BIAS_CAPS:
-    l = CAP[name][1]
-    if y + l + 4 > band[0] and y - 1 < band[1]:
-        y = band[1] + 1
-    y = cap(CAP[name], r2["vss"].x1 - 1, y, r2["vss"], r2[net])
+y = drawing.link_bias(r1, r2, links, BIAS_CAPS, CAP, bottom.end + 2)
 
 # Label the bias ports at the top of their spines
 for net in BIAS_PORTS:

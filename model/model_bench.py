@@ -143,16 +143,28 @@ def write_deck(folder, kind, amplitudes):
     return path
 
 
-def simulate(folder, kind, amplitudes):
+def start(folder, kind, amplitudes):
+    """Start one stepped-tone run of ngspice, on one thread, and return it."""
     deck = write_deck(folder, kind, amplitudes)
     rfmeas.progress(NAME, f"running {deck.name}, {len(amplitudes)} steps")
+    with open(folder / f"{kind}.log", "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    return process, folder, kind, len(amplitudes)
+
+
+def finish(run):
+    """Wait for a run and measure its steps."""
+    process, folder, kind, steps = run
+    code = process.wait()
     log = folder / f"{kind}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or "simulation(s) aborted" in text or "Error" in text.split("wrdata")[0][-2000:]:
-        raise MeasError(f"ngspice failed on {deck.name} (exit {done.returncode}), see {log.name}")
-    return measure_steps(folder / f"{kind}.txt", DECKS[kind]["vectors"], len(amplitudes))
+    if code != 0 or "simulation(s) aborted" in text or "Error" in text.split("wrdata")[0][-2000:]:
+        raise MeasError(f"ngspice failed on {kind}.sp (exit {code}), see {log.name}")
+    return measure_steps(folder / f"{kind}.txt", DECKS[kind]["vectors"], steps)
+
+
+def simulate(folder, kind, amplitudes):
+    return finish(start(folder, kind, amplitudes))
 
 
 def measure_steps(path, vectors, steps):
@@ -260,8 +272,8 @@ def driver_expansion(tables, ip1db_dbm):
     return gain[1] - gain[0]
 
 
-def chain_op1db(folder):
-    chain = simulate(folder, "chain", source_amplitude(CHAIN_DBM))
+def chain_op1db(run):
+    chain = finish(run)
     pout = rfmeas.dbm(np.abs(chain["vout"]) ** 2 / (2 * RL))
     pin = rfmeas.dbm(np.abs(chain["vs"]) ** 2 / (8 * RS))
     return modelmeas.op1db(pin, pout)
@@ -276,14 +288,22 @@ def measure(options):
         if shutil.which(tool) is None:
             raise MeasError(f"{tool} is not on PATH")
 
-    tables = fit_tables(folder)
-    model, ip1db = model_op1db(folder, tables)
-    expansion = driver_expansion(tables, ip1db)
+    # The chain's stepped tone needs nothing from the stage sweeps, so it runs beside them
+    run = start(folder, "chain", source_amplitude(CHAIN_DBM)) if options.chain else None
+    try:
+        tables = fit_tables(folder)
+        model, ip1db = model_op1db(folder, tables)
+        expansion = driver_expansion(tables, ip1db)
+    except BaseException:
+        if run:
+            run[0].kill()
+            run[0].wait()
+        raise
     rfmeas.progress(NAME, f"model P1dB {model:.3f} dBm at {ip1db:.2f} dBm in, driver gain {expansion:+.2f} dB there")
     if not options.chain:
         return {"op1db_dbm": model, "drv_gain_change_db": expansion}
 
-    chain = chain_op1db(folder)
+    chain = chain_op1db(run)
     rfmeas.progress(NAME, f"chain P1dB {chain:.3f} dBm on transistors")
     return {"p1db_error_db": modelmeas.p1db_error(model, chain), "model_op1db_dbm": model,
             "chain_op1db_dbm": chain, "drv_gain_change_db": expansion}

@@ -29,6 +29,10 @@ SOURCES = {
 }
 
 
+# Figures whose source is not their bench's
+FIGURES = {"model.model_op1db_dbm": "model", "model.drv_gain_change_db": "model"}
+
+
 class TableError(Exception):
     pass
 
@@ -128,7 +132,7 @@ def characteristics(configs):
             cells = table[row["about"]]
             about = row["about"].replace("|", "\\|")
             lines.append(f"| {about} | {cells['Limit']} | {cells['Least']} | {typical(figures.get(row['name'], []))} "
-                         f"| {cells['Worst']} | {cells['Where']} | {cells['Unit']} | {SOURCES[bench]} "
+                         f"| {cells['Worst']} | {cells['Where']} | {cells['Unit']} | {FIGURES.get(row['figure'], SOURCES[bench])} "
                          f"| {cells['Status']} |")
         progress(f"read {len(table)} rows from {folder}")
     return "\n".join(lines)

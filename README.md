@@ -199,8 +199,8 @@ The crossings of the specification's ranges that the locked corners do not hold 
 | pa_stage | the extracted pa_core alone, driven through the interstage tank from a source with the driver's output resistance and capacitance (3.8 kohm and 128 fF a side), held at full swing as in `swing` | 48 s |
 | drv_stage | the extracted drv_core alone, driven through match_in and loaded by tank_mid, the extracted pa_core, xfmr_out and 100 ohm, with the stepped tone of `p1db`; its small-signal gain and its gain change at its own P1dB | 61 s |
 | lvl_shift | the extracted lvl_shift alone, driven through sg13g2_buf_2 and loaded as XLS_CASC is in the chain: its four delays, and out while vdd_pa ramps in 10 ns and in 1 us with vdd_ctl at 0 | 23 s |
-| model | command: stage sweeps of the driver and the power stage at the corner, the model's stepped tone in Icarus, and the chain's stepped tone on transistors | 201 s |
-| model_fit | command: the stage sweeps and the model's stepped tone alone | 107 s |
+| model | command: stage sweeps of the driver and the power stage at the corner, the model's stepped tone in Icarus, and, beside the sweeps in a second ngspice process, the chain's stepped tone on transistors; the model's own P1dB and driver expansion rows read it too | 201 s |
+| model_fit | command: the stage sweeps and the model's stepped tone alone, for `make model-tables`; the sign-off does not run it, because `model` repeats it | 107 s |
 | seq_tb | command: the self-checking sequencer testbench around the model, in Icarus | under 1 s |
 | seq_reset | command: the reset test of the synthesised sequencer and of its RTL, in Icarus | under 1 s |
 | seq_flow | command: the kit's OpenROAD flow on the sequencer, timed at slow and fast corners | 68 s |
