@@ -419,7 +419,7 @@ Before is `make signoff at commit 44f520c`, with pa_core drawn and the driver an
 
 ## Sign-off time
 
-`.ci/run` at commit 44f520c took 52.9 minutes against the aim of 30. Three changes were made, each checked on the figures before it was kept.
+`.ci/run` at commit 44f520c took 52.9 minutes against the aim of 30. Four changes were made, each checked on the figures before it was kept.
 
 | Attempt | Change | Check | Time |
 |---|---|---|---|
@@ -427,7 +427,7 @@ Before is `make signoff at commit 44f520c`, with pa_core drawn and the driver an
 | 2 | the held tone's early end also after the search, and its peaks compared within 0.5 mV instead of 0.05 mV | ff, -40 C, 2.7 V: hold 55 ns instead of 100 ns, lv drain 0.8 mV higher, hv peak unchanged (`signoff sim` of swing) | most holds 45 ns instead of 100 ns |
 | 3 | the search of `swing` run first, paused at the end of each step and stopped at the first step that compresses the gain by 5 dB, instead of a 0 dBm run, a whole search to +8 dBm and then the hold | every figure of the post script identical at tt, 2.7 V, at 27 C and -40 C (`signoff sim` of swing, side by side with the bench before) | a `swing` run 108 s instead of 142 s on a quiet machine |
 
-`make signoff at commit c70ddbd`, with all three and with drv_core and lvl_shift drawn and signed off in their own configurations, took 32.4 minutes, and `.ci/run` at commit 5053d42 took 32.7 minutes, over the aim. Its runs add up to 216 CPU minutes without the planted faults, so 8 cores cannot finish them in less than 27 minutes. The hold runs on a 2 ps grid where each point takes about three Newton iterations, and 84% of the time goes into evaluating the devices (ngspice's `rusage` on a `swing` run at tt). A fourth attempt took out work done twice and the tail of the chain's planted faults. The sign-off ran `model_fit` and `model` at the same four corners, and `model` repeats every stage sweep of `model_fit`; the rows of the model's own P1dB and driver expansion now read the same figures from `model`, which also runs the chain's stepped tone beside its sweeps in a second ngspice process (`signoff sim` of model at tt: the same 13.5704 dBm, 13.7601 dBm and error, in 109 s instead of 201 s). The sign-off gives each planted fault its configuration's runs divided among the faults, so the chain at 6 runs gave each of its four faults one, and the driver-reference fault ran its four `model` corners one after another, 444 s on few cores; the chain's lane now asks for 8, and the per-finger view, one run of 452 s, has a lane of its own. In one side-by-side run of `swing` at tt, 2.7 V, 27 C and -40 C, a looser absolute current tolerance (1e-10 A) took 3 to 8% less time and moved the hv peak by 1 mV, and a looser voltage tolerance (1e-5 V) took 4 to 5% less time with the same figures. Neither was kept: the gain is within the spread of run times on this machine and would not bring the sign-off under the aim. What remains would have to come from fewer runs, which the locked mismatch rows fix at 8 samples at two corners each, or a coarser grid, which reads the peaks low.
+`make signoff at commit c70ddbd`, with all three and with drv_core and lvl_shift drawn and signed off in their own configurations, took 32.4 minutes, and `.ci/run` at commit 5053d42 took 32.7 minutes, over the aim. Its runs then added up to 216 CPU minutes without the planted faults, 27 minutes at 8 cores. The hold runs on a 2 ps grid where each point takes about three Newton iterations, and 84% of the time goes into evaluating the devices (ngspice's `rusage` on a `swing` run at tt). A fourth attempt took out work done twice and the tail of the chain's planted faults. The sign-off ran `model_fit` and `model` at the same four corners, and `model` repeats every stage sweep of `model_fit`; the rows of the model's own P1dB and driver expansion now read the same figures from `model`, which also runs the chain's stepped tone beside its sweeps in a second ngspice process (`signoff sim` of model at tt: the same 13.5704 dBm, 13.7601 dBm and error, in 109 s instead of 201 s). The sign-off gives each planted fault its configuration's runs divided among the faults, so the chain at 6 runs gave each of its four faults one, and the driver-reference fault ran its four `model` corners one after another, 444 s on few cores; the chain's lane now asks for 8, and the per-finger view, one run of 452 s, has a lane of its own. `.ci/run` at commit 24ffdd8 then passed in 26.6 minutes, with the chain's planted faults taking 222 s instead of 444 s. In one side-by-side run of `swing` at tt, 2.7 V, 27 C and -40 C, a looser absolute current tolerance (1e-10 A) took 3 to 8% less time and moved the hv peak by 1 mV, and a looser voltage tolerance (1e-5 V) took 4 to 5% less time with the same figures. Neither was kept: the gain is within the spread of run times on this machine and would not bring the sign-off under the aim. Fewer runs, which the locked mismatch rows fix at 8 samples at two corners each, or a coarser grid, which reads the peaks low, were not needed.
 
 ## Planted-fault builds raced in the kit's PCell library
 
