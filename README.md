@@ -145,7 +145,7 @@ The analog netlist `circuit/trillium_drive.sp` has the pins above except en, clk
 
 The sequencer holds every flip-flop in reset and its clock gated while en is low, so no flip-flop sees the clock in power-down. When en rises it passes three synchroniser flip-flops, and the state register then raises bias_en. Each bias generator boosts its gate-bias line while bias_on is high and casc_on is low, through a leg near the main current density, so the line is close to its final level when the boost ends. casc_en follows two cycles later, which ends the boost and connects the cascode gates through a transmission gate. ready follows three cycles after casc_en. The `func` bench checks that ready comes after the output has settled within 0.5 dB at every corner.
 
-When en falls, ready and casc_en drop at the next clock edge and bias_en one cycle later, so the cascode gates are clamped before the gate bias is removed. For that one cycle the boost is on again, which is harmless because the cascodes are already off.
+When en falls, ready and casc_en drop at the fourth clock edge, once the synchroniser has passed en, and bias_en one cycle later, so the cascode gates are clamped before the gate bias is removed. For that one cycle the boost is on again, which is harmless because the cascodes are already off.
 
 The level shifters come up clamped whatever the supply order, because each has a weak pull-down on its enabling node. That pull-down cannot overturn an enabled latch, so if vdd_ctl collapses while the chain is enabled, the chain stays enabled until vdd_pa is removed or vdd_ctl returns with en low. Take en low before removing vdd_ctl.
 
