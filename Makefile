@@ -69,15 +69,12 @@ pytest:
 SIGNOFF_COMMIT := build/signoff_commit.txt
 
 # The configurations run side by side in lanes, each lane on its own share of
-# the cores. The lanes ask for 10 runs at most on the 8 cores: 12 at a time
-# cost each ngspice run 22% more CPU time than 8 at a time (the same p1db
-# deck run 8 and 12 times at once), so the chain asks for 6. The sign-off
-# splits a configuration's runs among its planted faults, so the chain's
-# four faults then run one at a time each, and the crossings fill the cores
-# beside that tail. The per-finger view is one long run, and the driver's
-# block, whose planted fault reruns its bench at every corner, fills one
-# core from the start.
-SIGNOFF_LANES := "trillium_drive:6" "views lvl_shift crossings pa_core:3" "drv_core:1"
+# the cores, longest first, so that no long run leaves the other cores idle.
+# The lanes ask for more runs than the 8 cores: the sign-off splits a
+# configuration's runs among its planted faults, and the chain's four faults
+# get two each from 8, where 6 gave one each and a 440 s tail on few cores.
+# The per-finger view is one long run, so it has a lane of its own.
+SIGNOFF_LANES := "trillium_drive:8" "crossings pa_core drv_core lvl_shift:3" "views:1"
 SIGNOFF_LOGS  := build/signoff_logs
 
 signoff:
