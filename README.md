@@ -205,7 +205,7 @@ The crossings of the specification's ranges that the locked corners do not hold 
 | seq_reset | command: the reset test of the synthesised sequencer and of its RTL, in Icarus | under 1 s |
 | seq_flow | command: the kit's OpenROAD flow on the sequencer, timed at slow and fast corners | 68 s |
 
-The times are the mean wall time of one run in `make signoff at commit c70ddbd`, read from the file times of each run folder, with nine runs at a time on 8 cores; `p1db` leaves out the per-finger view's run, which took 416 s. `curves` is not run by the sign-off and keeps its earlier figure. Each run is one ngspice or Icarus process on one thread, and every configuration's ngspice runs use the KLU solver. `make signoff` runs the configurations in three lanes side by side, `signoff/trillium_drive.toml` with 8 runs at a time, `signoff/crossings.toml`, `signoff/pa_core.toml`, `signoff/drv_core.toml` and `signoff/lvl_shift.toml` one after another with 3, and `signoff/views.toml` with 1, and prints each configuration's time; the run named above used two lanes, the chain on 6 and the rest on 3. In that run the chain took 1943 s, of which 444 s were its four planted faults, each of which the sign-off runs on one core; the crossings took 995 s, pa_core 159 s, the per-finger view 460 s, drv_core 240 s and lvl_shift 46 s, so the sign-off took 32.4 minutes, over the 30-minute aim for all of `.ci/run`. `.ci/run` at commit 24ffdd8, in a fresh clone beside the shared folder with an empty HOME, passed (rc 0; SIGNOFF PASS for crossings, pa_core, views, drv_core and lvl_shift, and SIGNOFF OPEN for the chain, whose one open item is the planted fault in `signoff/pending`) in 26.6 minutes of wall time and 187 CPU minutes, with the three lanes: the chain took 1453 s, of which 222 s were its planted faults, the crossings 1140 s, pa_core 142 s, drv_core 223 s, lvl_shift 45 s and the per-finger view 646 s. The run before, at commit 5053d42 with two lanes and `model_fit` still in the sign-off, took 32.7 minutes. Since the run of `.ci/run` at commit 44f520c (52.9 minutes), the KLU solver, the held tone's early end after the search as well, the search paused at each step and stopped at the first step that compresses the gain by 5 dB, and the model's sweeps run once have each kept every figure that they were checked on and cut the time (Design failures, section "Sign-off time"). 31 of the 37 `swing` runs hold their tone for 45 ns, 2 for 35 ns, 3 for 40 ns and 1 for 50 ns before their peaks repeat. A 4 ps step halves a `swing` run and read the lv drain 0.8 mV and the hv peak 3.7 mV lower at ff, -40 C and 2.7 V (`signoff sim` on a trial copy whose power-stage reference was 0.6 mA), but the step was set to 2 ps because coarser steps read the peaks low (Design failures, section "Swing bench under-read the cold peaks"), so it was kept.
+The times are the mean wall time of one run in `make signoff at commit c70ddbd`, read from the file times of each run folder, with nine runs at a time on 8 cores; `p1db` leaves out the per-finger view's run, which took 416 s. `curves` is not run by the sign-off and keeps its earlier figure. Each run is one ngspice or Icarus process on one thread, and every configuration's ngspice runs use the KLU solver. `make signoff` runs the configurations in three lanes side by side, `signoff/trillium_drive.toml` with 8 runs at a time, `signoff/crossings.toml`, `signoff/pa_core.toml`, `signoff/drv_core.toml` and `signoff/lvl_shift.toml` one after another with 3, and `signoff/views.toml` with 1, and prints each configuration's time; the run named above used two lanes, the chain on 6 and the rest on 3. In that run the chain took 1943 s, of which 444 s were its four planted faults, each of which the sign-off runs on one core; the crossings took 995 s, pa_core 159 s, the per-finger view 460 s, drv_core 240 s and lvl_shift 46 s, so the sign-off took 32.4 minutes, over the 30-minute aim for all of `.ci/run`. `.ci/run` at commit 24ffdd8, in a fresh clone beside the shared folder with an empty HOME, passed (rc 0; SIGNOFF PASS for crossings, pa_core, views, drv_core and lvl_shift, and SIGNOFF OPEN for the chain, whose one open item is the planted fault in `signoff/pending`) in 26.6 minutes of wall time and 187 CPU minutes, with the three lanes: the chain took 1453 s, of which 222 s were its planted faults, the crossings 1140 s, pa_core 142 s, drv_core 223 s, lvl_shift 45 s and the per-finger view 646 s. The run before, at commit 5053d42 with two lanes and `model_fit` still in the sign-off, took 32.7 minutes. On a later machine of the same kind, `.ci/run` at commit db3bc24, which changed only this file, took 34.3 minutes and 242 CPU minutes for the same work, and with 10 runs at a time (commit 514d271, reverted) 34.7 minutes and 229 CPU minutes, so the 30-minute aim is open in `signoff/pending` (Design failures, section "Sign-off time"). Since the run of `.ci/run` at commit 44f520c (52.9 minutes), the KLU solver, the held tone's early end after the search as well, the search paused at each step and stopped at the first step that compresses the gain by 5 dB, and the model's sweeps run once have each kept every figure that they were checked on and cut the time (Design failures, section "Sign-off time"). 31 of the 37 `swing` runs hold their tone for 45 ns, 2 for 35 ns, 3 for 40 ns and 1 for 50 ns before their peaks repeat. A 4 ps step halves a `swing` run and read the lv drain 0.8 mV and the hv peak 3.7 mV lower at ff, -40 C and 2.7 V (`signoff sim` on a trial copy whose power-stage reference was 0.6 mA), but the step was set to 2 ps because coarser steps read the peaks low (Design failures, section "Swing bench under-read the cold peaks"), so it was kept.
 
 `p1db`, `swing` and `pa_stage` integrate with the trapezoidal rule at a relative tolerance of 1e-3, `func` with Gear at 1e-3 and `powerup` with Gear at 1e-4. Gear damps a sampled sine and read the chain's gain about 0.3 dB low at 1e-4; the study that chose these settings is in Design failures, section "Gear integration understated the gain".
 

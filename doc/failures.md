@@ -429,6 +429,8 @@ Before is `make signoff at commit 44f520c`, with pa_core drawn and the driver an
 
 `make signoff at commit c70ddbd`, with all three and with drv_core and lvl_shift drawn and signed off in their own configurations, took 32.4 minutes, and `.ci/run` at commit 5053d42 took 32.7 minutes, over the aim. Its runs then added up to 216 CPU minutes without the planted faults, 27 minutes at 8 cores. The hold runs on a 2 ps grid where each point takes about three Newton iterations, and 84% of the time goes into evaluating the devices (ngspice's `rusage` on a `swing` run at tt). A fourth attempt took out work done twice and the tail of the chain's planted faults. The sign-off ran `model_fit` and `model` at the same four corners, and `model` repeats every stage sweep of `model_fit`; the rows of the model's own P1dB and driver expansion now read the same figures from `model`, which also runs the chain's stepped tone beside its sweeps in a second ngspice process (`signoff sim` of model at tt: the same 13.5704 dBm, 13.7601 dBm and error, in 109 s instead of 201 s). The sign-off gives each planted fault its configuration's runs divided among the faults, so the chain at 6 runs gave each of its four faults one, and the driver-reference fault ran its four `model` corners one after another, 444 s on few cores; the chain's lane now asks for 8, and the per-finger view, one run of 452 s, has a lane of its own. `.ci/run` at commit 24ffdd8 then passed in 26.6 minutes, with the chain's planted faults taking 222 s instead of 444 s. In one side-by-side run of `swing` at tt, 2.7 V, 27 C and -40 C, a looser absolute current tolerance (1e-10 A) took 3 to 8% less time and moved the hv peak by 1 mV, and a looser voltage tolerance (1e-5 V) took 4 to 5% less time with the same figures. Neither was kept: the gain is within the spread of run times on this machine and would not bring the sign-off under the aim. Fewer runs, which the locked mismatch rows fix at 8 samples at two corners each, or a coarser grid, which reads the peaks low, were not needed.
 
+On a later machine of the same kind, `.ci/run` at commit db3bc24, which changed only the README, took 34.3 minutes and 242 CPU minutes for the work that took 26.6 and 187 at commit 24ffdd8. The chain took 1874 s and the crossings 1489 s, against 1453 s and 1140 s before. The same `p1db` deck at tt and 2.3 V took 86 s of CPU time alone, 68 to 75 s with four copies at once, 72 to 81 s with eight, 75 to 81 s with nine, 87 to 95 s with ten and 90 to 98 s with twelve. A fifth attempt therefore asked for fewer runs at a time: the chain on 6, the per-finger view, lvl_shift, the crossings and pa_core one after another on 3, and drv_core on 1. `.ci/run` at commit 514d271 took 34.7 minutes and 229 CPU minutes, and it was reverted. The chain's spec rows ended at 1498 s, but with 6 runs its four planted faults got one each. The driver-reference fault then ran its four `model` corners one after another, a tail of 532 s, as at commit c70ddbd. The work itself bounds the time. 229 CPU minutes, nearly all of them the sign-off's runs, are 28.6 minutes on 8 cores with no core ever idle, so no order of the lanes brings `.ci/run` under 30 minutes on this machine. Fewer or cheaper runs would, but the locked rows and the project's own rows fix the runs, and a coarser grid reads the peaks low. This stays open as `ci:time` in `signoff/pending`.
+
 ## Planted-fault builds raced in the kit's PCell library
 
 `.ci/run` at commit a967dce read SIGNOFF FAIL for the chain: the build of the planted fault pulldown_wrong_node stopped in KLayout with "No such file or directory: '/tmp/bondpad_code_pre.py'". The sign-off builds the chain's planted faults side by side, and three of them run `make layout extract`. The kit's PCell library writes a preprocessed copy of a PCell module to that fixed name in the temporary folder, loads it and removes it, so a second KLayout run at the same moment can lose the file. Three `make layout` runs side by side in copies of the tree failed once in six with the old Makefile and not in nine with the fix: `make layout` and `make layout-png` now give each KLayout run a TMPDIR of its own.
